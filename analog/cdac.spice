@@ -1,0 +1,68 @@
+*------------------------------------------------------------------------------
+* cdac.spice   9-bit split binary MIM array, one side
+*------------------------------------------------------------------------------
+* Each group is one kit instance with m = mult = units, so the model draws the
+* group's mismatch once with sigma scaled by 1/sqrt(units), as separate units
+* would give. c0 is the top plate (capm), c1 the metal3 bottom plate.
+.subckt cdac top bot8a bot8b bot7a bot7b bot6a bot6b bot5a bot5b bot4a bot4b
++ bot3a bot3b bot2a bot2b bot1a bot1b bot0 vss
+.param wu = 1.5  lu = 1.5
+
+* weight 256, halves of 128 units
+xc8a top bot8a sky130_fd_pr__cap_mim_m3_1 w={wu} l={lu} m=128 mult=128
+xc8b top bot8b sky130_fd_pr__cap_mim_m3_1 w={wu} l={lu} m=128 mult=128
+
+* weight 128
+xc7a top bot7a sky130_fd_pr__cap_mim_m3_1 w={wu} l={lu} m=64  mult=64
+xc7b top bot7b sky130_fd_pr__cap_mim_m3_1 w={wu} l={lu} m=64  mult=64
+
+* weight 64
+xc6a top bot6a sky130_fd_pr__cap_mim_m3_1 w={wu} l={lu} m=32  mult=32
+xc6b top bot6b sky130_fd_pr__cap_mim_m3_1 w={wu} l={lu} m=32  mult=32
+
+* weight 32
+xc5a top bot5a sky130_fd_pr__cap_mim_m3_1 w={wu} l={lu} m=16  mult=16
+xc5b top bot5b sky130_fd_pr__cap_mim_m3_1 w={wu} l={lu} m=16  mult=16
+
+* weight 16
+xc4a top bot4a sky130_fd_pr__cap_mim_m3_1 w={wu} l={lu} m=8   mult=8
+xc4b top bot4b sky130_fd_pr__cap_mim_m3_1 w={wu} l={lu} m=8   mult=8
+
+* weight 8
+xc3a top bot3a sky130_fd_pr__cap_mim_m3_1 w={wu} l={lu} m=4   mult=4
+xc3b top bot3b sky130_fd_pr__cap_mim_m3_1 w={wu} l={lu} m=4   mult=4
+
+* weight 4
+xc2a top bot2a sky130_fd_pr__cap_mim_m3_1 w={wu} l={lu} m=2   mult=2
+xc2b top bot2b sky130_fd_pr__cap_mim_m3_1 w={wu} l={lu} m=2   mult=2
+
+* weight 2
+xc1a top bot1a sky130_fd_pr__cap_mim_m3_1 w={wu} l={lu}
+xc1b top bot1b sky130_fd_pr__cap_mim_m3_1 w={wu} l={lu}
+
+* LSB and dummy
+xc0  top bot0  sky130_fd_pr__cap_mim_m3_1 w={wu} l={lu}
+xcd  top vss   sky130_fd_pr__cap_mim_m3_1 w={wu} l={lu}
+
+* top-plate wiring, about 0.5 mm of metal4 across the array
+cwtop  top  vss  40f
+
+* bottom-plate wiring and metal3 plate to substrate, 0.1 fF a unit plus 2 fF
+cw8a  bot8a vss 14.8f
+cw8b  bot8b vss 14.8f
+cw7a  bot7a vss 8.4f
+cw7b  bot7b vss 8.4f
+cw6a  bot6a vss 5.2f
+cw6b  bot6b vss 5.2f
+cw5a  bot5a vss 3.6f
+cw5b  bot5b vss 3.6f
+cw4a  bot4a vss 2.8f
+cw4b  bot4b vss 2.8f
+cw3a  bot3a vss 2.4f
+cw3b  bot3b vss 2.4f
+cw2a  bot2a vss 2.2f
+cw2b  bot2b vss 2.2f
+cw1a  bot1a vss 2.1f
+cw1b  bot1b vss 2.1f
+cw0   bot0  vss 2.1f
+.ends cdac
