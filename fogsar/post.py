@@ -25,7 +25,7 @@ def _table(path, columns):
     with open(path) as handle:
         for number, line in enumerate(handle, 1):
             fields = line.split()
-            if not fields:
+            if not fields or fields[0].startswith("*"):
                 continue
             if len(fields) != columns:
                 raise SystemExit(f"post: {path}:{number} has {len(fields)} fields, not {columns}")
@@ -43,7 +43,24 @@ def sampler():
     print(f"sfdr_db = {measure.sfdr_db(held[:, 1], SAMPLER_CYCLES):.3f}")
 
 
-BENCHES = {"sampler": sampler}
+CONVERSIONS = 9
+
+
+def convert():
+    table = _table(_run_file("codes.txt"), 4)
+    if len(table) != CONVERSIONS:
+        raise SystemExit(f"post: codes.txt has {len(table)} conversions, not {CONVERSIONS}")
+    if not np.all(table[:, 3] == 1):
+        raise SystemExit("post: valid was low at a conversion")
+    inputs = table[:, 1]
+    codes = table[:, 2]
+    inl, gain, offset = measure.line_fit(inputs, codes)
+    print(f"inl_lsb = {inl:.4f}")
+    print(f"gain_codes_per_v = {gain:.3f}")
+    print(f"offset_codes = {offset:.3f}")
+
+
+BENCHES = {"sampler": sampler, "convert": convert}
 
 
 def main(argv):
