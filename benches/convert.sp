@@ -57,8 +57,8 @@ cwrst  rst_n   0     5f
 ain    [clk rst_n q qb] [dclk drst_n dq dqb] to_logic
 .model to_logic adc_bridge in_low=0.9 in_high=0.9 rise_delay=50p fall_delay=50p
 actl   [dclk drst_n dq dqb]
-+      [dsample dstrobe dcp8a dcp8b dcp7a dcp7b dcp6a dcp6b dcp5a dcp5b dcp4a dcp4b dcp3a dcp3b dcp2a dcp2b dcp1a dcp1b dcp0]
-+      [dcn8a dcn8b dcn7a dcn7b dcn6a dcn6b dcn5a dcn5b dcn4a dcn4b dcn3a dcn3b dcn2a dcn2b dcn1a dcn1b dcn0 dd9 dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 dvalid] sar_ctrl
++      [dsample dstrobe dcp8a dcp8b dcp7a dcp7b dcp6a dcp6b dcp5a dcp5b dcp4a dcp4b dcp3a dcp3b dcp2a dcp2b dcp1a dcp1b dcp0
++      dcn8a dcn8b dcn7a dcn7b dcn6a dcn6b dcn5a dcn5b dcn4a dcn4b dcn3a dcn3b dcn2a dcn2b dcn1a dcn1b dcn0 dd9 dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 dvalid] sar_ctrl
 .model sar_ctrl d_cosim simulation="$ROOT/build/cosim/sar_ctrl_cosim.so" delay=150p
 aout   [dsample dstrobe dcp8a dcp8b dcp7a dcp7b dcp6a dcp6b dcp5a dcp5b dcp4a dcp4b dcp3a dcp3b dcp2a dcp2b dcp1a dcp1b dcp0 dcn8a dcn8b dcn7a dcn7b dcn6a dcn6b dcn5a dcn5b dcn4a dcn4b dcn3a dcn3b dcn2a dcn2b dcn1a dcn1b dcn0]
 +      [sample_in strobe_in ctlp8a ctlp8b ctlp7a ctlp7b ctlp6a ctlp6b ctlp5a ctlp5b ctlp4a ctlp4b ctlp3a ctlp3b ctlp2a ctlp2b ctlp1a ctlp1b ctlp0 ctln8a ctln8b ctln7a ctln7b ctln6a ctln6b ctln5a ctln5b ctln4a ctln4b ctln3a ctln3b ctln2a ctln2b ctln1a ctln1b ctln0] to_analog
