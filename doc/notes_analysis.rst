@@ -1,0 +1,211 @@
+ENOB-yield analysis and measurements
+====================================
+
+1 Analysis
+----------
+
+The unit capacitor is chosen with the analysis of Fredenburg and Flynn,
+"Statistical Analysis of ENOB and Yield in Binary Weighted ADCs and DACs With
+Random Element Mismatch" (Sections II to V and Appendices I and II), which is
+coded in ``fogsar.enob_yield``. The module holds the exact differential ENOB in
+the mismatch parameters gamma_i, the sinusoidal correction alpha, the
+chi-square terms eta_i, E[ENOB] and Var[ENOB] from the Taylor expansion, the
+yield from the numerically convolved CDF of the sum of the terms, and the
+compact yield of eq. (39).
+
+Every figure is taken on one basis. ENOB is (SNDR - 1.76)/6.02 with SNDR at
+-1 dBFS and not scaled to full scale, so the yield bound on the mismatch power
+is X < 4^(N - ENOB_MIN - 1/6.02) - 1, or 2.177 for N = 10 at 9.0 bits. X is
+in units of LSB²/12 as in eq. (30), and every added noise power is divided by
+LSB²/12 before it is subtracted from the bound. The paper's Section V divides
+by LSB²/4, which would count the added noise three times too small.
+
+The convolved CDF bins each term as the mass of its own CDF around the points
+of a grid that ends at the bound, and convolves the masses by FFT. The term
+densities are singular at zero, so masses are used rather than sampled
+densities. With 32768 grid points the yield moves by less than 0.001 points
+against a grid four times finer.
+
+2 Split-array terms
+-------------------
+
+The paper's terms (29) describe an array in which both directions of a bit
+share one error. In the split array each direction of a bit switches its own
+pair of half groups, so the two directions carry independent errors. The
+split array's terms are derived from its half-group structure and are not
+fitted to the instance Monte Carlo, which is used only to check them.
+
+The derivation runs as follows. The code edges of one instance follow from
+the down and up steps of each decision, and are linear in the 36 group draws
+(16 half groups, the LSB unit and the dummy on each side) to first order. The
+INL power of a -1 dBFS sine is the arcsine-weighted mean square of the edge
+errors, less the part absorbed by the best-fit gain and the DC, which makes it
+a quadratic form in the draws. Its eigenvalues are the means of independent
+chi-square terms, which take the place of the eta_i in the convolved CDF. The
+same derivation, applied to the paper's array, gives a second set of terms
+against which eq. (29) can be checked.
+
+The ratio of the split array's mismatch power to the eq. (29) sum at the same
+unit sigma is given below. The structure terms of the paper's array read 11%
+above eq. (29) at -1 dBFS, because alpha was derived for a full-scale tone.
+
+.. list-table:: Table 1. Mismatch power against the eq. (29) sum
+   :header-rows: 1
+
+   * - Array
+     - -1 dBFS
+     - Full scale
+   * - Split array, structure terms
+     - 3.60
+     - 3.44
+   * - Paper's array, structure terms
+     - 1.114
+     - 0.94
+
+Over 400 seeded instances at unit sigmas of 1%, 2% and 5%, the split array's
+mean ENOB lies within 0.7% of E[ENOB] from its structure terms, and without
+the sampler harmonics the 99% quantile of X lies within 0.3 points of the
+analytic CDF.
+
+3 Sampler harmonics
+-------------------
+
+The sampler's harmonics are a distortion rather than a noise. A memoryless
+third harmonic adds to the third harmonic of each instance's INL with a sign
+that the instance sets. This leaves the mean of X unchanged but widens its
+upper tail, so a yield that treats the harmonics as a fixed power reads high.
+The structure terms carry the harmonic as a noncentrality of each chi-square
+term, with the part of the harmonic outside the span of the terms kept as a
+fixed power. The behavioural instances take the harmonic in phase with the
+tone, which is the worst case for this cross term.
+
+4 Figures
+---------
+
+The figures for N = 10 at 9.0 bits and 99% yield are listed below. They were
+made by ``.venv/bin/python -m fogsar.enob_yield``, and each count is over 1000
+seeded instances of the behavioural model (16384 points, 7937 cycles,
+-1 dBFS). The noise terms are the ENOB budget at -1 dBFS (sampler harmonics
+0.22, comparator 0.10, settling and reference 0.10 and kT/C 0.035 LSB rms),
+or 0.8355 in units of LSB²/12.
+
+.. list-table:: Table 2. Unit sigma at 99% yield, 9.0 bits, N = 10
+   :header-rows: 1
+
+   * - Terms
+     - Basis and noise
+     - Sigma
+     - Instances
+   * - eq. (29), compact (39)
+     - full scale, none
+     - 4.47%
+     -
+   * - eq. (29), convolved
+     - full scale, none
+     - 4.53%
+     -
+   * - eq. (29), compact (39)
+     - -1 dBFS, budget
+     - 2.99%
+     - 95.4% (paper's array)
+   * - eq. (29), convolved
+     - -1 dBFS, budget
+     - 3.03%
+     -
+   * - Paper's array, structure, harmonic as power
+     - -1 dBFS, budget
+     - 2.70%
+     - 97.6%
+   * - Paper's array, structure, coherent harmonic
+     - -1 dBFS, budget
+     - 2.53%
+     - 98.8%
+   * - Split array, structure, harmonic as power
+     - -1 dBFS, budget
+     - 1.51%
+     - 94.6%
+   * - Split array, structure, coherent harmonic
+     - -1 dBFS, budget
+     - 1.13%
+     - 98.8%
+
+The 2.99% figure is reproduced only with the sampler harmonics in the noise
+terms. Without them the bound is 1.923 and the compact sigma is 3.58%.
+
+At the chosen unit (1.5 um by 1.5 um, a sigma of 0.31% from the combined
+models) the split array's mismatch is 0.035 LSB rms, E[ENOB] with the budget
+is 9.39 bits, the analytic yield at 9.0 bits is 100.000%, and all of 1000
+instances pass. Matching therefore still sets no floor on the unit.
+
+5 Measurements
+--------------
+
+``fogsar.measure`` holds the figures that the bench post scripts print. Each
+one raises ValueError with a message that names the fault when its input is
+missing, not numeric, of the wrong shape, not finite or too short, or when the
+tone bin lies outside the record.
+
+.. list-table:: Table 3. Measurement functions
+   :header-rows: 1
+
+   * - Function
+     - Result
+   * - ``sfdr_db(samples, cycles=None)``
+     - carrier against the largest other bin, in dB
+   * - ``sndr_db(samples, cycles=None)``
+     - carrier against every bin but DC, in dB, at the record's own level
+   * - ``enob_bits(samples, cycles=None)``
+     - (SNDR - 1.76)/6.02, not scaled to full scale
+   * - ``line_fit(inputs_v, codes)``
+     - signed distance of the worst code from the least-squares line in LSB
+       (``inl_lsb``), gain in codes per volt, offset as the code at 0 V
+
+A planted error e on one of the eight DC inputs reads as e times one less its
+leverage, because the line moves towards it (0.82 e at 0.3 V).
+
+6 Tests
+-------
+
+The test suite is run by ``.venv/bin/python -m pytest -q tests`` and takes
+about 16 s on one core. It gives 86 passes and 2 expected failures.
+
+.. list-table:: Table 4. Expected failures
+   :header-rows: 1
+
+   * - Case
+     - Analytic
+     - Instances
+     - Cause
+   * - 1000 instances of the paper's array at 2.99% against eq. (29)
+     - 99.1%
+     - 95.4%
+     - alpha at -1 dBFS and the coherent harmonic
+   * - 1000 split-array instances at 1.51% against the structure terms with
+       the harmonic as a power
+     - 99.0%
+     - 94.6%
+     - the coherent harmonic
+
+7 Design failures
+-----------------
+
+1. Symptom: 1000 split-array instances at the unit sigma where the structure
+   terms give 99% passed at 94.6%. Cause: the sampler's third harmonic was
+   added to X as a fixed power, while it adds to each instance's INL
+   coherently. Fix: the structure terms carry the harmonic as a noncentrality,
+   after which 98.8% of instances pass against 99.0%.
+
+2. Symptom: the paper's array at 2.99% passed at 95.4% against 99.1%.
+   Cause: alpha undercounts the INL power of a -1 dBFS tone by 11%, which
+   accounts for 1.5 points, the coherent harmonic for 1.3 points and the
+   bias of item 3 with the count's own spread for the last point. Fix: the structure terms of the paper's array, which agree with
+   its instances within 1 point. Eq. (29) is kept for the paper's own figures.
+
+3. Symptom: instances with no mismatch and the full budget read 9.385 bits
+   against 9.396. Cause: the ideal quantiser's own third harmonic adds to the
+   sampler's, about 0.05 in X. Fix: none, the bias is left in the model and
+   costs about 0.2 points of yield at 99%.
+
+4. The split array's 99% sigma is 1.13% with the coherent harmonic, against
+   about 1.7% estimated from a factor of three on 2.99%. The unit choice is
+   unchanged, since the chosen unit has about 0.31%.
