@@ -54,10 +54,11 @@ def convert():
         raise SystemExit("post: valid was low at a conversion")
     inputs = table[:, 1]
     codes = table[:, 2]
-    inl, gain, offset = measure.line_fit(inputs, codes)
-    print(f"inl_lsb = {inl:.4f}")
-    print(f"gain_codes_per_v = {gain:.3f}")
-    print(f"offset_codes = {offset:.3f}")
+    fit = measure.line_fit(inputs, codes)
+    print(f"inl_lsb = {abs(fit.inl_lsb):.4f}")
+    print(f"worst_code_error_lsb = {fit.inl_lsb:.4f}")
+    print(f"gain_codes_per_v = {fit.gain:.3f}")
+    print(f"offset_codes = {fit.offset:.3f}")
 
 
 BENCHES = {"sampler": sampler, "convert": convert}
