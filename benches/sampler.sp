@@ -1,0 +1,208 @@
+fogsar sampler: held-sample SFDR, 484.375 kHz at -1 dBFS
+*------------------------------------------------------------------------------
+* sampler.sp   held-sample spectrum and device voltages
+*------------------------------------------------------------------------------
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $ROOT/analog/sampler.spice
+.option reltol=1e-5
+
+*---- supply and reference ---------------------------------------------------
+vdd      vdd    0      {vdd}
+vrefsrc  refsrc 0      0.8
+rref     refsrc vref   50
+
+*---- input, 31 cycles in 64 conversions -------------------------------------
+vsrcp    srcp   0      sin(0.9 0.3565 484.375k 0 0 0)
+vsrcn    srcn   0      sin(0.9 0.3565 484.375k 0 0 180)
+rsrcp    srcp   vinp   50
+rsrcn    srcn   vinn   50
+
+*---- sample clock through kit cells -----------------------------------------
+* 218.75 ns high between the 50% points, so the sampling edge falls at
+* 318.8 ns into each 1 us conversion
+vclk     clksrc 0      pulse(0 {vdd} 100n 100p 100p 218.65n 1u)
+rclk     clksrc clk    50
+xbuf     clk    0 0 vdd vdd  sample    sky130_fd_sc_hd__buf_4
+xinv     clk    0 0 vdd vdd  sample_b  sky130_fd_sc_hd__inv_4
+
+*---- device under test ------------------------------------------------------
+xs       vinp vinn topp topn sample sample_b vdd 0  sampler
+
+*---- arrays in their reset state --------------------------------------------
+xcdacp   topp vref 0 vref 0 vref 0 vref 0 vref 0 vref 0 vref 0 vref 0 vref 0  cdac
+xcdacn   topn vref 0 vref 0 vref 0 vref 0 vref 0 vref 0 vref 0 vref 0 vref 0  cdac
+
+*---- disabled preamplifier inputs -------------------------------------------
+xprep    vdd    topp   prsp   0      sky130_fd_pr__nfet_01v8
++ w=20   l=0.5  ad=5.8   as=5.8   pd=40.58 ps=40.58
+cprsp    prsp   0      20f
+xpren    vdd    topn   prsn   0      sky130_fd_pr__nfet_01v8
++ w=20   l=0.5  ad=5.8   as=5.8   pd=40.58 ps=40.58
+cprsn    prsn   0      20f
+
+.control
+set num_threads=1
+save vinp vinn topp topn sample sample_b vdd xs.boost
++ xs.xboost.kick xs.xboost.kick_b xs.xboost.aux
++ xs.xpair.xp.gate xs.xpair.xp.cbtop xs.xpair.xp.cbbot xs.xpair.xp.csrc
++ xs.xpair.xp.pgate xs.xpair.xp.gmid
++ xs.xpair.xn.gate xs.xpair.xn.cbtop xs.xpair.xn.cbbot xs.xpair.xn.csrc
++ xs.xpair.xn.pgate xs.xpair.xn.gmid
+tran 0.1n 66.1u 0 2n
+
+*---- held samples, 20 ns after each sampling edge ---------------------------
+* Conversions 0 and 1 are dropped. A failed measure keeps its old value, so
+* each one is checked against a sentinel.
+let vdiff = v(topp) - v(topn)
+let vgsp = v(xs.xpair.xp.gate) - v(vinp)
+let vgsn = v(xs.xpair.xn.gate) - v(vinn)
+set held = held.txt
+shell rm -f $held
+let failures = 0
+let droop = 0
+let vgsmin = 10
+let risemin = 1
+let risemax = 0
+let k = 2
+while k < 66
+  let tedge = k*1u + 318.8n
+  let tearly = tedge + 20n
+  let tlate = tedge + 750n
+  let vhold = 99
+  meas tran vhold find vdiff at=$&tearly
+  let vlate = 99
+  meas tran vlate find vdiff at=$&tlate
+  if vhold = 99 | vlate = 99
+    let failures = failures + 1
+  end
+  let index = k - 2
+  echo "$&index $&vhold" >> $held
+  if abs(vlate - vhold) > droop
+    let droop = abs(vlate - vhold)
+  end
+
+  * bootstrapped Vgs late in track
+  let ttrack = k*1u + 300n
+  let vgsnow = 99
+  meas tran vgsnow find vgsp at=$&ttrack
+  let vgsmin = min(vgsmin, vgsnow)
+  let vgsnow = 99
+  meas tran vgsnow find vgsn at=$&ttrack
+  if vgsnow = 99
+    let failures = failures + 1
+  end
+  let vgsmin = min(vgsmin, vgsnow)
+
+  * gate rise, 10% to 90% of its track level
+  let tstart = k*1u + 100n
+  let gtop = 99
+  meas tran gtop find v(xs.xpair.xp.gate) at=$&ttrack
+  let g10 = 0.1*gtop
+  let g90 = 0.9*gtop
+  let t10 = 0
+  let t90 = 0
+  meas tran t10 when v(xs.xpair.xp.gate)=$&g10 rise=1 td=$&tstart
+  meas tran t90 when v(xs.xpair.xp.gate)=$&g90 rise=1 td=$&tstart
+  if gtop = 99 | t10 = 0 | t90 = 0
+    let failures = failures + 1
+  end
+  let risemin = min(risemin, t90 - t10)
+  let risemax = max(risemax, t90 - t10)
+  let k = k + 1
+end
+
+*---- boost level in the last hold -------------------------------------------
+let boosthigh = 99
+meas tran boosthigh find v(xs.boost) at=66.018u
+
+*---- device voltages --------------------------------------------------------
+* Every terminal pair of the switch, bootstrap and booster devices, from the
+* end of the dropped conversions, since the deck starts from a DC point that
+* the booster never sees after its start-up toggling.
+let win = time ge 2u
+let dall = vector(60)*0
+let side = 0
+while side < 2
+  let base = side*24
+  if side = 0
+    let vi = v(vinp)
+    let vo = v(topp)
+    let g  = v(xs.xpair.xp.gate)
+    let ct = v(xs.xpair.xp.cbtop)
+    let cb = v(xs.xpair.xp.cbbot)
+    let cs = v(xs.xpair.xp.csrc)
+    let pg = v(xs.xpair.xp.pgate)
+    let gm = v(xs.xpair.xp.gmid)
+  else
+    let vi = v(vinn)
+    let vo = v(topn)
+    let g  = v(xs.xpair.xn.gate)
+    let ct = v(xs.xpair.xn.cbtop)
+    let cb = v(xs.xpair.xn.cbbot)
+    let cs = v(xs.xpair.xn.csrc)
+    let pg = v(xs.xpair.xn.pgate)
+    let gm = v(xs.xpair.xn.gmid)
+  end
+  let bo = v(xs.boost)
+  let sa = v(sample)
+  let sb = v(sample_b)
+  let vd = v(vdd)
+  let dall[base+0]  = vecmax(abs(g - vi)*win)
+  let dall[base+1]  = vecmax(abs(g - vo)*win)
+  let dall[base+2]  = vecmax(abs(vi - vo)*win)
+  let dall[base+3]  = vecmax(abs(bo - vd)*win)
+  let dall[base+4]  = vecmax(abs(bo - ct)*win)
+  let dall[base+5]  = vecmax(abs(vd - ct)*win)
+  let dall[base+6]  = vecmax(abs(sb - cb)*win)
+  let dall[base+7]  = vecmax(abs(cb)*win)
+  let dall[base+8]  = vecmax(abs(vd - g)*win)
+  let dall[base+9]  = vecmax(abs(vd - gm)*win)
+  let dall[base+10] = vecmax(abs(g - gm)*win)
+  let dall[base+11] = vecmax(abs(sb - gm)*win)
+  let dall[base+12] = vecmax(abs(gm)*win)
+  let dall[base+13] = vecmax(abs(g - cb)*win)
+  let dall[base+14] = vecmax(abs(vi - cb)*win)
+  let dall[base+15] = vecmax(abs(pg - g)*win)
+  let dall[base+16] = vecmax(abs(pg - cs)*win)
+  let dall[base+17] = vecmax(abs(g - cs)*win)
+  let dall[base+18] = vecmax(abs(sa - pg)*win)
+  let dall[base+19] = vecmax(abs(pg - vd)*win)
+  let dall[base+20] = vecmax(abs(sa - cb)*win)
+  let dall[base+21] = vecmax(abs(sb - vd)*win)
+  let dall[base+22] = vecmax(abs(pg - cb)*win)
+  let dall[base+23] = vecmax(abs(sa - vi)*win)
+  let side = side + 1
+end
+let kk = v(xs.xboost.kick)
+let kb = v(xs.xboost.kick_b)
+let au = v(xs.xboost.aux)
+let bo = v(xs.boost)
+let vd = v(vdd)
+let dall[48] = vecmax(abs(kk)*win)
+let dall[49] = vecmax(abs(kk - vd)*win)
+let dall[50] = vecmax(abs(kb)*win)
+let dall[51] = vecmax(abs(kb - vd)*win)
+let dall[52] = vecmax(abs(au - vd)*win)
+let dall[53] = vecmax(abs(au - bo)*win)
+let dall[54] = vecmax(abs(bo - vd)*win)
+let dall[55] = vecmax(abs(v(sample))*win)
+let dall[56] = vecmax(abs(v(sample) - vd)*win)
+let dall[57] = vecmax(abs(v(sample_b))*win)
+let dall[58] = vecmax(abs(v(sample) - kk)*win)
+let dall[59] = vecmax(abs(v(sample_b) - kb)*win)
+let devmax = vecmax(dall)
+* device_v.txt keeps each pair's maximum, in the order above
+print dall > device_v.txt
+
+let droop_lsb = droop/1.5625m
+echo "device_v_max = $&devmax"
+echo "boost_high_v = $&boosthigh"
+echo "vgs_boot_min_v = $&vgsmin"
+echo "droop_lsb = $&droop_lsb"
+let rise_min_ns = risemin*1e9
+let rise_max_ns = risemax*1e9
+echo "gate_rise_min_ns = $&rise_min_ns"
+echo "gate_rise_max_ns = $&rise_max_ns"
+echo "measure_failures = $&failures"
+.endc
+.end

@@ -1,0 +1,200 @@
+fogsar startup: booster and bootstrap settling after reset
+*------------------------------------------------------------------------------
+* startup.sp   booster settling from the release of reset
+*------------------------------------------------------------------------------
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $ROOT/analog/sampler.spice
+
+*---- supply and reference ---------------------------------------------------
+vdd      vdd    0      pwl(0 0 1u {vdd})
+vrefsrc  refsrc 0      0.8
+rref     refsrc vref   50
+
+*---- input ------------------------------------------------------------------
+vsrcp    srcp   0      sin(0.9 0.3565 484.375k 0 0 0)
+vsrcn    srcn   0      sin(0.9 0.3565 484.375k 0 0 180)
+rsrcp    srcp   vinp   50
+rsrcn    srcn   vinn   50
+
+*---- sample clock through kit cells -----------------------------------------
+* Reset is released at 2 us, on a rising clock edge. Sample then toggles with
+* the 16 MHz clock for 16 cycles, and four conversions follow.
+vclk     clksrc 0      pwl(0 0 1.99995u 0 2.00005u {vdd} 2.06245u {vdd} 2.06255u 0
++ 2.12495u 0 2.12505u {vdd} 2.18745u {vdd} 2.18755u 0
++ 2.24995u 0 2.25005u {vdd} 2.31245u {vdd} 2.31255u 0
++ 2.37495u 0 2.37505u {vdd} 2.43745u {vdd} 2.43755u 0
++ 2.49995u 0 2.50005u {vdd} 2.56245u {vdd} 2.56255u 0
++ 2.62495u 0 2.62505u {vdd} 2.68745u {vdd} 2.68755u 0
++ 2.74995u 0 2.75005u {vdd} 2.81245u {vdd} 2.81255u 0
++ 2.87495u 0 2.87505u {vdd} 2.93745u {vdd} 2.93755u 0
++ 2.99995u 0 3.00005u {vdd} 3.21870u {vdd} 3.21880u 0
++ 3.99995u 0 4.00005u {vdd} 4.21870u {vdd} 4.21880u 0
++ 4.99995u 0 5.00005u {vdd} 5.21870u {vdd} 5.21880u 0
++ 5.99995u 0 6.00005u {vdd} 6.21870u {vdd} 6.21880u 0)
+rclk     clksrc clk    50
+xbuf     clk    0 0 vdd vdd  sample    sky130_fd_sc_hd__buf_4
+xinv     clk    0 0 vdd vdd  sample_b  sky130_fd_sc_hd__inv_4
+
+*---- device under test ------------------------------------------------------
+xs       vinp vinn topp topn sample sample_b vdd 0  sampler
+
+*---- arrays in their reset state --------------------------------------------
+xcdacp   topp vref 0 vref 0 vref 0 vref 0 vref 0 vref 0 vref 0 vref 0 vref 0  cdac
+xcdacn   topn vref 0 vref 0 vref 0 vref 0 vref 0 vref 0 vref 0 vref 0 vref 0  cdac
+
+*---- disabled preamplifier inputs -------------------------------------------
+xprep    vdd    topp   prsp   0      sky130_fd_pr__nfet_01v8
++ w=20   l=0.5  ad=5.8   as=5.8   pd=40.58 ps=40.58
+cprsp    prsp   0      20f
+xpren    vdd    topn   prsn   0      sky130_fd_pr__nfet_01v8
++ w=20   l=0.5  ad=5.8   as=5.8   pd=40.58 ps=40.58
+cprsn    prsn   0      20f
+
+.control
+set num_threads=1
+save vinp vinn topp topn sample sample_b vdd xs.boost
++ xs.xboost.kick xs.xboost.kick_b xs.xboost.aux
++ xs.xpair.xp.gate xs.xpair.xp.cbtop xs.xpair.xp.cbbot xs.xpair.xp.csrc
++ xs.xpair.xp.pgate xs.xpair.xp.gmid
++ xs.xpair.xn.gate xs.xpair.xn.cbtop xs.xpair.xn.cbbot xs.xpair.xn.csrc
++ xs.xpair.xn.pgate xs.xpair.xn.gmid
+tran 0.1n 7.01u 0 2n
+
+*---- levels at the end of each hold -----------------------------------------
+* Point 0 is the end of the reset hold, points 1 to 8 end the low halves of
+* the toggling, and points 9 to 12 end the holds of the four conversions.
+let trel = 2u
+let npoints = 13
+let boosts = vector(13)*0
+let caps = vector(13)*0
+let cycles = vector(13)*0
+let vcb = v(xs.xpair.xp.cbtop) - v(xs.xpair.xp.cbbot)
+let failures = 0
+let n = 0
+while n < npoints
+  if n = 0
+    let tcheck = trel - 1n
+    let cycles[n] = 0
+  else
+    if n < 9
+      let tcheck = trel + n*125n - 1n
+      let cycles[n] = 2*n
+    else
+      let tcheck = trel + (n - 7)*1u - 1n
+      let cycles[n] = 16 + 16*(n - 8)
+    end
+  end
+  let level = 99
+  meas tran level find v(xs.boost) at=$&tcheck
+  let across = 99
+  meas tran across find vcb at=$&tcheck
+  if level = 99 | across = 99
+    let failures = failures + 1
+  end
+  let boosts[n] = level
+  let caps[n] = across
+  let n = n + 1
+end
+
+*---- first point from which every later one is settled ----------------------
+let boostref = boosts[12]
+let capref = caps[12]
+let boostfirst = 0
+let capfirst = 0
+let n = 12
+while n >= 0
+  if boostfirst = 0 & abs(boosts[n] - boostref) > 50m
+    let boostfirst = n + 1
+  end
+  if capfirst = 0 & abs(caps[n] - capref) > 0.01*abs(capref)
+    let capfirst = n + 1
+  end
+  let n = n - 1
+end
+let settle_cycles = cycles[boostfirst]
+let cb_settle_cycles = cycles[capfirst]
+
+*---- device voltages over the whole run -------------------------------------
+let win = time ge 0
+let dall = vector(60)*0
+let side = 0
+while side < 2
+  let base = side*24
+  if side = 0
+    let vi = v(vinp)
+    let vo = v(topp)
+    let g  = v(xs.xpair.xp.gate)
+    let ct = v(xs.xpair.xp.cbtop)
+    let cb = v(xs.xpair.xp.cbbot)
+    let cs = v(xs.xpair.xp.csrc)
+    let pg = v(xs.xpair.xp.pgate)
+    let gm = v(xs.xpair.xp.gmid)
+  else
+    let vi = v(vinn)
+    let vo = v(topn)
+    let g  = v(xs.xpair.xn.gate)
+    let ct = v(xs.xpair.xn.cbtop)
+    let cb = v(xs.xpair.xn.cbbot)
+    let cs = v(xs.xpair.xn.csrc)
+    let pg = v(xs.xpair.xn.pgate)
+    let gm = v(xs.xpair.xn.gmid)
+  end
+  let bo = v(xs.boost)
+  let sa = v(sample)
+  let sb = v(sample_b)
+  let vd = v(vdd)
+  let dall[base+0]  = vecmax(abs(g - vi)*win)
+  let dall[base+1]  = vecmax(abs(g - vo)*win)
+  let dall[base+2]  = vecmax(abs(vi - vo)*win)
+  let dall[base+3]  = vecmax(abs(bo - vd)*win)
+  let dall[base+4]  = vecmax(abs(bo - ct)*win)
+  let dall[base+5]  = vecmax(abs(vd - ct)*win)
+  let dall[base+6]  = vecmax(abs(sb - cb)*win)
+  let dall[base+7]  = vecmax(abs(cb)*win)
+  let dall[base+8]  = vecmax(abs(vd - g)*win)
+  let dall[base+9]  = vecmax(abs(vd - gm)*win)
+  let dall[base+10] = vecmax(abs(g - gm)*win)
+  let dall[base+11] = vecmax(abs(sb - gm)*win)
+  let dall[base+12] = vecmax(abs(gm)*win)
+  let dall[base+13] = vecmax(abs(g - cb)*win)
+  let dall[base+14] = vecmax(abs(vi - cb)*win)
+  let dall[base+15] = vecmax(abs(pg - g)*win)
+  let dall[base+16] = vecmax(abs(pg - cs)*win)
+  let dall[base+17] = vecmax(abs(g - cs)*win)
+  let dall[base+18] = vecmax(abs(sa - pg)*win)
+  let dall[base+19] = vecmax(abs(pg - vd)*win)
+  let dall[base+20] = vecmax(abs(sa - cb)*win)
+  let dall[base+21] = vecmax(abs(sb - vd)*win)
+  let dall[base+22] = vecmax(abs(pg - cb)*win)
+  let dall[base+23] = vecmax(abs(sa - vi)*win)
+  let side = side + 1
+end
+let kk = v(xs.xboost.kick)
+let kb = v(xs.xboost.kick_b)
+let au = v(xs.xboost.aux)
+let bo = v(xs.boost)
+let vd = v(vdd)
+let dall[48] = vecmax(abs(kk)*win)
+let dall[49] = vecmax(abs(kk - vd)*win)
+let dall[50] = vecmax(abs(kb)*win)
+let dall[51] = vecmax(abs(kb - vd)*win)
+let dall[52] = vecmax(abs(au - vd)*win)
+let dall[53] = vecmax(abs(au - bo)*win)
+let dall[54] = vecmax(abs(bo - vd)*win)
+let dall[55] = vecmax(abs(v(sample))*win)
+let dall[56] = vecmax(abs(v(sample) - vd)*win)
+let dall[57] = vecmax(abs(v(sample_b))*win)
+let dall[58] = vecmax(abs(v(sample) - kk)*win)
+let dall[59] = vecmax(abs(v(sample_b) - kb)*win)
+let devmax = vecmax(dall)
+* device_v.txt keeps each pair's maximum, in the order above
+print dall > device_v.txt
+
+echo "settle_cycles = $&settle_cycles"
+echo "cb_settle_cycles = $&cb_settle_cycles"
+echo "boost_settled_v = $&boostref"
+echo "cb_settled_v = $&capref"
+echo "device_v_max = $&devmax"
+echo "measure_failures = $&failures"
+.endc
+.end
