@@ -76,7 +76,7 @@ cwq    q      0      5f
 cwqb   qb     0      5f
 
 .tran 0.5n 10.32u
-.save v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(valid) v(inp_src) v(inn_src) i(vdd) i(vrefs)
+.save v(vdd) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(valid) v(inp_src) v(inn_src) i(vdd) i(vrefs)
 
 *------------------------------------------------------------------------------
 * codes and power
