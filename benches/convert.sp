@@ -97,7 +97,7 @@ repeat 9
   let bit = 9
   repeat 10
     meas tran bitv find v(d$&bit) at=$&tread
-    if bitv > 0.5*vsupply[0]
+    if bitv gt 0.5*vsupply[0]
       let code = code + 2^bit
     end
     let bit = bit - 1
@@ -106,7 +106,7 @@ repeat 9
   meas tran vin_p find v(inp_src) at=$&tread
   meas tran vin_n find v(inn_src) at=$&tread
   let vin = vin_p - vin_n
-  let valid_high = valid_level > 0.5*vsupply[0]
+  let valid_high = valid_level gt 0.5*vsupply[0]
   echo "code$&k = $&code"
   echo "$&k $&vin $&code $&valid_high" >> codes.txt
   let k = k + 1
