@@ -4,11 +4,23 @@
 CONFIG  := signoff/fogsar.toml
 COSIM   := build/cosim/sar_ctrl_cosim.so
 RTL     := rtl/sar_ctrl_cosim.v rtl/sar_ctrl.sv
-PYTHON  ?= python3
+VENV    := build/venv
+BASE_PY := $(firstword $(wildcard /usr/bin/python3) python3)
 
-.PHONY: all cosim convert test signoff unitcap clean
+# Post scripts run as python3 from the venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-all: cosim
+.PHONY: all venv cosim convert test signoff unitcap clean
+
+all: venv cosim
+
+# Python environment
+venv: $(VENV)/.ready
+
+$(VENV)/.ready:
+	$(BASE_PY) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
+	touch $@
 
 # Controller for d_cosim
 cosim: $(COSIM)
@@ -20,17 +32,17 @@ $(COSIM): $(RTL)
 	test -f $(COSIM) || { cat build/cosim/vlnggen.log; exit 1; }
 
 # Eight DC inputs at the typical corner
-convert: cosim
+convert: venv cosim
 	signoff sim $(CONFIG) convert --corner tt
 
 # MIM unit mismatch at three sizes
-unitcap:
-	$(PYTHON) benches/gen_unitcap.py
+unitcap: venv
+	python3 benches/gen_unitcap.py
 	signoff sim $(CONFIG) unitcap --corner tt
 
 # Unit tests, then the whole sign-off
-test: cosim
-	$(PYTHON) -m pytest -q tests
+test: venv cosim
+	python3 -m pytest -q tests
 	signoff run $(CONFIG)
 
 clean:

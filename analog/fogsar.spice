@@ -16,15 +16,8 @@
 *------------------------------------------------------------------------------
 xbs    sample_in  vss vss vdd vdd sample     sky130_fd_sc_hd__buf_4
 xbsb   sample_in  vss vss vdd vdd sample_b   sky130_fd_sc_hd__inv_4
-cws    sample     vss 10f
-cwsb   sample_b   vss 10f
 
-* Enable rises two delay cells after sample falls, so the preamplifier wakes
-* only once both sampling switches are off; it still falls with sample.
-xds1   sample     vss vss vdd vdd sample_d1  sky130_fd_sc_hd__dlygate4sd3_1
-xds2   sample_d1  vss vss vdd vdd sample_d2  sky130_fd_sc_hd__dlygate4sd3_1
-xen    sample sample_d2 vss vss vdd vdd enable sky130_fd_sc_hd__nor2_1
-cwen   enable     vss 5f
+xwake  sample     enable vdd vss  wakeup
 
 *------------------------------------------------------------------------------
 * strobe and decision

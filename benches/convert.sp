@@ -2,6 +2,7 @@ Convert eight DC inputs with the whole converter at one corner
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/analog/sampler.spice
 .include $ROOT/analog/comparator.spice
+.include $ROOT/analog/wakeup.spice
 .include $ROOT/analog/fogsar.spice
 
 *------------------------------------------------------------------------------

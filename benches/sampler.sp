@@ -4,6 +4,8 @@ fogsar sampler: held-sample SFDR, 484.375 kHz at -1 dBFS
 *------------------------------------------------------------------------------
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/analog/sampler.spice
+.include $ROOT/analog/comparator.spice
+.include $ROOT/analog/wakeup.spice
 .option reltol=1e-5
 
 *---- supply and reference ---------------------------------------------------
@@ -32,17 +34,22 @@ xs       vinp vinn topp topn sample sample_b vdd 0  sampler
 xcdacp   topp vref 0 vref 0 vref 0 vref 0 vref 0 vref 0 vref 0 vref 0 vref 0  cdac
 xcdacn   topn vref 0 vref 0 vref 0 vref 0 vref 0 vref 0 vref 0 vref 0 vref 0  cdac
 
-*---- disabled preamplifier inputs -------------------------------------------
-xprep    vdd    topp   prsp   0      sky130_fd_pr__nfet_01v8
-+ w=20   l=0.5  ad=5.8   as=5.8   pd=40.58 ps=40.58
-cprsp    prsp   0      20f
-xpren    vdd    topn   prsn   0      sky130_fd_pr__nfet_01v8
-+ w=20   l=0.5  ad=5.8   as=5.8   pd=40.58 ps=40.58
-cprsn    prsn   0      20f
+*---- disabled comparator on the top plates ----------------------------------
+ibias    vdd    ibias  10u
+xcmp     topp topn 0 0 ibias q qb vdd 0  comparator
+cq       q      0      2f
+cqb      qb     0      2f
+
+*---- enable path, loaded like the preamplifier's enable ---------------------
+* Only its timing is read here. The comparator stays disabled, because an
+* awake preamplifier's Miller charge would move the floating top plates at
+* the 20 ns read-out without changing what is converted.
+xwake    sample enable vdd 0  wakeup
+cenable  enable 0      8f
 
 .control
 set num_threads=1
-save vinp vinn topp topn sample sample_b vdd xs.boost
+save vinp vinn topp topn sample sample_b enable vdd xs.boost
 + xs.xboost.kick xs.xboost.kick_b xs.xboost.aux
 + xs.xpair.xp.gate xs.xpair.xp.cbtop xs.xpair.xp.cbbot xs.xpair.xp.csrc
 + xs.xpair.xp.pgate xs.xpair.xp.gmid
@@ -63,6 +70,10 @@ let droop = 0
 let vgsmin = 10
 let risemin = 1
 let risemax = 0
+let lagmin = 1
+let halfvdd = 0.5*v(vdd)[0]
+let gateoffp = v(xs.xpair.xp.gate) - v(vinp) - 0.3
+let gateoffn = v(xs.xpair.xn.gate) - v(vinn) - 0.3
 let k = 2
 while k < 66
   let tedge = k*1u + 318.8n
@@ -108,6 +119,19 @@ while k < 66
   end
   let risemin = min(risemin, t90 - t10)
   let risemax = max(risemax, t90 - t10)
+
+  * enable must rise only after both gates are within 0.3 V of their inputs
+  let tbefore = tedge - 5n
+  let tenable = 0
+  meas tran tenable when v(enable)=$&halfvdd rise=1 td=$&tbefore
+  let toffp = 0
+  meas tran toffp when gateoffp=0 fall=1 td=$&tbefore
+  let toffn = 0
+  meas tran toffn when gateoffn=0 fall=1 td=$&tbefore
+  if tenable = 0 | toffp = 0 | toffn = 0
+    let failures = failures + 1
+  end
+  let lagmin = min(lagmin, tenable - max(toffp, toffn))
   let k = k + 1
 end
 
@@ -203,6 +227,8 @@ let rise_min_ns = risemin*1e9
 let rise_max_ns = risemax*1e9
 echo "gate_rise_min_ns = $&rise_min_ns"
 echo "gate_rise_max_ns = $&rise_max_ns"
+let enable_lag_ns = lagmin*1e9
+echo "enable_lag_ns = $&enable_lag_ns"
 echo "measure_failures = $&failures"
 .endc
 .end
