@@ -6,7 +6,7 @@
 * would give. c0 is the top plate (capm), c1 the metal3 bottom plate.
 .subckt cdac top bot8a bot8b bot7a bot7b bot6a bot6b bot5a bot5b bot4a bot4b
 + bot3a bot3b bot2a bot2b bot1a bot1b bot0 vss
-.param wu = 1.5  lu = 1.5
+.param wu = 1.5  lu = 1.5   ; 5.45 fF; matching allows 1 um, the top-plate parasitic sets 1.5 um
 
 * weight 256, halves of 128 units
 xc8a top bot8a sky130_fd_pr__cap_mim_m3_1 w={wu} l={lu} m=128 mult=128

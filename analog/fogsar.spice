@@ -14,22 +14,23 @@
 *------------------------------------------------------------------------------
 * sampling clock
 *------------------------------------------------------------------------------
-xbs    sample_in  vss vss vdd vdd sample     sky130_fd_sc_hd__buf_4
-xbsb   sample_in  vss vss vdd vdd sample_b   sky130_fd_sc_hd__inv_4
+xbs    sample_in  vss vss vdd vdd sample     sky130_fd_sc_hd__buf_4   ; both switches, pump and enable path
+xbsb   sample_in  vss vss vdd vdd sample_b   sky130_fd_sc_hd__inv_4   ; one stage, so sample_b leads sample slightly
 
 xwake  sample     enable vdd vss  wakeup
 
 *------------------------------------------------------------------------------
 * strobe and decision
 *------------------------------------------------------------------------------
-xbst   strobe_in  vss vss vdd vdd strobe     sky130_fd_sc_hd__buf_4
+xbst   strobe_in  vss vss vdd vdd strobe     sky130_fd_sc_hd__buf_4   ; latch tail and resets, sharp edge
 cwst   strobe     vss 5f
-xbq    q          vss vss vdd vdd q_out      sky130_fd_sc_hd__buf_1
+xbq    q          vss vss vdd vdd q_out      sky130_fd_sc_hd__buf_1   ; one gate load on each latch output
 xbqb   qb         vss vss vdd vdd qb_out     sky130_fd_sc_hd__buf_1
 
 *------------------------------------------------------------------------------
 * bottom-plate controls
 *------------------------------------------------------------------------------
+* Each buffer drives only the two small inverters of one switch, so buf_1.
 xbp8a  ctlp8a_in  vss vss vdd vdd ctlp8a   sky130_fd_sc_hd__buf_1
 xbp8b  ctlp8b_in  vss vss vdd vdd ctlp8b   sky130_fd_sc_hd__buf_1
 xbp7a  ctlp7a_in  vss vss vdd vdd ctlp7a   sky130_fd_sc_hd__buf_1
