@@ -83,7 +83,7 @@ tone, which is the worst case for this cross term.
 ---------
 
 The figures for N = 10 at 9.0 bits and 99% yield are listed below. They were
-made by ``.venv/bin/python -m fogsar.enob_yield``, and each count is over 1000
+made by ``build/venv/bin/python -m fogsar.enob_yield``, and each count is over 1000
 seeded instances of the behavioural model (16384 points, 7937 cycles,
 -1 dBFS). The noise terms are the ENOB budget at -1 dBFS (sampler harmonics
 0.22, comparator 0.10, settling and reference 0.10 and kT/C 0.035 LSB rms),
@@ -167,8 +167,9 @@ leverage, because the line moves towards it (0.82 e at 0.3 V).
 6 Tests
 -------
 
-The test suite is run by ``.venv/bin/python -m pytest -q tests`` and takes
-about 16 s on one core. It gives 86 passes and 2 expected failures.
+The test suite is run by ``build/venv/bin/python -m pytest -q tests`` and takes
+about 16 s on one core. The analysis and measurement cases give 86 passes and
+2 expected failures, and the post-script cases eight more passes.
 
 .. list-table:: Table 4. Expected failures
    :header-rows: 1
