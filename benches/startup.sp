@@ -4,6 +4,7 @@ fogsar startup: booster and bootstrap settling after reset
 *------------------------------------------------------------------------------
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/analog/sampler.spice
+.include $ROOT/analog/comparator.spice
 
 *---- supply and reference ---------------------------------------------------
 vdd      vdd    0      pwl(0 0 1u {vdd})
@@ -42,13 +43,11 @@ xs       vinp vinn topp topn sample sample_b vdd 0  sampler
 xcdacp   topp vref 0 vref 0 vref 0 vref 0 vref 0 vref 0 vref 0 vref 0 vref 0  cdac
 xcdacn   topn vref 0 vref 0 vref 0 vref 0 vref 0 vref 0 vref 0 vref 0 vref 0  cdac
 
-*---- disabled preamplifier inputs -------------------------------------------
-xprep    vdd    topp   prsp   0      sky130_fd_pr__nfet_01v8
-+ w=20   l=0.5  ad=5.8   as=5.8   pd=40.58 ps=40.58
-cprsp    prsp   0      20f
-xpren    vdd    topn   prsn   0      sky130_fd_pr__nfet_01v8
-+ w=20   l=0.5  ad=5.8   as=5.8   pd=40.58 ps=40.58
-cprsn    prsn   0      20f
+*---- disabled comparator on the top plates ----------------------------------
+ibias    vdd    ibias  10u
+xcmp     topp topn 0 0 ibias q qb vdd 0  comparator
+cq       q      0      2f
+cqb      qb     0      2f
 
 .control
 set num_threads=1
@@ -116,77 +115,7 @@ let cb_settle_cycles = cycles[capfirst]
 
 *---- device voltages over the whole run -------------------------------------
 let win = time ge 0
-let dall = vector(60)*0
-let side = 0
-while side < 2
-  let base = side*24
-  if side = 0
-    let vi = v(vinp)
-    let vo = v(topp)
-    let g  = v(xs.xpair.xp.gate)
-    let ct = v(xs.xpair.xp.cbtop)
-    let cb = v(xs.xpair.xp.cbbot)
-    let cs = v(xs.xpair.xp.csrc)
-    let pg = v(xs.xpair.xp.pgate)
-    let gm = v(xs.xpair.xp.gmid)
-  else
-    let vi = v(vinn)
-    let vo = v(topn)
-    let g  = v(xs.xpair.xn.gate)
-    let ct = v(xs.xpair.xn.cbtop)
-    let cb = v(xs.xpair.xn.cbbot)
-    let cs = v(xs.xpair.xn.csrc)
-    let pg = v(xs.xpair.xn.pgate)
-    let gm = v(xs.xpair.xn.gmid)
-  end
-  let bo = v(xs.boost)
-  let sa = v(sample)
-  let sb = v(sample_b)
-  let vd = v(vdd)
-  let dall[base+0]  = vecmax(abs(g - vi)*win)
-  let dall[base+1]  = vecmax(abs(g - vo)*win)
-  let dall[base+2]  = vecmax(abs(vi - vo)*win)
-  let dall[base+3]  = vecmax(abs(bo - vd)*win)
-  let dall[base+4]  = vecmax(abs(bo - ct)*win)
-  let dall[base+5]  = vecmax(abs(vd - ct)*win)
-  let dall[base+6]  = vecmax(abs(sb - cb)*win)
-  let dall[base+7]  = vecmax(abs(cb)*win)
-  let dall[base+8]  = vecmax(abs(vd - g)*win)
-  let dall[base+9]  = vecmax(abs(vd - gm)*win)
-  let dall[base+10] = vecmax(abs(g - gm)*win)
-  let dall[base+11] = vecmax(abs(sb - gm)*win)
-  let dall[base+12] = vecmax(abs(gm)*win)
-  let dall[base+13] = vecmax(abs(g - cb)*win)
-  let dall[base+14] = vecmax(abs(vi - cb)*win)
-  let dall[base+15] = vecmax(abs(pg - g)*win)
-  let dall[base+16] = vecmax(abs(pg - cs)*win)
-  let dall[base+17] = vecmax(abs(g - cs)*win)
-  let dall[base+18] = vecmax(abs(sa - pg)*win)
-  let dall[base+19] = vecmax(abs(pg - vd)*win)
-  let dall[base+20] = vecmax(abs(sa - cb)*win)
-  let dall[base+21] = vecmax(abs(sb - vd)*win)
-  let dall[base+22] = vecmax(abs(pg - cb)*win)
-  let dall[base+23] = vecmax(abs(sa - vi)*win)
-  let side = side + 1
-end
-let kk = v(xs.xboost.kick)
-let kb = v(xs.xboost.kick_b)
-let au = v(xs.xboost.aux)
-let bo = v(xs.boost)
-let vd = v(vdd)
-let dall[48] = vecmax(abs(kk)*win)
-let dall[49] = vecmax(abs(kk - vd)*win)
-let dall[50] = vecmax(abs(kb)*win)
-let dall[51] = vecmax(abs(kb - vd)*win)
-let dall[52] = vecmax(abs(au - vd)*win)
-let dall[53] = vecmax(abs(au - bo)*win)
-let dall[54] = vecmax(abs(bo - vd)*win)
-let dall[55] = vecmax(abs(v(sample))*win)
-let dall[56] = vecmax(abs(v(sample) - vd)*win)
-let dall[57] = vecmax(abs(v(sample_b))*win)
-let dall[58] = vecmax(abs(v(sample) - kk)*win)
-let dall[59] = vecmax(abs(v(sample_b) - kb)*win)
-let devmax = vecmax(dall)
+source $ROOT/benches/device_voltages.ctl
 * device_v.txt keeps each pair's maximum, in the order above
 print dall > device_v.txt
 

@@ -116,8 +116,9 @@ that covers it.
      - serious
      - Only the rise of enable is delayed, by two kit delay cells and a NOR,
        so the preamplifier wakes after both switches are off.
-     - convert at tt runs the real enable path; the sampler bench still
-       uses a disabled stand-in, listed as pending
+     - convert at tt runs the real enable path, and the sampler bench
+       times it (enable_lag_ns) while its read-out keeps the comparator
+       disabled, listed as pending
    * - R2
      - The start-up row allowed 16 cycles while the first conversion began
        after 8, and the first code after reset was not judged.
