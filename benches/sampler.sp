@@ -3,7 +3,10 @@ fogsar sampler: held-sample SFDR, 484.375 kHz at -1 dBFS
 * sampler.sp   held-sample spectrum and device voltages
 *------------------------------------------------------------------------------
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include $ROOT/analog/sampler.spice
+.include $ROOT/analog/clkboost.spice
+.include $ROOT/analog/cdac.spice
+.include $ROOT/analog/preamp.spice
+.include $ROOT/analog/latch.spice
 .include $ROOT/analog/comparator.spice
 .include $ROOT/analog/wakeup.spice
 .option reltol=1e-5
@@ -28,7 +31,14 @@ xbuf     clk    0 0 vdd vdd  sample    sky130_fd_sc_hd__buf_4
 xinv     clk    0 0 vdd vdd  sample_b  sky130_fd_sc_hd__inv_4
 
 *---- device under test ------------------------------------------------------
-xs       vinp vinn topp topn sample sample_b vdd 0  sampler
+* The pair and the booster sit at the deck's top level, so that probes into the
+* extracted pair are renamed with it. The wire loads are those of the sampler
+* parent.
+xpair    vinp vinn topp topn sample sample_b boost vdd 0  bootswitch_pair
+xboost   sample sample_b boost vdd 0                      clkboost
+cboost   boost     0   15f
+csample  sample    0   15f
+csampleb sample_b  0   15f
 
 *---- arrays in their reset state --------------------------------------------
 xcdacp   topp vref 0 vref 0 vref 0 vref 0 vref 0 vref 0 vref 0 vref 0 vref 0  cdac
@@ -49,20 +59,20 @@ cenable  enable 0      8f
 
 .control
 set num_threads=1
-save vinp vinn topp topn sample sample_b enable vdd xs.boost
-+ xs.xboost.kick xs.xboost.kick_b xs.xboost.aux
-+ xs.xpair.xp.gate xs.xpair.xp.cbtop xs.xpair.xp.cbbot xs.xpair.xp.csrc
-+ xs.xpair.xp.pgate xs.xpair.xp.gmid
-+ xs.xpair.xn.gate xs.xpair.xn.cbtop xs.xpair.xn.cbbot xs.xpair.xn.csrc
-+ xs.xpair.xn.pgate xs.xpair.xn.gmid
+save vinp vinn topp topn sample sample_b enable vdd boost
++ xboost.kick xboost.kick_b xboost.aux
++ xpair.xp.gate xpair.xp.cbtop xpair.xp.cbbot xpair.xp.csrc
++ xpair.xp.pgate xpair.xp.gmid
++ xpair.xn.gate xpair.xn.cbtop xpair.xn.cbbot xpair.xn.csrc
++ xpair.xn.pgate xpair.xn.gmid
 tran 0.1n 66.1u 0 2n
 
 *---- held samples, 20 ns after each sampling edge ---------------------------
 * Conversions 0 and 1 are dropped. A failed measure keeps its old value, so
 * each one is checked against a sentinel.
 let vdiff = v(topp) - v(topn)
-let vgsp = v(xs.xpair.xp.gate) - v(vinp)
-let vgsn = v(xs.xpair.xn.gate) - v(vinn)
+let vgsp = v(xpair.xp.gate) - v(vinp)
+let vgsn = v(xpair.xn.gate) - v(vinn)
 set held = held.txt
 shell rm -f $held
 let failures = 0
@@ -72,8 +82,8 @@ let risemin = 1
 let risemax = 0
 let lagmin = 1
 let halfvdd = 0.5*v(vdd)[0]
-let gateoffp = v(xs.xpair.xp.gate) - v(vinp) - 0.3
-let gateoffn = v(xs.xpair.xn.gate) - v(vinn) - 0.3
+let gateoffp = v(xpair.xp.gate) - v(vinp) - 0.3
+let gateoffn = v(xpair.xn.gate) - v(vinn) - 0.3
 let k = 2
 while k < 66
   let tedge = k*1u + 318.8n
@@ -107,13 +117,13 @@ while k < 66
   * gate rise, 10% to 90% of its track level
   let tstart = k*1u + 100n
   let gtop = 99
-  meas tran gtop find v(xs.xpair.xp.gate) at=$&ttrack
+  meas tran gtop find v(xpair.xp.gate) at=$&ttrack
   let g10 = 0.1*gtop
   let g90 = 0.9*gtop
   let t10 = 0
   let t90 = 0
-  meas tran t10 when v(xs.xpair.xp.gate)=$&g10 rise=1 td=$&tstart
-  meas tran t90 when v(xs.xpair.xp.gate)=$&g90 rise=1 td=$&tstart
+  meas tran t10 when v(xpair.xp.gate)=$&g10 rise=1 td=$&tstart
+  meas tran t90 when v(xpair.xp.gate)=$&g90 rise=1 td=$&tstart
   if gtop = 99 | t10 = 0 | t90 = 0
     let failures = failures + 1
   end
@@ -137,7 +147,7 @@ end
 
 *---- boost level in the last hold -------------------------------------------
 let boosthigh = 99
-meas tran boosthigh find v(xs.boost) at=66.018u
+meas tran boosthigh find v(boost) at=66.018u
 
 *---- device voltages --------------------------------------------------------
 * Every terminal pair of the switch, bootstrap and booster devices, from the

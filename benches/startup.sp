@@ -3,7 +3,10 @@ fogsar startup: booster and bootstrap settling after reset
 * startup.sp   booster settling from the release of reset
 *------------------------------------------------------------------------------
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include $ROOT/analog/sampler.spice
+.include $ROOT/analog/clkboost.spice
+.include $ROOT/analog/cdac.spice
+.include $ROOT/analog/preamp.spice
+.include $ROOT/analog/latch.spice
 .include $ROOT/analog/comparator.spice
 
 *---- supply and reference ---------------------------------------------------
@@ -37,7 +40,14 @@ xbuf     clk    0 0 vdd vdd  sample    sky130_fd_sc_hd__buf_4
 xinv     clk    0 0 vdd vdd  sample_b  sky130_fd_sc_hd__inv_4
 
 *---- device under test ------------------------------------------------------
-xs       vinp vinn topp topn sample sample_b vdd 0  sampler
+* The pair and the booster sit at the deck's top level, so that probes into the
+* extracted pair are renamed with it. The wire loads are those of the sampler
+* parent.
+xpair    vinp vinn topp topn sample sample_b boost vdd 0  bootswitch_pair
+xboost   sample sample_b boost vdd 0                      clkboost
+cboost   boost     0   15f
+csample  sample    0   15f
+csampleb sample_b  0   15f
 
 *---- arrays in their reset state --------------------------------------------
 xcdacp   topp vref 0 vref 0 vref 0 vref 0 vref 0 vref 0 vref 0 vref 0 vref 0  cdac
@@ -51,12 +61,12 @@ cqb      qb     0      2f
 
 .control
 set num_threads=1
-save vinp vinn topp topn sample sample_b vdd xs.boost
-+ xs.xboost.kick xs.xboost.kick_b xs.xboost.aux
-+ xs.xpair.xp.gate xs.xpair.xp.cbtop xs.xpair.xp.cbbot xs.xpair.xp.csrc
-+ xs.xpair.xp.pgate xs.xpair.xp.gmid
-+ xs.xpair.xn.gate xs.xpair.xn.cbtop xs.xpair.xn.cbbot xs.xpair.xn.csrc
-+ xs.xpair.xn.pgate xs.xpair.xn.gmid
+save vinp vinn topp topn sample sample_b vdd boost
++ xboost.kick xboost.kick_b xboost.aux
++ xpair.xp.gate xpair.xp.cbtop xpair.xp.cbbot xpair.xp.csrc
++ xpair.xp.pgate xpair.xp.gmid
++ xpair.xn.gate xpair.xn.cbtop xpair.xn.cbbot xpair.xn.csrc
++ xpair.xn.pgate xpair.xn.gmid
 tran 0.1n 7.01u 0 2n
 
 *---- levels at the end of each hold -----------------------------------------
@@ -67,7 +77,7 @@ let npoints = 13
 let boosts = vector(13)*0
 let caps = vector(13)*0
 let cycles = vector(13)*0
-let vcb = v(xs.xpair.xp.cbtop) - v(xs.xpair.xp.cbbot)
+let vcb = v(xpair.xp.cbtop) - v(xpair.xp.cbbot)
 let failures = 0
 let n = 0
 while n < npoints
@@ -84,7 +94,7 @@ while n < npoints
     end
   end
   let level = 99
-  meas tran level find v(xs.boost) at=$&tcheck
+  meas tran level find v(boost) at=$&tcheck
   let across = 99
   meas tran across find vcb at=$&tcheck
   if level = 99 | across = 99
