@@ -10,7 +10,7 @@ BASE_PY := $(firstword $(wildcard /usr/bin/python3) python3)
 # Post scripts run as python3 from the venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv cosim convert test signoff unitcap clean
+.PHONY: all venv cosim convert test signoff unitcap offset-corners crossings clean
 
 all: venv cosim
 
@@ -39,6 +39,31 @@ convert: venv cosim
 unitcap: venv
 	python3 benches/gen_unitcap.py
 	signoff sim $(CONFIG) unitcap --corner tt
+
+# Runs outside CI, recorded in the design notes
+JOBS     ?= 1
+CROSSING := startup sampler offset comparator_timing dac
+
+# Comparator offset sigma at the cold and hot extremes, 30 samples each
+offset-corners: venv
+	status=0; \
+	for corner in ss_cold ff_hot; do \
+	  signoff sim $(CONFIG) offset --corner $$corner --samples 30 -j $(JOBS) \
+	    --out build/offset-corners/$$corner || status=1; \
+	done; \
+	exit $$status
+
+# Each block's shortest bench where process, supply and passives cross. Every
+# corner is run even when one misses a row, and the target fails at the end.
+crossings: venv cosim
+	status=0; \
+	for corner in ss_cold_lowrc ss_hot_lowrc ff_hot_highrc; do \
+	  signoff sim benches/crossings.toml $(CROSSING) --corner $$corner -j $(JOBS) \
+	    --out build/crossings/$$corner || status=1; \
+	done; \
+	signoff sim $(CONFIG) $(CROSSING) --corner ff_hot --at vdd=1.62 -j $(JOBS) \
+	  --out build/crossings/ff_hot_1v62 || status=1; \
+	exit $$status
 
 # Unit tests, then the whole sign-off
 test: venv cosim
