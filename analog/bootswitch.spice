@@ -14,9 +14,6 @@ xmain    vin    gate   vout   vss    sky130_fd_pr__nfet_01v8
 *---- bootstrap capacitor ----------------------------------------------------
 * about 350 fF, ten times the gate node, so the boosted Vgs stays near 0.9 vdd
 xcb      cbtop  cbbot  sky130_fd_pr__cap_mim_m3_1 w=13 l=13
-* metal3 plate and wiring to substrate
-ccbbot   cbbot  vss    17f
-ccbtop   cbtop  vss    3f
 
 *---- hold: recharge Cb ------------------------------------------------------
 * gate at 2 vdd passes the full supply, then turns off as cbtop rises in track
@@ -60,8 +57,4 @@ xpgon    pgate  sample cbbot  vss    sky130_fd_pr__nfet_01v8
 + w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
 xpghold  pgate  gate   cbbot  vss    sky130_fd_pr__nfet_01v8
 + w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
-
-*---- wiring -----------------------------------------------------------------
-cgate    gate   vss    4f
-cpgate   pgate  vss    3f
 .ends bootswitch

@@ -1,0 +1,325 @@
+# ----------------------------------------------------------------------------
+# bootswitch_pair.py   draws the mirrored bootstrapped switch pair
+# ----------------------------------------------------------------------------
+import pathlib
+
+import klayout.db as db
+
+OUT = pathlib.Path("build/gds/bootswitch_pair.gds")
+
+# ----------------------------------------------------------------------------
+# Layers
+# ----------------------------------------------------------------------------
+LAYERS = {
+    "nwell":   (64, 20),
+    "diff":    (65, 20),
+    "tap":     (65, 44),
+    "poly":    (66, 20),
+    "polyres": (66, 13),
+    "licon":   (66, 44),
+    "li":      (67, 20),
+    "mcon":    (67, 44),
+    "met1":    (68, 20),
+    "via1":    (68, 44),
+    "met2":    (69, 20),
+    "via2":    (69, 44),
+    "met3":    (70, 20),
+    "via3":    (70, 44),
+    "met4":    (71, 20),
+    "rpm":     (86, 20),
+    "capm":    (89, 44),
+    "nsdm":    (93, 44),
+    "psdm":    (94, 20),
+    "npc":     (95, 20),
+}
+LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5)}
+
+# ----------------------------------------------------------------------------
+# Floorplan of one half, in um
+# ----------------------------------------------------------------------------
+# Devices sit in one row on y = 0, every terminal rises on metal1 to a
+# metal2 track of its net, and the capacitor and resistor sit above the
+# tracks. The half is mirrored about x = 0, where the shared tracks meet.
+SD        = 0.30      # source/drain strip beside each finger
+DEV_GAP   = 1.00      # diffusion to diffusion, gate pad included
+TRACK_Y0  = 3.60
+TRACK_PITCH = 0.60
+TRACK_W   = 0.30
+TRACKS = ["vin", "vout", "gate", "gmid", "pgate", "sample", "sample_b",
+          "boost", "vdd", "cbbot", "csrc", "cbtop"]
+SHARED = {"sample", "sample_b", "boost", "vdd"}
+RAIL_Y = (-0.90, -0.49)   # substrate and well tap rails
+
+# name      kind  w     l     fingers  drain   gate      source
+NMOS = [
+    ("xmain",   "n", 2.5,  0.15, 4, "vin",   "gate",     "vout"),
+    ("xinbot",  "n", 2.0,  0.15, 1, "vin",   "gate",     "cbbot"),
+    ("xinkick", "n", 0.5,  0.50, 1, "vin",   "sample",   "cbbot"),
+    ("xpghold", "n", 0.42, 0.15, 1, "pgate", "gate",     "cbbot"),
+    ("xpgon",   "n", 0.42, 0.15, 1, "pgate", "sample",   "cbbot"),
+    ("xbotrst", "n", 1.0,  0.15, 1, "cbbot", "sample_b", "vss"),
+    ("xgoff",   "n", 1.0,  0.15, 1, "gmid",  "sample_b", "vss"),
+    ("xgcas",   "n", 2.5,  0.15, 4, "gate",  "vdd",      "gmid"),
+    ("xcharge", "n", 1.0,  0.15, 1, "vdd",   "boost",    "cbtop"),
+]
+PMOS_VDD = [
+    ("xgpre",   "p", 0.42, 0.15, 1, "gmid",  "sample_b", "vdd"),
+    ("xpgup",   "p", 0.42, 0.15, 1, "pgate", "sample",   "vdd"),
+]
+PMOS_TOP = ("xtop", "p", 2.0, 0.15, 1, "gate", "pgate", "csrc")
+
+RES_SEGMENTS = 4          # res_high_po w=0.35 l=40 as four 10 um segments
+RES_W     = 0.35
+RES_SEG_L = 10.0
+RES_PITCH = 0.80
+RES_X     = 15.20
+RES_Y     = 13.00         # bottom of the lowest body
+CAP_SIDE  = 13.0          # cap_mim_m3_1 w=13 l=13
+CAP_X     = 1.20
+CAP_Y     = 12.00
+
+
+def track_y(net):
+    return TRACK_Y0 + TRACKS.index(net) * TRACK_PITCH
+
+
+def snap(value):
+    return round(value * 200) / 200
+
+
+class Half:
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+        self.index = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
+        self.drops = {net: [] for net in TRACKS}
+        self.reach = {net: [] for net in TRACKS}
+
+    # ---- primitives ---------------------------------------------------------
+    def box(self, layer, x0, y0, x1, y1):
+        self.cell.shapes(self.index[layer]).insert(
+            db.DBox(snap(min(x0, x1)), snap(min(y0, y1)),
+                    snap(max(x0, x1)), snap(max(y0, y1))))
+
+    def square(self, layer, xc, yc, side):
+        self.box(layer, xc - side / 2, yc - side / 2, xc + side / 2, yc + side / 2)
+
+    def strap(self, xc, y0, net):
+        # metal1 from y0 up to the net's track, via added with the tracks
+        self.box("met1", xc - 0.115, y0, xc + 0.115, track_y(net))
+        self.drops[net].append(xc)
+
+    def column(self, xc, y0, y1):
+        # licon, li and mcon column on a contacted strip, centred in y
+        count = max(1, int((y1 - y0 - 0.17) / 0.34) + 1)
+        span = count * 0.17 + (count - 1) * 0.17
+        first = snap(y0 + (y1 - y0 - span) / 2)
+        for k in range(count):
+            self.square("licon", xc, first + 0.085 + k * 0.34, 0.17)
+        li0, li1 = first - 0.08, first + span + 0.08
+        if li1 - li0 < 0.40:
+            middle = (li0 + li1) / 2
+            li0, li1 = middle - 0.20, middle + 0.20
+        self.box("li", xc - 0.085, li0, xc + 0.085, li1)
+        return li0, li1
+
+    def mcons(self, xc, y0, y1):
+        count = max(1, int((y1 - y0 - 0.17) / 0.36) + 1)
+        span = count * 0.17 + (count - 1) * 0.19
+        first = snap(y0 + (y1 - y0 - span) / 2)
+        for k in range(count):
+            self.square("mcon", xc, first + 0.085 + k * 0.36, 0.17)
+        return first - 0.06
+
+    # ---- transistor ---------------------------------------------------------
+    def mos(self, x, device, rail_net):
+        name, kind, w, l, fingers, drain, gate, source = device
+        pitch = SD + l
+        width = fingers * l + (fingers + 1) * SD
+        self.box("diff", x, 0, x + width, w)
+        bar0, bar1 = w + 0.20, w + 0.40
+        for k in range(fingers):
+            left = x + SD + k * pitch
+            self.box("poly", left, -0.13, left + l, bar1)
+
+        # gate bar and contact pad left of the diffusion
+        pad_x, pad_y = x - 0.265, bar0 + 0.165
+        self.box("poly", x - 0.43, bar0, x + SD + (fingers - 1) * pitch + l, bar1)
+        self.square("poly", pad_x, pad_y, 0.33)
+        self.square("licon", pad_x, pad_y, 0.17)
+        self.square("npc", pad_x, pad_y, 0.37)
+        self.square("li", pad_x, pad_y, 0.33)
+        self.square("mcon", pad_x, pad_y, 0.17)
+        self.strap(pad_x, pad_y - 0.145, gate)
+
+        # source and drain strips
+        for k in range(fingers + 1):
+            xc = x + k * pitch + SD / 2
+            net = drain if k % 2 == 0 else source
+            li0, li1 = self.column(xc, 0, w)
+            if net == rail_net:
+                self.box("li", xc - 0.085, RAIL_Y[1] - 0.1, xc + 0.085, li0 + 0.1)
+            if net != "vss":
+                self.strap(xc, self.mcons(xc, li0, li1), net)
+        return x + width
+
+    # ---- tap rail -----------------------------------------------------------
+    def rail(self, x0, x1, implant, metal=True):
+        y0, y1 = RAIL_Y
+        self.box("tap", x0, y0, x1, y1)
+        self.box(implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+        count = int((x1 - x0 - 0.24 - 0.17) / 0.34) + 1
+        for k in range(count):
+            self.square("licon", x0 + 0.205 + k * 0.34, (y0 + y1) / 2, 0.17)
+        # a rail on the centre line runs on into its mirror image
+        inset = 0.0 if x0 == 0.0 else 0.04
+        self.box("li", x0 + inset, y0 + 0.04, x1 - 0.04, y1 - 0.04)
+        if metal:
+            for k in range(int((x1 - x0 - 0.4) / 0.36) + 1):
+                self.square("mcon", x0 + 0.205 + k * 0.36, (y0 + y1) / 2, 0.17)
+            self.box("met1", x0, (y0 + y1) / 2 - 0.145, x1, (y0 + y1) / 2 + 0.145)
+
+    # ---- poly resistor ------------------------------------------------------
+    def resistor(self, x, y):
+        # Each head carries one 0.19 x 2.0 um licon slot, the only contact
+        # the high-ohmic poly allows.
+        tops, bottoms = [], []
+        for k in range(RES_SEGMENTS):
+            left = x + k * RES_PITCH
+            self.box("polyres", left, y, left + RES_W, y + RES_SEG_L)
+            self.box("poly", left, y - 2.1, left + RES_W, y + RES_SEG_L + 2.1)
+            for head in (y - 2.08, y + RES_SEG_L + 0.08):
+                self.box("licon", left + 0.08, head, left + 0.27, head + 2.0)
+            self.box("li", left, y - 2.16, left + RES_W, y)
+            self.box("li", left, y + RES_SEG_L, left + RES_W, y + RES_SEG_L + 2.16)
+            bottoms.append(left)
+            tops.append(left)
+        right = x + (RES_SEGMENTS - 1) * RES_PITCH + RES_W
+        self.box("psdm", x - 0.11, y - 2.21, right + 0.11, y + RES_SEG_L + 2.21)
+        self.box("npc", x - 0.095, y - 2.195, right + 0.095, y + RES_SEG_L + 2.195)
+        self.box("rpm", x - 0.29, y - 2.3, right + 0.29, y + RES_SEG_L + 2.3)
+
+        # series jumpers, top then bottom
+        for k in range(0, RES_SEGMENTS - 1, 2):
+            self.box("li", tops[k], y + RES_SEG_L + 1.0, tops[k + 1] + RES_W,
+                     y + RES_SEG_L + 1.5)
+        for k in range(1, RES_SEGMENTS - 1, 2):
+            self.box("li", bottoms[k], y - 1.5, bottoms[k + 1] + RES_W, y - 1.0)
+
+        # ends down to the tracks
+        for left, net in ((bottoms[0], "cbtop"), (bottoms[-1], "csrc")):
+            xc = left + RES_W / 2
+            for k in range(4):
+                self.square("mcon", xc, y - 0.3 - k * 0.36, 0.17)
+            self.box("met1", xc - 0.115, track_y(net), xc + 0.115, y - 0.155)
+            self.drops[net].append(xc)
+
+    # ---- MIM capacitor ------------------------------------------------------
+    def capacitor(self, x, y):
+        side = CAP_SIDE
+        self.box("capm", x, y, x + side, y + side)
+        self.box("met3", x - 0.14, y - 0.14, x + side + 0.14, y + side + 0.14)
+        self.box("met4", x + 0.2, y + 0.2, x + side - 0.2, y + side - 0.2)
+        steps = int((side - 1.0) / 1.0) + 1
+        for i in range(steps):
+            for j in range(steps):
+                self.square("via3", x + 0.5 + i * 1.0 + 0.1, y + 0.5 + j * 1.0 + 0.1, 0.2)
+
+        # bottom plate down to its track on metal3
+        yb = track_y("cbbot")
+        self.box("met3", x + 1.0, yb - 0.2, x + 5.0, y)
+        for k in range(8):
+            xc = x + 1.3 + k * 0.5
+            self.square("via2", xc, yb, 0.2)
+            self.reach["cbbot"].append(xc)
+
+        # top plate down to its track on metal4
+        yt = track_y("cbtop")
+        xs = x + 9.0
+        self.box("met4", xs - 0.4, yt - 0.3, xs + 0.4, y + 0.5)
+        self.square("via3", xs, yt, 0.2)
+        self.square("via2", xs, yt, 0.2)
+        self.box("met3", xs - 0.3, yt - 0.2, xs + 0.3, yt + 0.2)
+        self.reach["cbtop"].append(xs)
+
+    # ---- tracks -------------------------------------------------------------
+    def tracks(self):
+        for net, xs in self.drops.items():
+            ends = xs + self.reach[net]
+            y = track_y(net)
+            x0 = 0.0 if net in SHARED else min(ends) - 0.25
+            self.box("met2", x0, y - TRACK_W / 2, max(ends) + 0.25, y + TRACK_W / 2)
+            for xc in xs:
+                self.square("via1", xc, y, 0.15)
+                self.box("met1", xc - 0.13, y - 0.16, xc + 0.13, y + 0.16)
+
+    # ---- whole half ---------------------------------------------------------
+    def draw(self):
+        x = 0.80
+        for device in NMOS:
+            right = self.mos(x, device, "vss")
+            x = right + DEV_GAP
+        nmos_end = right
+        self.box("nsdm", 0.0, -0.125, nmos_end + 0.125, 2.625)
+        self.rail(0.0, nmos_end + 0.3, "psdm")
+
+        # vdd well: the sources reach the rail on li
+        well0 = nmos_end + 0.70
+        x = well0 + 0.70
+        first = x
+        for device in PMOS_VDD:
+            right = self.mos(x, device, "vdd")
+            x = right + DEV_GAP
+        self.box("psdm", first - 0.125, -0.125, right + 0.125, 0.545)
+        self.rail(well0 + 0.35, right + 0.2, "nsdm", metal=False)
+        well1 = right + 0.55
+        self.box("nwell", well0, RAIL_Y[0] - 0.3, well1, 1.2)
+
+        # cbtop well around the top switch, tapped on its right
+        well0 = well1 + 1.40
+        x = well0 + 0.70
+        right = self.mos(x, PMOS_TOP, None)
+        self.box("psdm", x - 0.125, -0.125, right + 0.125, PMOS_TOP[2] + 0.125)
+        tap_x = right + 0.55
+        self.rail(well0 + 0.35, tap_x + 0.3, "nsdm", metal=False)
+        self.square("mcon", tap_x, sum(RAIL_Y) / 2, 0.17)
+        self.strap(tap_x, sum(RAIL_Y) / 2 - 0.145, "cbtop")
+        self.box("nwell", well0, RAIL_Y[0] - 0.3, tap_x + 0.65, PMOS_TOP[2] + 0.8)
+
+        self.capacitor(CAP_X, CAP_Y)
+        self.resistor(RES_X, RES_Y)
+        self.tracks()
+
+
+# ----------------------------------------------------------------------------
+# Pair
+# ----------------------------------------------------------------------------
+layout = db.Layout()
+layout.dbu = 0.001
+half_cell = layout.create_cell("bootswitch_half")
+Half(layout, half_cell).draw()
+
+top = layout.create_cell("bootswitch_pair")
+top.insert(db.DCellInstArray(half_cell.cell_index(), db.DTrans(db.DTrans.R0, 0, 0)))
+top.insert(db.DCellInstArray(half_cell.cell_index(), db.DTrans(db.DTrans.M90, 0, 0)))
+top.flatten(True)
+layout.cleanup()
+
+# ports: xp on the right, xn on the left
+ports = [
+    ("vinp", "met2", 1.5, track_y("vin")),
+    ("vinn", "met2", -1.5, track_y("vin")),
+    ("topp", "met2", 1.5, track_y("vout")),
+    ("topn", "met2", -1.5, track_y("vout")),
+    ("sample", "met2", 0.5, track_y("sample")),
+    ("sample_b", "met2", 0.5, track_y("sample_b")),
+    ("boost", "met2", 0.5, track_y("boost")),
+    ("vdd", "met2", 0.5, track_y("vdd")),
+    ("vss", "met1", 0.5, sum(RAIL_Y) / 2),
+]
+for text, layer, x, y in ports:
+    top.shapes(layout.layer(*LABELS[layer])).insert(db.DText(text, db.DTrans(x, y)))
+
+OUT.parent.mkdir(parents=True, exist_ok=True)
+layout.write(str(OUT))
+print(f"wrote {OUT}")
