@@ -1,7 +1,8 @@
 * device_voltages.ctl   sampler device voltages over a window
 * Sourced by the sampler and startup benches after they set win, a 0/1
-* vector over time. devmax is the largest terminal-pair magnitude of the
-* switch, bootstrap and booster devices.
+* vector over time, and the pair's inner nodes as vectors (gate_p, cbtop_p,
+* cbbot_p, csrc_p, pgate_p, gmid_p and the same with _n). devmax is the
+* largest terminal-pair magnitude of the switch, bootstrap and booster devices.
 .control
 let dall = vector(60)*0
 let side = 0
@@ -10,21 +11,21 @@ while side < 2
   if side = 0
     let vi = v(vinp)
     let vo = v(topp)
-    let g  = v(xpair.xp.gate)
-    let ct = v(xpair.xp.cbtop)
-    let cb = v(xpair.xp.cbbot)
-    let cs = v(xpair.xp.csrc)
-    let pg = v(xpair.xp.pgate)
-    let gm = v(xpair.xp.gmid)
+    let g  = gate_p
+    let ct = cbtop_p
+    let cb = cbbot_p
+    let cs = csrc_p
+    let pg = pgate_p
+    let gm = gmid_p
   else
     let vi = v(vinn)
     let vo = v(topn)
-    let g  = v(xpair.xn.gate)
-    let ct = v(xpair.xn.cbtop)
-    let cb = v(xpair.xn.cbbot)
-    let cs = v(xpair.xn.csrc)
-    let pg = v(xpair.xn.pgate)
-    let gm = v(xpair.xn.gmid)
+    let g  = gate_n
+    let ct = cbtop_n
+    let cb = cbbot_n
+    let cs = csrc_n
+    let pg = pgate_n
+    let gm = gmid_n
   end
   let bo = v(boost)
   let sa = v(sample)

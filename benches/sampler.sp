@@ -154,6 +154,20 @@ meas tran boosthigh find v(boost) at=66.018u
 * end of the dropped conversions, since the deck starts from a DC point that
 * the booster never sees after its start-up toggling.
 let win = time ge 2u
+* The sourced file is not renamed with the deck when the pair is extracted, so
+* the inner nodes of the pair are handed to it as vectors.
+let gate_p  = v(xpair.xp.gate)
+let cbtop_p = v(xpair.xp.cbtop)
+let cbbot_p = v(xpair.xp.cbbot)
+let csrc_p  = v(xpair.xp.csrc)
+let pgate_p = v(xpair.xp.pgate)
+let gmid_p  = v(xpair.xp.gmid)
+let gate_n  = v(xpair.xn.gate)
+let cbtop_n = v(xpair.xn.cbtop)
+let cbbot_n = v(xpair.xn.cbbot)
+let csrc_n  = v(xpair.xn.csrc)
+let pgate_n = v(xpair.xn.pgate)
+let gmid_n  = v(xpair.xn.gmid)
 source $ROOT/benches/device_voltages.ctl
 * device_v.txt keeps each pair's maximum, in the order above
 print dall > device_v.txt

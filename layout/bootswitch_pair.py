@@ -45,8 +45,8 @@ DEV_GAP   = 1.00      # diffusion to diffusion, gate pad included
 TRACK_Y0  = 3.60
 TRACK_PITCH = 0.60
 TRACK_W   = 0.30
-TRACKS = ["vin", "vout", "gate", "gmid", "pgate", "sample", "sample_b",
-          "boost", "vdd", "cbbot", "csrc", "cbtop"]
+TRACKS = ["vin", "vout", "gate", "gmid", "pgate", "vdd", "sample",
+          "sample_b", "boost", "csrc", "cbbot", "cbtop"]
 SHARED = {"sample", "sample_b", "boost", "vdd"}
 RAIL_Y = (-0.90, -0.49)   # substrate and well tap rails
 
