@@ -2,15 +2,17 @@
 # Makefile   fogsar build, benches and tests
 # ----------------------------------------------------------------------------
 CONFIG  := signoff/fogsar.toml
+PAIR    := signoff/bootswitch_pair.toml
 COSIM   := build/cosim/sar_ctrl_cosim.so
 RTL     := rtl/sar_ctrl_cosim.v rtl/sar_ctrl.sv
 VENV    := build/venv
 BASE_PY := $(firstword $(wildcard /usr/bin/python3) python3)
+PYTHON_EXE ?= /opt/eda/bin/python3
 
 # Post scripts run as python3 from the venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv cosim convert test signoff unitcap offset-corners crossings clean
+.PHONY: all venv cosim layout picture convert test signoff unitcap offset-corners crossings clean
 
 all: venv cosim
 
@@ -30,6 +32,14 @@ $(COSIM): $(RTL)
 	cd build/cosim && ngspice vlnggen $(addprefix ../../,$(RTL)) > vlnggen.log 2>&1 \
 	  || { cat vlnggen.log; exit 1; }
 	test -f $(COSIM) || { cat build/cosim/vlnggen.log; exit 1; }
+
+# Switch pair, drawn by its script with KLayout's Python. Always rerun, so a
+# patched copy of the script is never shadowed by an older GDS.
+layout:
+	$(PYTHON_EXE) layout/bootswitch_pair.py
+
+picture: layout
+	$(PYTHON_EXE) layout/plot_layout.py
 
 # Eight DC inputs at the typical corner
 convert: venv cosim
@@ -65,10 +75,14 @@ crossings: venv cosim
 	  --out build/crossings/ff_hot_1v62 || status=1; \
 	exit $$status
 
-# Unit tests, then the whole sign-off
-test: venv cosim
+# Unit tests, then the whole sign-off of both configurations
+test: venv cosim layout
 	python3 -m pytest -q tests
-	signoff run $(CONFIG)
+	status=0; \
+	for config in $(CONFIG) $(PAIR); do \
+	  signoff run $$config || status=1; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build
