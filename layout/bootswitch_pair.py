@@ -45,18 +45,26 @@ DEV_GAP   = 1.00      # diffusion to diffusion, gate pad included
 TRACK_Y0  = 3.60
 TRACK_PITCH = 0.60
 TRACK_W   = 0.30
-TRACKS = ["vin", "vout", "gate", "gmid", "pgate", "vdd", "sample",
-          "sample_b", "boost", "csrc", "cbbot", "cbtop"]
+TRACKS = ["vin", "gate", "gmid", "pgate", "vdd", "sample", "sample_b",
+          "boost", "csrc", "cbbot", "cbtop"]
+# The output leaves the main switch downwards, under the tap rail, so that
+# its straps run beside the input straps only over the diffusion. The
+# input-to-output coupling feeds the moving input through onto the held
+# sample.
+BELOW = {"vout": -1.60}
 SHARED = {"sample", "sample_b", "boost", "vdd"}
 RAIL_Y = (-0.90, -0.49)   # substrate and well tap rails
 
+# The strip beside the gate pad takes the drain, except on the three pgate
+# devices, where pgate takes the far strip to keep it off the sample and gate
+# straps, whose edges otherwise kick pgate above the device limit.
 # name      kind  w     l     fingers  drain   gate      source
 NMOS = [
     ("xmain",   "n", 2.5,  0.15, 4, "vin",   "gate",     "vout"),
     ("xinbot",  "n", 2.0,  0.15, 1, "vin",   "gate",     "cbbot"),
     ("xinkick", "n", 0.5,  0.50, 1, "vin",   "sample",   "cbbot"),
-    ("xpghold", "n", 0.42, 0.15, 1, "pgate", "gate",     "cbbot"),
-    ("xpgon",   "n", 0.42, 0.15, 1, "pgate", "sample",   "cbbot"),
+    ("xpghold", "n", 0.42, 0.15, 1, "cbbot", "gate",     "pgate"),
+    ("xpgon",   "n", 0.42, 0.15, 1, "cbbot", "sample",   "pgate"),
     ("xbotrst", "n", 1.0,  0.15, 1, "cbbot", "sample_b", "vss"),
     ("xgoff",   "n", 1.0,  0.15, 1, "gmid",  "sample_b", "vss"),
     ("xgcas",   "n", 2.5,  0.15, 4, "gate",  "vdd",      "gmid"),
@@ -64,8 +72,10 @@ NMOS = [
 ]
 PMOS_VDD = [
     ("xgpre",   "p", 0.42, 0.15, 1, "gmid",  "sample_b", "vdd"),
-    ("xpgup",   "p", 0.42, 0.15, 1, "pgate", "sample",   "vdd"),
+    ("xpgup",   "p", 0.42, 0.15, 1, "vdd",   "sample",   "pgate"),
 ]
+# wider strips on the main switch, for the same reason
+WIDE_STRIPS = {"xmain": 0.60}
 PMOS_TOP = ("xtop", "p", 2.0, 0.15, 1, "gate", "pgate", "csrc")
 
 RES_SEGMENTS = 4          # res_high_po w=0.35 l=40 as four 10 um segments
@@ -80,6 +90,8 @@ CAP_Y     = 12.00
 
 
 def track_y(net):
+    if net in BELOW:
+        return BELOW[net]
     return TRACK_Y0 + TRACKS.index(net) * TRACK_PITCH
 
 
@@ -92,8 +104,9 @@ class Half:
         self.layout = layout
         self.cell = cell
         self.index = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
-        self.drops = {net: [] for net in TRACKS}
-        self.reach = {net: [] for net in TRACKS}
+        self.drops = {net: [] for net in TRACKS + list(BELOW)}
+        self.reach = {net: [] for net in TRACKS + list(BELOW)}
+        self.crossings = []
 
     # ---- primitives ---------------------------------------------------------
     def box(self, layer, x0, y0, x1, y1):
@@ -105,7 +118,7 @@ class Half:
         self.box(layer, xc - side / 2, yc - side / 2, xc + side / 2, yc + side / 2)
 
     def strap(self, xc, y0, net):
-        # metal1 from y0 up to the net's track, via added with the tracks
+        # metal1 from y0 to the net's track, via added with the tracks
         self.box("met1", xc - 0.115, y0, xc + 0.115, track_y(net))
         self.drops[net].append(xc)
 
@@ -129,22 +142,23 @@ class Half:
         first = snap(y0 + (y1 - y0 - span) / 2)
         for k in range(count):
             self.square("mcon", xc, first + 0.085 + k * 0.36, 0.17)
-        return first - 0.06
+        return first - 0.06, first + span + 0.06
 
     # ---- transistor ---------------------------------------------------------
     def mos(self, x, device, rail_net):
         name, kind, w, l, fingers, drain, gate, source = device
-        pitch = SD + l
-        width = fingers * l + (fingers + 1) * SD
+        sd = WIDE_STRIPS.get(name, SD)
+        pitch = sd + l
+        width = fingers * l + (fingers + 1) * sd
         self.box("diff", x, 0, x + width, w)
         bar0, bar1 = w + 0.20, w + 0.40
         for k in range(fingers):
-            left = x + SD + k * pitch
+            left = x + sd + k * pitch
             self.box("poly", left, -0.13, left + l, bar1)
 
         # gate bar and contact pad left of the diffusion
         pad_x, pad_y = x - 0.265, bar0 + 0.165
-        self.box("poly", x - 0.43, bar0, x + SD + (fingers - 1) * pitch + l, bar1)
+        self.box("poly", x - 0.43, bar0, x + sd + (fingers - 1) * pitch + l, bar1)
         self.square("poly", pad_x, pad_y, 0.33)
         self.square("licon", pad_x, pad_y, 0.17)
         self.square("npc", pad_x, pad_y, 0.37)
@@ -154,13 +168,17 @@ class Half:
 
         # source and drain strips
         for k in range(fingers + 1):
-            xc = x + k * pitch + SD / 2
+            xc = x + k * pitch + sd / 2
             net = drain if k % 2 == 0 else source
             li0, li1 = self.column(xc, 0, w)
             if net == rail_net:
                 self.box("li", xc - 0.085, RAIL_Y[1] - 0.1, xc + 0.085, li0 + 0.1)
-            if net != "vss":
-                self.strap(xc, self.mcons(xc, li0, li1), net)
+            bottom, top = self.mcons(xc, li0, li1) if net != "vss" else (0, 0)
+            if net in BELOW:
+                self.strap(xc, top, net)
+                self.crossings.append(xc)
+            elif net != "vss":
+                self.strap(xc, bottom, net)
         return x + width
 
     # ---- tap rail -----------------------------------------------------------
@@ -175,9 +193,17 @@ class Half:
         inset = 0.0 if x0 == 0.0 else 0.04
         self.box("li", x0 + inset, y0 + 0.04, x1 - 0.04, y1 - 0.04)
         if metal:
+            # metal1 and its mcons stop where an output strap crosses
+            ym = (y0 + y1) / 2
             for k in range(int((x1 - x0 - 0.4) / 0.36) + 1):
-                self.square("mcon", x0 + 0.205 + k * 0.36, (y0 + y1) / 2, 0.17)
-            self.box("met1", x0, (y0 + y1) / 2 - 0.145, x1, (y0 + y1) / 2 + 0.145)
+                xc = x0 + 0.205 + k * 0.36
+                if all(abs(xc - cross) > 0.55 for cross in self.crossings):
+                    self.square("mcon", xc, ym, 0.17)
+            start = x0
+            for cross in sorted(self.crossings) + [x1 + 0.4]:
+                if cross - 0.4 > start:
+                    self.box("met1", start, ym - 0.145, min(cross - 0.4, x1), ym + 0.145)
+                start = cross + 0.4
 
     # ---- poly resistor ------------------------------------------------------
     def resistor(self, x, y):
@@ -297,7 +323,8 @@ class Half:
 layout = db.Layout()
 layout.dbu = 0.001
 half_cell = layout.create_cell("bootswitch_half")
-Half(layout, half_cell).draw()
+half = Half(layout, half_cell)
+half.draw()
 
 top = layout.create_cell("bootswitch_pair")
 top.insert(db.DCellInstArray(half_cell.cell_index(), db.DTrans(db.DTrans.R0, 0, 0)))
@@ -307,10 +334,10 @@ layout.cleanup()
 
 # ports: xp on the right, xn on the left
 ports = [
-    ("vinp", "met2", 1.5, track_y("vin")),
-    ("vinn", "met2", -1.5, track_y("vin")),
-    ("topp", "met2", 1.5, track_y("vout")),
-    ("topn", "met2", -1.5, track_y("vout")),
+    ("vinp", "met2", half.drops["vin"][0], track_y("vin")),
+    ("vinn", "met2", -half.drops["vin"][0], track_y("vin")),
+    ("topp", "met2", half.drops["vout"][0], track_y("vout")),
+    ("topn", "met2", -half.drops["vout"][0], track_y("vout")),
     ("sample", "met2", 0.5, track_y("sample")),
     ("sample_b", "met2", 0.5, track_y("sample_b")),
     ("boost", "met2", 0.5, track_y("boost")),
