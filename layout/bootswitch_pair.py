@@ -45,8 +45,8 @@ DEV_GAP   = 1.00      # diffusion to diffusion, gate pad included
 TRACK_Y0  = 3.60
 TRACK_PITCH = 0.60
 TRACK_W   = 0.30
-TRACKS = ["vin", "gate", "gmid", "pgate", "vdd", "sample", "sample_b",
-          "boost", "csrc", "cbbot", "cbtop"]
+TRACKS = ["gate", "vin", "gmid", "vdd", "pgate", "cbbot", "csrc", "cbtop",
+          "sample_b", "sample", "boost"]
 # The output leaves the main switch downwards, under the tap rail, so that
 # its straps run beside the input straps only over the diffusion. The
 # input-to-output coupling feeds the moving input through onto the held
@@ -75,7 +75,7 @@ PMOS_VDD = [
     ("xpgup",   "p", 0.42, 0.15, 1, "vdd",   "sample",   "pgate"),
 ]
 # wider strips on the main switch, for the same reason
-WIDE_STRIPS = {"xmain": 0.60}
+WIDE_STRIPS = {"xmain": 0.60, "xgcas": 0.60}
 PMOS_TOP = ("xtop", "p", 2.0, 0.15, 1, "gate", "pgate", "csrc")
 
 RES_SEGMENTS = 4          # res_high_po w=0.35 l=40 as four 10 um segments
