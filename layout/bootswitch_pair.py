@@ -32,7 +32,7 @@ LAYERS = {
     "psdm":    (94, 20),
     "npc":     (95, 20),
 }
-LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5)}
+LABELS = {"met1": (68, 5), "met2": (69, 5)}
 
 # ----------------------------------------------------------------------------
 # Floorplan of one half, in um
@@ -40,53 +40,57 @@ LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5)}
 # Devices sit in one row on y = 0, every terminal rises on metal1 to a
 # metal2 track of its net, and the capacitor and resistor sit above the
 # tracks. The half is mirrored about x = 0, where the shared tracks meet.
-SD        = 0.30      # source/drain strip beside each finger
-DEV_GAP   = 1.00      # diffusion to diffusion, gate pad included
-TRACK_Y0  = 3.60
+SD          = 0.30    # source/drain strip beside each finger
+DEV_GAP     = 1.00    # diffusion to diffusion, gate pad included
+TRACK_Y0    = 3.60
 TRACK_PITCH = 0.60
-TRACK_W   = 0.30
+TRACK_W     = 0.30
+RAIL_Y      = (-0.90, -0.49)    # substrate and well tap rails
+
+# Track order, bottom up. The quiet input and supply tracks keep the clock
+# edges off gmid and pgate, which sit near the device limit.
 TRACKS = ["gate", "vin", "gmid", "vdd", "pgate", "cbbot", "csrc", "cbtop",
           "sample_b", "sample", "boost"]
-# The output leaves the main switch downwards, under the tap rail, so that
-# its straps run beside the input straps only over the diffusion. The
-# input-to-output coupling feeds the moving input through onto the held
-# sample.
-BELOW = {"vout": -1.60}
 SHARED = {"sample", "sample_b", "boost", "vdd"}
-RAIL_Y = (-0.90, -0.49)   # substrate and well tap rails
+
+# Input-to-output coupling on the main switch feeds the moving input onto
+# the held sample, and drain-to-source coupling on the cascode kicks gmid
+# when the gate rises. Both get wider strips, and the output leaves the main
+# switch downwards to a track under the tap rail, so that its straps run
+# beside the input straps only over the diffusion.
+WIDE_STRIPS = {"xmain": 0.60, "xgcas": 0.60}
+BELOW       = {"vout": -1.60}
 
 # The strip beside the gate pad takes the drain, except on the three pgate
 # devices, where pgate takes the far strip to keep it off the sample and gate
 # straps, whose edges otherwise kick pgate above the device limit.
-# name      kind  w     l     fingers  drain   gate      source
+# name        w     l     fingers  drain    gate        source
 NMOS = [
-    ("xmain",   "n", 2.5,  0.15, 4, "vin",   "gate",     "vout"),
-    ("xinbot",  "n", 2.0,  0.15, 1, "vin",   "gate",     "cbbot"),
-    ("xinkick", "n", 0.5,  0.50, 1, "vin",   "sample",   "cbbot"),
-    ("xpghold", "n", 0.42, 0.15, 1, "cbbot", "gate",     "pgate"),
-    ("xpgon",   "n", 0.42, 0.15, 1, "cbbot", "sample",   "pgate"),
-    ("xbotrst", "n", 1.0,  0.15, 1, "cbbot", "sample_b", "vss"),
-    ("xgoff",   "n", 1.0,  0.15, 1, "gmid",  "sample_b", "vss"),
-    ("xgcas",   "n", 2.5,  0.15, 4, "gate",  "vdd",      "gmid"),
-    ("xcharge", "n", 1.0,  0.15, 1, "vdd",   "boost",    "cbtop"),
+    ("xmain",   2.5,  0.15, 4,       "vin",   "gate",     "vout"),
+    ("xinbot",  2.0,  0.15, 1,       "vin",   "gate",     "cbbot"),
+    ("xinkick", 0.5,  0.50, 1,       "vin",   "sample",   "cbbot"),
+    ("xpghold", 0.42, 0.15, 1,       "cbbot", "gate",     "pgate"),
+    ("xpgon",   0.42, 0.15, 1,       "cbbot", "sample",   "pgate"),
+    ("xbotrst", 1.0,  0.15, 1,       "cbbot", "sample_b", "vss"),
+    ("xgoff",   1.0,  0.15, 1,       "gmid",  "sample_b", "vss"),
+    ("xgcas",   2.5,  0.15, 4,       "gate",  "vdd",      "gmid"),
+    ("xcharge", 1.0,  0.15, 1,       "vdd",   "boost",    "cbtop"),
 ]
 PMOS_VDD = [
-    ("xgpre",   "p", 0.42, 0.15, 1, "gmid",  "sample_b", "vdd"),
-    ("xpgup",   "p", 0.42, 0.15, 1, "vdd",   "sample",   "pgate"),
+    ("xgpre",   0.42, 0.15, 1,       "gmid",  "sample_b", "vdd"),
+    ("xpgup",   0.42, 0.15, 1,       "vdd",   "sample",   "pgate"),
 ]
-# wider strips on the main switch, for the same reason
-WIDE_STRIPS = {"xmain": 0.60, "xgcas": 0.60}
-PMOS_TOP = ("xtop", "p", 2.0, 0.15, 1, "gate", "pgate", "csrc")
+PMOS_TOP = ("xtop", 2.0,  0.15, 1,       "gate",  "pgate",    "csrc")
 
-RES_SEGMENTS = 4          # res_high_po w=0.35 l=40 as four 10 um segments
-RES_W     = 0.35
-RES_SEG_L = 10.0
-RES_PITCH = 0.80
-RES_X     = 15.20
-RES_Y     = 13.00         # bottom of the lowest body
-CAP_SIDE  = 13.0          # cap_mim_m3_1 w=13 l=13
-CAP_X     = 1.20
-CAP_Y     = 12.00
+RES_SEGMENTS = 4        # res_high_po w=0.35 l=40 as four 10 um segments
+RES_W        = 0.35
+RES_SEG_L    = 10.0
+RES_PITCH    = 0.80
+RES_X        = 15.20
+RES_Y        = 13.00    # bottom of the lowest body
+CAP_SIDE     = 13.0     # cap_mim_m3_1 w=13 l=13
+CAP_X        = 1.20
+CAP_Y        = 12.00
 
 
 def track_y(net):
@@ -101,7 +105,6 @@ def snap(value):
 
 class Half:
     def __init__(self, layout, cell):
-        self.layout = layout
         self.cell = cell
         self.index = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
         self.drops = {net: [] for net in TRACKS + list(BELOW)}
@@ -146,7 +149,7 @@ class Half:
 
     # ---- transistor ---------------------------------------------------------
     def mos(self, x, device, rail_net):
-        name, kind, w, l, fingers, drain, gate, source = device
+        name, w, l, fingers, drain, gate, source = device
         sd = WIDE_STRIPS.get(name, SD)
         pitch = sd + l
         width = fingers * l + (fingers + 1) * sd
@@ -209,7 +212,7 @@ class Half:
     def resistor(self, x, y):
         # Each head carries one 0.19 x 2.0 um licon slot, the only contact
         # the high-ohmic poly allows.
-        tops, bottoms = [], []
+        lefts = []
         for k in range(RES_SEGMENTS):
             left = x + k * RES_PITCH
             self.box("polyres", left, y, left + RES_W, y + RES_SEG_L)
@@ -218,8 +221,7 @@ class Half:
                 self.box("licon", left + 0.08, head, left + 0.27, head + 2.0)
             self.box("li", left, y - 2.16, left + RES_W, y)
             self.box("li", left, y + RES_SEG_L, left + RES_W, y + RES_SEG_L + 2.16)
-            bottoms.append(left)
-            tops.append(left)
+            lefts.append(left)
         right = x + (RES_SEGMENTS - 1) * RES_PITCH + RES_W
         self.box("psdm", x - 0.11, y - 2.21, right + 0.11, y + RES_SEG_L + 2.21)
         self.box("npc", x - 0.095, y - 2.195, right + 0.095, y + RES_SEG_L + 2.195)
@@ -227,13 +229,13 @@ class Half:
 
         # series jumpers, top then bottom
         for k in range(0, RES_SEGMENTS - 1, 2):
-            self.box("li", tops[k], y + RES_SEG_L + 1.0, tops[k + 1] + RES_W,
+            self.box("li", lefts[k], y + RES_SEG_L + 1.0, lefts[k + 1] + RES_W,
                      y + RES_SEG_L + 1.5)
         for k in range(1, RES_SEGMENTS - 1, 2):
-            self.box("li", bottoms[k], y - 1.5, bottoms[k + 1] + RES_W, y - 1.0)
+            self.box("li", lefts[k], y - 1.5, lefts[k + 1] + RES_W, y - 1.0)
 
         # ends down to the tracks
-        for left, net in ((bottoms[0], "cbtop"), (bottoms[-1], "csrc")):
+        for left, net in ((lefts[0], "cbtop"), (lefts[-1], "csrc")):
             xc = left + RES_W / 2
             for k in range(4):
                 self.square("mcon", xc, y - 0.3 - k * 0.36, 0.17)
@@ -305,12 +307,12 @@ class Half:
         well0 = well1 + 1.40
         x = well0 + 0.70
         right = self.mos(x, PMOS_TOP, None)
-        self.box("psdm", x - 0.125, -0.125, right + 0.125, PMOS_TOP[2] + 0.125)
+        self.box("psdm", x - 0.125, -0.125, right + 0.125, PMOS_TOP[1] + 0.125)
         tap_x = right + 0.55
         self.rail(well0 + 0.35, tap_x + 0.3, "nsdm", metal=False)
         self.square("mcon", tap_x, sum(RAIL_Y) / 2, 0.17)
         self.strap(tap_x, sum(RAIL_Y) / 2 - 0.145, "cbtop")
-        self.box("nwell", well0, RAIL_Y[0] - 0.3, tap_x + 0.65, PMOS_TOP[2] + 0.8)
+        self.box("nwell", well0, RAIL_Y[0] - 0.3, tap_x + 0.65, PMOS_TOP[1] + 0.8)
 
         self.capacitor(CAP_X, CAP_Y)
         self.resistor(RES_X, RES_Y)
@@ -334,15 +336,15 @@ layout.cleanup()
 
 # ports: xp on the right, xn on the left
 ports = [
-    ("vinp", "met2", half.drops["vin"][0], track_y("vin")),
-    ("vinn", "met2", -half.drops["vin"][0], track_y("vin")),
-    ("topp", "met2", half.drops["vout"][0], track_y("vout")),
-    ("topn", "met2", -half.drops["vout"][0], track_y("vout")),
-    ("sample", "met2", 0.5, track_y("sample")),
-    ("sample_b", "met2", 0.5, track_y("sample_b")),
-    ("boost", "met2", 0.5, track_y("boost")),
-    ("vdd", "met2", 0.5, track_y("vdd")),
-    ("vss", "met1", 0.5, sum(RAIL_Y) / 2),
+    ("vinp",     "met2",  half.drops["vin"][0],  track_y("vin")),
+    ("vinn",     "met2", -half.drops["vin"][0],  track_y("vin")),
+    ("topp",     "met2",  half.drops["vout"][0], track_y("vout")),
+    ("topn",     "met2", -half.drops["vout"][0], track_y("vout")),
+    ("sample",   "met2",  0.5,                   track_y("sample")),
+    ("sample_b", "met2",  0.5,                   track_y("sample_b")),
+    ("boost",    "met2",  0.5,                   track_y("boost")),
+    ("vdd",      "met2",  0.5,                   track_y("vdd")),
+    ("vss",      "met1",  0.5,                   sum(RAIL_Y) / 2),
 ]
 for text, layer, x, y in ports:
     top.shapes(layout.layer(*LABELS[layer])).insert(db.DText(text, db.DTrans(x, y)))
