@@ -3,7 +3,9 @@
 *------------------------------------------------------------------------------
 * Abo-Gray switch. Cb is charged to vdd in hold through xcharge, whose gate is
 * the booster output at 2 vdd, and is stacked on the input in track, so no
-* device carries more than about vdd between any two terminals.
+* device carries more than about vdd between any two terminals. The wiring is
+* not modelled here, because the benches simulate the pair extracted from
+* layout/bootswitch_pair.py.
 .subckt bootswitch vin vout sample sample_b boost vdd vss
 
 *---- main switch ------------------------------------------------------------

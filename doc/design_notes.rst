@@ -183,3 +183,140 @@ The high-resistance poly model card carries isnoisy=0, yet the resistor is
 noisy in .noise. A 1 by 130 um resistor with 100 fF gave
 197 uV rms against 203 uV for an ideal resistor of the same value (the kit
 resistor adds its own capacitance).
+
+2.6 Switch pair layout
+~~~~~~~~~~~~~~~~~~~~~~
+
+2.6.1 Ideal wire loads in the reference schematic
+   LVS refused the first drawing before comparing it, because the switch
+   schematic still held the estimated wire loads (cgate, cpgate, ccbbot and
+   ccbtop) as ideal capacitors. They were removed, and the extracted
+   netlist now supplies the wiring.
+
+2.6.2 Contact spacing and metal1 enclosure
+   The first drawing gave 108 mcon spacing errors on the tap rails, where the
+   mcons had taken the 0.34 um pitch of the licons below them, and 86 strap
+   ends with only 0.03 um of metal1 past an mcon. The rail mcons are now on a
+   0.36 um pitch, and every strap ends 0.06 um past its last mcon, as m1.5
+   asks on two adjacent edges.
+
+2.6.3 Inner probes in a sourced script
+   With the layout key set, the startup bench stopped at the first probe of a
+   node inside the pair. signoff renames such probes in the deck
+   (xpair.xp.gate becomes xpair.xp_gate) but not in
+   benches/device_voltages.ctl, which the deck sources. The sampler and
+   startup decks now hand the twelve inner nodes to the script as vectors.
+
+2.6.4 pgate kicked above the device limit
+   On the first extracted pair the startup bench read 1.996 V from pgate to
+   cbbot at tt, against 1.896 V on the schematic. At the start of track the
+   rising sample line lifted pgate while the falling sample_b line pulled
+   cbbot below ground. The sample track ran beside the pgate track, with
+   2.43 fF between them, and the gate straps of xpgon and xpgup ran beside
+   their pgate straps. The tracks were reordered so that vin and vdd shield
+   gmid and pgate from the clock lines, and pgate was moved to the strip away
+   from the gate pad on xpgon, xpgup and xpghold. The sample to pgate coupling
+   fell to 0.4 fF.
+
+2.6.5 Input feedthrough onto the held sample
+   The sampler bench's hold droop rose from 0.018 LSB on the schematic to
+   0.78 LSB at ff_hot. The droop was not leakage, because vinp and topp were
+   coupled by 2.25 fF, through the interdigitated strips of xmain and their
+   straps running side by side up to adjacent tracks. The output now leaves
+   xmain downwards to a track under the tap rail, so that its straps run
+   beside the input straps only over the diffusion, and the strips of xmain
+   are 0.6 um wide. The coupling is 1.12 fF a side and the droop 0.37 LSB at
+   ff_hot (Table 3). The budget of 0.25 LSB would need about 0.75 fF, which
+   wider strips approach slowly (0.95 fF at 0.9 um), so this is left open.
+
+2.6.6 gmid kicked by the cascode
+   xgcas has the same interdigitated strips, between gate and gmid, and with
+   the gmid track beside the gate track the rising gate lifted gmid to
+   2.05 V at ff_hot. The cascode's strips are 0.6 um wide and gmid sits
+   between the vin and vdd tracks, which brings the gate to gmid coupling from
+   3.4 fF to 2.0 fF. The gmid peak fell only from 2.051 V to 2.047 V, and the
+   figure at ff_hot is now set by the sample line's own overshoot (2.050 V),
+   as in 2.1.5.
+
+3 Switch pair layout
+--------------------
+
+The pair is drawn by layout/bootswitch_pair.py (``make layout``), which
+writes build/gds/bootswitch_pair.gds with klayout.db. One switch is drawn and
+mirrored about the pair's centre line, so both switches see the same wiring
+and the same capacitor, resistor, boost and clock placement. Each half holds
+one row of transistors above a substrate tap rail, with xgpre and xpgup in a
+vdd n-well and xtop in its own n-well tied to cbtop. Eleven metal2 tracks,
+one a net, run above the row, and the 13 by 13 um MIM and the res_high_po,
+folded into four 10 um segments, sit above the tracks. The output track runs
+under the tap rail. The clock, boost and supply tracks and the tap rail run
+across the centre line.
+
+.. figure:: bootswitch_pair.png
+   :width: 100%
+
+   Figure 1. The switch pair, drawn from the GDS by ``make picture``
+
+The ports are labelled in the top cell as listed below.
+
+.. list-table:: Table 2. Layout ports
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Place
+   * - vinp, vinn
+     - metal2
+     - input track of each half
+   * - topp, topn
+     - metal2
+     - output track under the tap rail of each half
+   * - sample, sample_b, boost, vdd
+     - metal2
+     - tracks across the centre line
+   * - vss
+     - metal1
+     - substrate tap rail
+
+The pair's configuration, signoff/bootswitch_pair.toml, holds the one row
+pair_sfdr. The run ``signoff run signoff/bootswitch_pair.toml -j 2`` (folder
+build/signoff/bootswitch_pair) found no DRC error in the kit's KLayout deck or
+Magic's rules, matched 28 devices and 9 ports in netgen, and gave 1629 um2 of
+area and 149.8 fF of extracted wiring capacitance for the pair. Its sampler
+runs on the extracted pair gave the figures below.
+
+.. list-table:: Table 3. Sampler on the extracted pair, build/signoff/bootswitch_pair
+   :header-rows: 1
+
+   * - Corner
+     - SFDR (dB)
+     - Device voltage (V)
+     - Hold droop (LSB)
+     - Boosted Vgs (V)
+   * - tt
+     - 88.4
+     - 1.902
+     - 0.30
+     - 1.569
+   * - ss_hot
+     - 93.4
+     - 1.794
+     - 0.24
+     - 1.422
+   * - ss_cold
+     - 107.6
+     - 1.870
+     - 0.24
+     - 1.423
+   * - ff_hot
+     - 81.3
+     - 2.050
+     - 0.37
+     - 1.711
+
+Through the converter's configuration the sampler bench gave 88.9 dB of SFDR
+at tt (``signoff sim signoff/fogsar.toml sampler --corner tt --samples 0``,
+build/run-sampler), against 87.3 dB on the schematic. The startup bench at tt
+settled in 2 cycles with 1.909 V across the worst device pair (build/run-startup).
+The device voltage at ff_hot is 2.050 V, against 2.029 V on the schematic,
+where the clock-line overshoot of 2.1.5 already sets the figure.
