@@ -183,3 +183,97 @@ The high-resistance poly model card carries isnoisy=0, yet the resistor is
 noisy in .noise. A 1 by 130 um resistor with 100 fF gave
 197 uV rms against 203 uV for an ideal resistor of the same value (the kit
 resistor adds its own capacitance).
+
+3 Corner, mismatch and crossing records
+---------------------------------------
+
+3.1 Comparator offset at the extremes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The comparator offset was run with 30 fixed-seed mismatch samples at the
+cold and hot extremes by ``make offset-corners`` (build/offset-corners/C).
+Every figure meets the 2 mV row.
+
+.. list-table:: Table 2. Comparator offset, 30 mismatch samples
+   :header-rows: 1
+
+   * - Corner
+     - Offset sigma (mV)
+     - Offset range (mV)
+     - Preamplifier gain
+     - Noise (uV rms, estimate)
+   * - ss_cold
+     - 1.10
+     - -1.62 to 2.87
+     - 15.9 to 16.8
+     - 68 to 70
+   * - ff_hot
+     - 1.42
+     - -1.86 to 3.54
+     - 10.1 to 10.6
+     - 125 to 128
+
+At tt the sign-off run gives 1.19 mV over the same 30 seeds. The wider
+spread at ff_hot follows the lower gain, which lets more of the latch offset
+through. Both runs took 5 min 10 s together on one core.
+
+3.2 Crossings
+~~~~~~~~~~~~~
+
+Each block's shortest bench was run once where process, supply and passives
+cross, by ``make crossings`` (configuration benches/crossings.toml, run
+folders build/crossings/C). The corners are ss at 1.62 V and -40 C with low
+resistors and capacitors (ss_cold_lowrc), ss at 1.62 V and 125 C with low
+passives (ss_hot_lowrc), ff at 1.98 V and 125 C with high passives
+(ff_hot_highrc), and ff_hot with the supply at 1.62 V (ff_hot_1v62). The
+comparator and DAC benches gave the figures below
+(``make crossings CROSSING="offset comparator_timing dac"``, 11 min on one
+core).
+
+.. list-table:: Table 3. Comparator and DAC at the crossings
+   :header-rows: 1
+
+   * - Corner
+     - Offset sigma (mV)
+     - Preamplifier gain
+     - Noise (uV rms)
+     - Decision (ns)
+     - Wake-up (ns)
+     - DAC settling error (LSB)
+   * - ss_cold_lowrc
+     - 1.19
+     - 12.5 to 13.3
+     - 80 to 82
+     - 0.50
+     - 6.7
+     - 0.012
+   * - ss_hot_lowrc
+     - 1.33
+     - 9.72 to 10.17
+     - 122 to 125
+     - 0.54
+     - 6.2
+     - 0.003
+   * - ff_hot_highrc
+     - 1.20
+     - 12.9 to 13.5
+     - 103 to 105
+     - 0.29
+     - 9.3
+     - 0.002
+   * - ff_hot_1v62
+     - 1.32
+     - 9.95 to 10.42
+     - 125 to 128
+     - 0.39
+     - 5.3
+     - 0.003
+
+The offset row (2 mV), the decision budget (0.78 mV within 15 ns), the
+wake-up budget (25 ns) and the DAC budget (0.25 LSB in 25 ns) hold at every
+crossing. The preamplifier gain misses its budget of 10 in some samples at
+ss_hot_lowrc (lowest 9.72) and ff_hot_1v62 (lowest 9.95), because the low
+poly resistance and the low supply both cut the load drop. The gain budget
+exists to divide the latch offset, and the offset sigma there is 1.33 mV
+against the 1.6 mV budget, so no change was made. Noise stays within the
+150 uV estimate budget.

@@ -126,3 +126,89 @@ that covers it.
      - 16 wake-up cycles before the first conversion. The first conversion
        repeats the first input, and its code is part of the line fit.
      - startup and convert
+   * - DR12
+     - The fixes for R1, R2 and DR5 gated nothing. A wake-up while a switch
+       still conducts, or bootstrap capacitors that settle after cycle 16,
+       passed CI with every locked row met.
+     - serious
+     - Project rows in the sign-off configuration on enable_lag_ns,
+       cb_settle_cycles, device_v_max (sampler and startup) and
+       measure_failures of every bench that prints it.
+     - those rows at every corner, and the sampler's planted fault
+   * - DR13
+     - No mismatch run touched the sampler or the whole converter, so pair
+       mismatch could break the cancellation of even harmonics unseen.
+     - serious
+     - A project row of 10 fixed-seed sampler samples at tt, each at least
+       66 dB, and a five-seed convert run at tt.
+     - sampler_mismatch_sfdr in CI; ``make convert-mismatch``
+   * - DR14
+     - A failed bit measure in the convert bench kept the previous bit's
+       value, so a code could be wrong without an error.
+     - minor
+     - A sentinel before every measure, failures printed as
+       measure_failures, and a row at zero.
+     - convert_measure_failures at every corner
+   * - DR15
+     - The largest device voltage read 2.03 V at ff_hot against 1.98 V,
+       from kit-buffer overshoot on the sampling clock.
+     - minor
+     - DR15_FIX
+     - sampler_device_voltage and startup_device_voltage at every corner
+   * - DR16
+     - Full scale is about ±0.766 V from a gain of 668 codes per volt,
+       4.4% short of 1.6 Vpp, so a user who drives ±0.8 V clips.
+     - minor
+     - The measured input range and the overrange codes are stated in the
+       README.
+     - convert gain at every corner; ``make residue`` overrange inputs
+   * - DR17
+     - The convert bench took 723 s a corner on a second machine, and the
+       agreement bench and the planted faults add to the critical path.
+     - minor
+     - Faults aim at the sampler and startup benches. The bench times are
+       read from the run folders and reported in the README.
+     - bench times of the clean-clone CI run
+   * - DR18
+     - The startup bench drives sample from its own copy of the 16 wake-up
+       cycles, so a controller with its wake-up count cut would pass.
+     - minor
+     - The controller's own bench checks the 16 wake-up cycles.
+     - logic_bench, built with the model and the controller's bench
+   * - DR19
+     - A planted fault on one DAC group moves no model figure at the kit's
+       unit sigma.
+     - serious
+     - The fault writes every group with m=k and no mult.
+     - the model fault, built with the model bench
+   * - DR20
+     - The extracted pair is flat, and probes through the sampler parent
+       (xs.xpair.xp.gate) are not rewritten, so the sampler and startup
+       runs would stop.
+     - serious
+     - The sampler and startup decks place the pair and the booster at
+       their top level with the wire loads of sampler.spice.
+     - ``signoff sim signoff/fogsar.toml sampler --corner tt`` and startup,
+       with the layout key set
+   * - DR21
+     - In a configuration of kind analog a listed cell without a layout
+       fails, and an unlisted one is an unknown subcircuit.
+     - serious
+     - The sampler deck includes the schematics of the undrawn blocks, and
+       the pair's own configuration lists only the drawn pair.
+     - ``signoff run signoff/bootswitch_pair.toml``
+   * - DR22
+     - A sampler fault planted in the bootswitch schematic changes no
+       simulated device once the pair is extracted.
+     - serious
+     - The circuit fault is planted in the clock booster or the enable
+       path, and the layout fault in the layout script.
+     - ``signoff run signoff/fogsar.toml --only faults`` and the same for
+       the pair's configuration
+   * - DR23
+     - model_yield_agreement is met at 0.000 pp whatever the analysis does,
+       because at the kit's sigma every instance passes.
+     - serious
+     - The model bench also prints the gap at the group sigmas scaled to
+       99% analytic yield, held to 1 pp by a project row.
+     - that row, built with the model bench
