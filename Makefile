@@ -42,7 +42,7 @@ picture: layout
 	$(PYTHON_EXE) layout/plot_layout.py
 
 # Eight DC inputs at the typical corner
-convert: venv cosim
+convert: venv cosim layout
 	signoff sim $(CONFIG) convert --corner tt
 
 # MIM unit mismatch at three sizes
@@ -65,7 +65,7 @@ offset-corners: venv
 
 # Each block's shortest bench where process, supply and passives cross. Every
 # corner is run even when one misses a row, and the target fails at the end.
-crossings: venv cosim
+crossings: venv cosim layout
 	status=0; \
 	for corner in ss_cold_lowrc ss_hot_lowrc ff_hot_highrc; do \
 	  signoff sim benches/crossings.toml $(CROSSING) --corner $$corner -j $(JOBS) \
