@@ -14,8 +14,8 @@
 *------------------------------------------------------------------------------
 * sampling clock
 *------------------------------------------------------------------------------
-xbs    sample_in  vss vss vdd vdd sample     sky130_fd_sc_hd__buf_4   ; both switches, pump and enable path
-xbsb   sample_in  vss vss vdd vdd sample_b   sky130_fd_sc_hd__inv_4   ; one stage, so sample_b leads sample slightly
+xbs    sample_in  vss vss vdd vdd sample     sky130_fd_sc_hd__buf_1   ; both switches, pump and enable path
+xbsb   sample_in  vss vss vdd vdd sample_b   sky130_fd_sc_hd__inv_1   ; one stage, so sample_b leads sample slightly
 
 xwake  sample     enable vdd vss  wakeup
 

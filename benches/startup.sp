@@ -36,8 +36,8 @@ vclk     clksrc 0      pwl(0 0 1.99995u 0 2.00005u {vdd} 2.06245u {vdd} 2.06255u
 + 4.99995u 0 5.00005u {vdd} 5.21870u {vdd} 5.21880u 0
 + 5.99995u 0 6.00005u {vdd} 6.21870u {vdd} 6.21880u 0)
 rclk     clksrc clk    50
-xbuf     clk    0 0 vdd vdd  sample    sky130_fd_sc_hd__buf_4
-xinv     clk    0 0 vdd vdd  sample_b  sky130_fd_sc_hd__inv_4
+xbuf     clk    0 0 vdd vdd  sample    sky130_fd_sc_hd__buf_1
+xinv     clk    0 0 vdd vdd  sample_b  sky130_fd_sc_hd__inv_1
 
 *---- device under test ------------------------------------------------------
 * The pair and the booster sit at the deck's top level, so that probes into the
