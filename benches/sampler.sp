@@ -29,8 +29,8 @@ vclk     clksrc 0      pulse(0 {vdd} 100n 100p 100p 218.65n 1u)
 rclk     clksrc clk    50
 xbuf     clk    0 0 vdd vdd  sample_drive    sky130_fd_sc_hd__buf_1
 xinv     clk    0 0 vdd vdd  sample_b_drive  sky130_fd_sc_hd__inv_1
-xrs      sample_drive    sample    0  sky130_fd_pr__res_high_po w=0.35 l=10
-xrsb     sample_b_drive  sample_b  0  sky130_fd_pr__res_high_po w=0.35 l=10
+xrs      sample_drive    sample    0  sky130_fd_pr__res_high_po w=0.35 l=30
+xrsb     sample_b_drive  sample_b  0  sky130_fd_pr__res_high_po w=0.35 l=30
 
 *---- device under test ------------------------------------------------------
 * The pair and the booster sit at the deck's top level, so that probes into the
