@@ -67,10 +67,123 @@ which must stay within 5% of Ctot (2.79 pF a side).
    and brings this to 1.99 V, which is within the edge overshoot of 2.1.5.
 
 2.1.5 Supply at the device limit (open)
-   At ff_hot the supply is 1.98 V, equal to the device limit. The kit
-   buffers overshoot their rail by about 50 mV on each edge (sample_b reaches
-   2.03 V), and nodes coupled to the clock lines follow, so device_v_max reads
-   2.03 V at ff_hot. This cannot be removed inside the sampler.
+   At ff_hot the supply is 1.98 V, equal to the device limit. Every node that
+   sits at VDD and is coupled upward by an edge, and every node at ground that
+   is pushed below it, therefore exceeds the limit by the size of the kick.
+   With buf_4 and inv_4 driving the clock lines directly, device_v_max read
+   2.029 V in the sampler bench and 2.031 V in the startup bench
+   (build/run-base-sampler-ff_hot, build/run-base-startup-ff_hot). In the
+   sampler bench the largest pair was sample_b against ground, the
+   gate-source voltage of xkickbn, xbotrst and xgoff, 35 ps after the clock
+   began to rise at 12.1 us. The rising input pushes the inverter's output
+   49 mV above VDD through its gate-drain overlap before the output falls.
+   In the startup bench it was pgate against cbbot of the positive switch,
+   the drain-source voltage of xpgon and xpghold, on the first track after
+   reset (2.000 us). The rise of sample lifts pgate to 2.014 V while the fall
+   of sample_b pushes cbbot to -30 mV.
+
+   Three attempts were made on the clock lines, each run at ff_hot and tt
+   (both benches) and at ss_cold (startup), with the results below. Each
+   attempt keeps the one before it.
+
+   1. The drivers were reduced to buf_1 and inv_1, which carry a quarter of
+      the gate-drain overlap against the same line load and give slower
+      edges.
+   2. A 10 kohm poly resistor (res_high_po, 0.35 by 10 um) was placed in
+      series with each line. It slows the edges to 0.6 to 0.8 ns (10 to 90%)
+      at ff_hot and keeps the drivers' own overshoot off the line.
+   3. The resistors were lengthened to 30 kohm (0.35 by 30 um), for edges of
+      1.6 to 2.0 ns at ff_hot.
+
+   The figures of each attempt are given in the following table. The runs
+   are build/run-NAME-BENCH-CORNER, with NAME as in the first column, and
+   the edge times come from the startup runs at ff_hot.
+
+   .. list-table:: Table 2. Clock-line attempts
+      :header-rows: 1
+
+      * - Run
+        - Sampler device_v_max, ff_hot (V)
+        - Startup device_v_max, ff_hot (V)
+        - sfdr_db, ff_hot / tt (dB)
+        - enable_lag_ns, ff_hot / tt
+        - Startup device_v_max, tt / ss_cold (V)
+      * - base
+        - 2.0287
+        - 2.0312
+        - 83.6 / 87.3
+        - 0.67 / 0.93
+        - 1.8653 / 1.9497
+      * - a1
+        - 2.0044
+        - 2.0053
+        - 87.2 / 94.8
+        - 0.55 / 0.79
+        - 1.8542 / 1.9355
+      * - a2
+        - 1.9991
+        - 1.9989
+        - 90.9 / 101.2
+        - 0.60 / 0.85
+        - 1.8471 / 1.9084
+      * - a3
+        - 1.9903
+        - 1.9903
+        - 95.0 / 110.3
+        - 0.69 / 0.95
+        - 1.8254 / 1.8703
+
+   In every startup run the bootstrap capacitors settled in 2 cycles
+   (cb_settle_cycles) and boost in at most 4 (settle_cycles). After the first
+   attempt the largest pair moved into the switch. After the third it is the
+   drain-source voltage of xgoff in the positive switch (gmid against
+   ground), at the sampling edge, where sample_b is near 0.37 V. The rise of
+   sample_b lifts gmid through the overlap of xgoff and xgpre, and xgpre
+   (0.42 um) holds gmid at VDD only weakly. That coupling lies inside
+   bootswitch, and the clock lines cannot remove it. A 100 kohm resistor
+   still left 1.9835 V in the startup bench (build/run-r100k-startup-ff_hot).
+
+   The third attempt is kept, which leaves the row open at 1.990 V. Its
+   slower edges raised the held-sample SFDR at every corner and changed no
+   other row. The kept design gives the figures in the following table
+   (runs build/run-a3-BENCH-CORNER).
+
+   .. list-table:: Table 3. Sampler and startup with 30 kohm clock lines
+      :header-rows: 1
+
+      * - Corner
+        - Sampler device_v_max (V)
+        - Startup device_v_max (V)
+        - sfdr_db (dB)
+        - enable_lag_ns
+        - vgs_boot_min_v (V)
+      * - tt
+        - 1.8120
+        - 1.8254
+        - 110.3
+        - 0.95
+        - 1.600
+      * - ss_hot
+        - 1.7917
+        - 1.7659
+        - 109.7
+        - 0.96
+        - 1.454
+      * - ss_cold
+        - 1.8910
+        - 1.8703
+        - 117.3
+        - 1.26
+        - 1.457
+      * - ff_hot
+        - 1.9903
+        - 1.9903
+        - 95.0
+        - 0.69
+        - 1.742
+
+   The convert bench includes the same drivers and resistors from
+   fogsar.spice.
 
 2.2 Comparator
 ~~~~~~~~~~~~~~
