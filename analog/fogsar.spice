@@ -17,8 +17,9 @@
 xbs    sample_in  vss vss vdd vdd sample_drive    sky130_fd_sc_hd__buf_1   ; both switches, pump and enable path
 xbsb   sample_in  vss vss vdd vdd sample_b_drive  sky130_fd_sc_hd__inv_1   ; one stage, so sample_b leads sample slightly
 
-* About 30 kohm into each line's 30 fF. A kit cell driving the line directly
-* lifts it above VDD on every edge, and the bootstrap nodes follow.
+* About 30 kohm into some 30 fF of line and gates, for edges near 2 ns. A kit
+* cell on the line directly pushed it and the bootstrap nodes past the 1.98 V
+* device limit on every edge at ff_hot.
 xrs    sample_drive    sample    vss  sky130_fd_pr__res_high_po w=0.35 l=30
 xrsb   sample_b_drive  sample_b  vss  sky130_fd_pr__res_high_po w=0.35 l=30
 

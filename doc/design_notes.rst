@@ -296,3 +296,42 @@ The high-resistance poly model card carries isnoisy=0, yet the resistor is
 noisy in .noise. A 1 by 130 um resistor with 100 fF gave
 197 uV rms against 203 uV for an ideal resistor of the same value (the kit
 resistor adds its own capacitance).
+
+3 Planted faults
+----------------
+
+The sampling path's fault is planted in clkboost, which stays a schematic
+once the switch pair is drawn. The patch tests/faults/boost_restore_gate.patch
+wires the gate of the boost restore device xrboost to boost, its own source,
+in place of aux. In hold the device then conducts from boost back to VDD, so
+boost is clamped about one threshold above VDD and the charging switches
+refill the bootstrap capacitors only slowly. The two [[fault]] entries in
+signoff/fogsar.toml rerun the startup bench with the patch and expect
+booster_startup and startup_cb_settle to fail. The patched copy gave the
+figures in the following table (runs
+build/run-fault-boost-restore-startup-CORNER), against 2 cycles at every
+corner without the patch.
+
+.. list-table:: Table 4. Startup bench with the boost restore fault
+   :header-rows: 1
+
+   * - Corner
+     - settle_cycles (at most 16)
+     - cb_settle_cycles (at most 16)
+     - boost_settled_v (V)
+   * - tt
+     - 32
+     - 4
+     - 2.433
+   * - ss_hot
+     - 32
+     - 32
+     - 2.209
+   * - ss_cold
+     - 32
+     - 32
+     - 2.364
+   * - ff_hot
+     - 32
+     - 32
+     - 2.467
