@@ -18,8 +18,8 @@ xbs    sample_in  vss vss vdd vdd sample_drive    sky130_fd_sc_hd__buf_1   ; bot
 xbsb   sample_in  vss vss vdd vdd sample_b_drive  sky130_fd_sc_hd__inv_1   ; one stage, so sample_b leads sample slightly
 
 * About 30 kohm into some 30 fF of line and gates, for edges near 2 ns. A kit
-* cell on the line directly pushed it and the bootstrap nodes past the 1.98 V
-* device limit on every edge at ff_hot.
+* cell on the line directly lifts it and the bootstrap nodes about 50 mV above
+* VDD on every edge, which at ff_hot is past the 1.98 V device limit.
 xrs    sample_drive    sample    vss  sky130_fd_pr__res_high_po w=0.35 l=30
 xrsb   sample_b_drive  sample_b  vss  sky130_fd_pr__res_high_po w=0.35 l=30
 
