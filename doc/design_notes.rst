@@ -145,7 +145,8 @@ which must stay within 5% of Ctot (2.79 pF a side).
 
    The third attempt is kept, which leaves the row open at 1.990 V. Its
    slower edges raised the held-sample SFDR at every corner and changed no
-   other row. The kept design gives the figures in the following table
+   other row. With the original drivers the SFDR read 87.3, 92.7, 104.2 and
+   83.6 dB at tt, ss_hot, ss_cold and ff_hot (build/run-base-sampler-CORNER). The kept design gives the figures in the following table
    (runs build/run-a3-BENCH-CORNER).
 
    .. list-table:: Table 3. Sampler and startup with 30 kohm clock lines
