@@ -2,6 +2,7 @@
 # Makefile   fogsar build, benches and tests
 # ----------------------------------------------------------------------------
 CONFIG  := signoff/fogsar.toml
+RUNS    := benches/runs.toml
 COSIM   := build/cosim/sar_ctrl_cosim.so
 RTL     := rtl/sar_ctrl_cosim.v rtl/sar_ctrl.sv
 VENV    := build/venv
@@ -10,7 +11,7 @@ BASE_PY := $(firstword $(wildcard /usr/bin/python3) python3)
 # Post scripts run as python3 from the venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv cosim convert test signoff unitcap clean
+.PHONY: all venv cosim convert residue zero-cross convert-mismatch test signoff unitcap clean
 
 all: venv cosim
 
@@ -34,6 +35,21 @@ $(COSIM): $(RTL)
 # Eight DC inputs at the typical corner
 convert: venv cosim
 	signoff sim $(CONFIG) convert --corner tt
+
+# Residue run, 21 inputs of ±0.2 V in three blocks
+residue: venv cosim
+	signoff sim $(RUNS) residue --corner tt --at block=0,1,2 -j 3 --out build/runs/residue
+	python3 -m fogsar.residue build/runs/residue
+
+# Ramp through zero at the sampling edge, at the three corners of the record
+zero-cross: venv
+	for corner in tt ff_hot ss_cold; do \
+	  signoff sim $(CONFIG) zero_cross --corner $$corner --out build/runs/zero_cross_$$corner || exit 1; \
+	done
+
+# Convert bench with mismatch, five fixed seeds at tt
+convert-mismatch: venv cosim
+	signoff sim $(RUNS) convert --corner tt --samples 5 -j 3 --out build/runs/convert_mismatch
 
 # MIM unit mismatch at three sizes
 unitcap: venv

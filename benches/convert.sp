@@ -79,17 +79,30 @@ cwqb   qb     0      5f
 .tran 0.5n 10.32u
 .save v(vdd) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(valid) v(inp_src) v(inn_src) i(vdd) i(vrefs)
 
-*------------------------------------------------------------------------------
-* codes and power
-*------------------------------------------------------------------------------
 .control
 set num_threads=1
 run
+
+*------------------------------------------------------------------------------
+* power
+*------------------------------------------------------------------------------
+* A failed measure keeps its old value, so every measure starts from a
+* sentinel of 99 and is counted as a failure if it still reads 99.
+let failures = 0
 let vsupply = v(vdd)
+let idd = 99
 meas tran idd avg i(vdd) from=2312.5n to=10312.5n
+let iref = 99
 meas tran iref avg i(vrefs) from=2312.5n to=10312.5n
+if idd = 99 | iref = 99
+  let failures = failures + 1
+end
 let power_uw = -1e6*(idd*vsupply[0] + iref*0.8)
 echo "power_uw = $&power_uw"
+
+*------------------------------------------------------------------------------
+* codes
+*------------------------------------------------------------------------------
 echo "* conversion input_v code valid" > codes.txt
 let k = 0
 repeat 9
@@ -97,20 +110,31 @@ repeat 9
   let code = 0
   let bit = 9
   repeat 10
+    let bitv = 99
     meas tran bitv find v(d$&bit) at=$&tread
+    if bitv = 99
+      let failures = failures + 1
+    end
     if bitv gt 0.5*vsupply[0]
       let code = code + 2^bit
     end
     let bit = bit - 1
   end
+  let valid_level = 99
   meas tran valid_level find v(valid) at=$&tread
+  let vin_p = 99
   meas tran vin_p find v(inp_src) at=$&tread
+  let vin_n = 99
   meas tran vin_n find v(inn_src) at=$&tread
+  if valid_level = 99 | vin_p = 99 | vin_n = 99
+    let failures = failures + 1
+  end
   let vin = vin_p - vin_n
   let valid_high = valid_level gt 0.5*vsupply[0]
   echo "code$&k = $&code"
   echo "$&k $&vin $&code $&valid_high" >> codes.txt
   let k = k + 1
 end
+echo "measure_failures = $&failures"
 .endc
 .end

@@ -99,12 +99,11 @@ def enob_bits(samples, cycles=None):
 # ----------------------------------------------------------------------------
 # DC linearity
 # ----------------------------------------------------------------------------
-def line_fit(inputs_v, codes):
-    """Least-squares line through DC conversions.
+def line_residues(inputs_v, codes):
+    """Least-squares line through DC conversions, and each code's distance.
 
-    inl_lsb is the signed distance of the worst code from the line, so a
-    code above the line reads positive. gain is in codes per volt and offset
-    is the code at 0 V.
+    The residues are signed, so a code above the line reads positive. gain is
+    in codes per volt and offset is the code at 0 V.
     """
     volts = _vector(inputs_v, "the input list", MIN_LINE_POINTS)
     code = _vector(codes, "the code list", MIN_LINE_POINTS)
@@ -114,6 +113,36 @@ def line_fit(inputs_v, codes):
         raise ValueError("the inputs are all equal, so no line can be fitted")
 
     gain, offset = np.polyfit(volts, code, 1)
-    residual = code - (gain * volts + offset)
+    return code - (gain * volts + offset), float(gain), float(offset)
+
+
+def line_fit(inputs_v, codes):
+    """Least-squares line through DC conversions, with the worst code.
+
+    inl_lsb is the signed distance of the worst code from the line.
+    """
+    residual, gain, offset = line_residues(inputs_v, codes)
     worst = int(np.argmax(np.abs(residual)))
-    return LineFit(float(residual[worst]), float(gain), float(offset))
+    return LineFit(float(residual[worst]), gain, offset)
+
+
+def remainder_codes(codes, remainders_v, gain):
+    """Codes refined by the top-plate remainder left for the last decision.
+
+    The last decision compares the remainder with zero and switches nothing,
+    so its threshold lies one code above the code with that bit cleared, and
+    the remainder times the gain places the input about it.
+    """
+    code = _vector(codes, "the code list", 1)
+    remainder = _vector(remainders_v, "the remainder list", 1)
+    if code.size != remainder.size:
+        raise ValueError(f"{code.size} codes but {remainder.size} remainders were given")
+    if np.any(code != np.round(code)) or np.any(code < 0):
+        raise ValueError("a code is not a whole number of at least 0")
+    try:
+        slope = float(gain)
+    except (TypeError, ValueError):
+        raise ValueError("the gain is not a number") from None
+    if not np.isfinite(slope) or slope <= 0.0:
+        raise ValueError(f"the gain {gain} must be a positive number of codes per volt")
+    return code - np.mod(code, 2) + 1.0 + remainder * slope

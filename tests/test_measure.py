@@ -153,3 +153,78 @@ def test_pure_tone_has_nothing_to_measure():
 def test_garbled_line_fit_fails(inputs, codes, message):
     with pytest.raises(ValueError, match=message):
         measure.line_fit(inputs, codes)
+
+
+# ----------------------------------------------------------------------------
+# Residues
+# ----------------------------------------------------------------------------
+RESIDUE_INPUTS = np.linspace(-0.2, 0.2, 21)
+
+
+@pytest.mark.parametrize("error", [1.5, -1.5])
+def test_line_residues_place_a_planted_error(error):
+    codes = 668.0 * RESIDUE_INPUTS + 511.5
+    codes[10] += error
+    residual, gain, offset = measure.line_residues(RESIDUE_INPUTS, codes)
+
+    # the code at 0 V has no pull on the slope and 1/21 on the offset
+    assert residual[10] == pytest.approx(error * 20 / 21, abs=1e-9)
+    assert residual[0] == pytest.approx(-error / 21, abs=1e-9)
+    assert gain == pytest.approx(668.0, abs=1e-9)
+    assert offset == pytest.approx(511.5 + error / 21, abs=1e-9)
+
+
+def test_line_residues_agree_with_the_worst_code():
+    codes = np.round(668.0 * RESIDUE_INPUTS + 511.5)
+    residual, _, _ = measure.line_residues(RESIDUE_INPUTS, codes)
+    assert measure.line_fit(RESIDUE_INPUTS, codes).inl_lsb == pytest.approx(
+        residual[np.argmax(np.abs(residual))])
+    assert np.max(np.abs(residual)) <= 0.5 + 1e-9
+
+
+@pytest.mark.parametrize("inputs, codes, message", [
+    (None, [1, 2, 3], "missing"),
+    ([0.1, float("nan"), 0.3], [1, 2, 3], "not finite"),
+    ([0.1, "x", 0.3], [1, 2, 3], "not a number"),
+    ([0.1, 0.2, 0.3, 0.4], [1, 2, 3], "4 inputs but 3 codes"),
+])
+def test_garbled_line_residues_fail(inputs, codes, message):
+    with pytest.raises(ValueError, match=message):
+        measure.line_residues(inputs, codes)
+
+
+# ----------------------------------------------------------------------------
+# Remainder codes
+# ----------------------------------------------------------------------------
+def test_remainder_codes_of_known_remainders():
+    # at 640 codes per volt, +0.3 LSB above the threshold of 512|513 reads
+    # 513.3 and 0.2 LSB below it reads 512.8
+    gain = 640.0
+    fine = measure.remainder_codes([513, 512, 40], [0.3 / gain, -0.2 / gain, 0.45 / gain], gain)
+    assert fine == pytest.approx([513.3, 512.8, 41.45], abs=1e-9)
+
+
+def test_remainder_codes_follow_a_ramp_between_codes():
+    # an ideal converter at 640 codes per volt with its thresholds at whole
+    # codes gives back every input to a fraction of an LSB
+    gain = 640.0
+    inputs = np.linspace(-0.1, 0.1, 41) + 1e-5
+    ideal = 512.0 + gain * inputs
+    codes = np.floor(ideal)
+    threshold = codes - np.mod(codes, 2) + 1.0
+    remainders = (ideal - threshold) / gain
+    assert measure.remainder_codes(codes, remainders, gain) == pytest.approx(ideal, abs=1e-9)
+
+
+@pytest.mark.parametrize("codes, remainders, gain, message", [
+    (None, [0.0], 640.0, "missing"),
+    ([512], None, 640.0, "missing"),
+    ([512, 513], [0.0], 640.0, "2 codes but 1 remainders"),
+    ([512.5], [0.0], 640.0, "whole number"),
+    ([512], ["x"], 640.0, "not a number"),
+    ([512], [0.0], -640.0, "positive"),
+    ([512], [0.0], None, "not a number"),
+])
+def test_garbled_remainder_codes_fail(codes, remainders, gain, message):
+    with pytest.raises(ValueError, match=message):
+        measure.remainder_codes(codes, remainders, gain)
