@@ -1,4 +1,7 @@
 Residues of seven DC inputs, one block of the residue run, whole converter
+*------------------------------------------------------------------------------
+* residue.sp   codes, remainders and wake-up shift of seven inputs
+*------------------------------------------------------------------------------
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/analog/sampler.spice
 .include $ROOT/analog/comparator.spice
@@ -12,10 +15,18 @@ Residues of seven DC inputs, one block of the residue run, whole converter
 .param trel  = 265n
 .param vcm   = 0.9
 
-* Block 0, 1 or 2 of the 21 inputs from -0.2 V to +0.2 V in 20 mV steps
+* Blocks 0 to 2 hold the 21 inputs from -0.2 V to +0.2 V in 20 mV steps, and
+* block 3 holds inputs beyond full scale.
 .param block = 0
 .param step  = 0.02
 .param first = {-0.2 + 7*step*block}
+.param in0   = {block < 3 ? first          : -0.85}
+.param in1   = {block < 3 ? first + step   : -0.80}
+.param in2   = {block < 3 ? first + 2*step : -0.78}
+.param in3   = {block < 3 ? first + 3*step :  0}
+.param in4   = {block < 3 ? first + 4*step :  0.78}
+.param in5   = {block < 3 ? first + 5*step :  0.80}
+.param in6   = {block < 3 ? first + 6*step :  0.85}
 
 *------------------------------------------------------------------------------
 * supplies, reference and bias
@@ -31,21 +42,21 @@ ibias  vdd    ibias  10u
 * Conversion 0, the first after reset, repeats the block's first input. Each
 * change falls at the start of the next track.
 vinps  inp_src 0     pwl
-+ 0     {vcm+0.5*first}         3320n {vcm+0.5*first}
-+ 3330n {vcm+0.5*(first+step)}   4320n {vcm+0.5*(first+step)}
-+ 4330n {vcm+0.5*(first+2*step)} 5320n {vcm+0.5*(first+2*step)}
-+ 5330n {vcm+0.5*(first+3*step)} 6320n {vcm+0.5*(first+3*step)}
-+ 6330n {vcm+0.5*(first+4*step)} 7320n {vcm+0.5*(first+4*step)}
-+ 7330n {vcm+0.5*(first+5*step)} 8320n {vcm+0.5*(first+5*step)}
-+ 8330n {vcm+0.5*(first+6*step)}
++ 0     {vcm+0.5*in0} 3320n {vcm+0.5*in0}
++ 3330n {vcm+0.5*in1} 4320n {vcm+0.5*in1}
++ 4330n {vcm+0.5*in2} 5320n {vcm+0.5*in2}
++ 5330n {vcm+0.5*in3} 6320n {vcm+0.5*in3}
++ 6330n {vcm+0.5*in4} 7320n {vcm+0.5*in4}
++ 7330n {vcm+0.5*in5} 8320n {vcm+0.5*in5}
++ 8330n {vcm+0.5*in6}
 vinns  inn_src 0     pwl
-+ 0     {vcm-0.5*first}         3320n {vcm-0.5*first}
-+ 3330n {vcm-0.5*(first+step)}   4320n {vcm-0.5*(first+step)}
-+ 4330n {vcm-0.5*(first+2*step)} 5320n {vcm-0.5*(first+2*step)}
-+ 5330n {vcm-0.5*(first+3*step)} 6320n {vcm-0.5*(first+3*step)}
-+ 6330n {vcm-0.5*(first+4*step)} 7320n {vcm-0.5*(first+4*step)}
-+ 7330n {vcm-0.5*(first+5*step)} 8320n {vcm-0.5*(first+5*step)}
-+ 8330n {vcm-0.5*(first+6*step)}
++ 0     {vcm-0.5*in0} 3320n {vcm-0.5*in0}
++ 3330n {vcm-0.5*in1} 4320n {vcm-0.5*in1}
++ 4330n {vcm-0.5*in2} 5320n {vcm-0.5*in2}
++ 5330n {vcm-0.5*in3} 6320n {vcm-0.5*in3}
++ 6330n {vcm-0.5*in4} 7320n {vcm-0.5*in4}
++ 7330n {vcm-0.5*in5} 8320n {vcm-0.5*in5}
++ 8330n {vcm-0.5*in6}
 rinp   inp_src  vinp   50
 rinn   inn_src  vinn   50
 
@@ -87,7 +98,7 @@ cwqb   qb     0      5f
 
 .tran 0.5n 9.32u
 .save v(vdd) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(valid) v(inp_src) v(inn_src)
-+ v(xadc.topp) v(xadc.topn) i(vdd) i(vrefs)
++ v(xadc.topp) v(xadc.topn) v(xadc.enable)
 
 .control
 set num_threads=1
@@ -97,19 +108,26 @@ run
 * sentinel of 99 and is counted as a failure if it still reads 99.
 let failures = 0
 let vsupply = v(vdd)
+let halfvdd = 0.5*vsupply[0]
 let vtop = v(xadc.topp) - v(xadc.topn)
 
 *------------------------------------------------------------------------------
-* codes and remainders
+* codes, remainders and wake-up shift
 *------------------------------------------------------------------------------
 * The remainder is the top-plate difference left after the last plate switch
 * (falling edge in cycle 12), read just before the rising edge of cycle 13
-* whose strobe takes the last bit.
-echo "* conversion input_v code valid remainder_v" > codes.txt
+* whose strobe takes the last bit. The held difference is read 0.2 ns before
+* the preamplifier enable rises and again just before the first strobe, so
+* their difference is the charge that the waking preamplifier draws from the
+* floating top plates.
+echo "* conversion input_v code valid remainder_v before_wake_v awake_v" > codes.txt
 let k = 0
 repeat 8
   let tread = 2280e-9 + k*1e-6
-  let trem = 1311.5e-9 + k*1e-6 + 812.5e-9
+  let trem = 2124e-9 + k*1e-6
+  let tlow = 1320e-9 + k*1e-6
+  let tstrobe = 1562e-9 + k*1e-6
+
   let code = 0
   let bit = 9
   repeat 10
@@ -118,11 +136,12 @@ repeat 8
     if bitv = 99
       let failures = failures + 1
     end
-    if bitv gt 0.5*vsupply[0]
+    if bitv gt halfvdd
       let code = code + 2^bit
     end
     let bit = bit - 1
   end
+
   let valid_level = 99
   meas tran valid_level find v(valid) at=$&tread
   let vin_p = 99
@@ -132,15 +151,24 @@ repeat 8
   if valid_level = 99 | vin_p = 99 | vin_n = 99
     let failures = failures + 1
   end
+
   let remainder = 99
   meas tran remainder find vtop at=$&trem
-  if remainder = 99
+  let tenable = 99
+  meas tran tenable when v(xadc.enable)=$&halfvdd rise=1 td=$&tlow
+  let tbefore = tenable - 0.2e-9
+  let before = 99
+  meas tran before find vtop at=$&tbefore
+  let awake = 99
+  meas tran awake find vtop at=$&tstrobe
+  if remainder = 99 | tenable = 99 | before = 99 | awake = 99
     let failures = failures + 1
   end
+
   let vin = vin_p - vin_n
-  let valid_high = valid_level gt 0.5*vsupply[0]
+  let valid_high = valid_level gt halfvdd
   echo "code$&k = $&code"
-  echo "$&k $&vin $&code $&valid_high $&remainder" >> codes.txt
+  echo "$&k $&vin $&code $&valid_high $&remainder $&before $&awake" >> codes.txt
   let k = k + 1
 end
 echo "measure_failures = $&failures"

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# residue.py   residues of the DR1 residue run
+# residue.py   residues and overrange codes of the residue run
 # ----------------------------------------------------------------------------
 import glob
 import os
@@ -12,15 +12,19 @@ from fogsar.post import _table
 
 BLOCKS = 3
 CONVERSIONS = 8
-COLUMNS = 5
+COLUMNS = 7
 INPUTS = 21
 NEAR_ZERO_V = 0.045
+FULL_CODE = 1023
 
 
-def _blocks(folder):
+# ----------------------------------------------------------------------------
+# Run folders
+# ----------------------------------------------------------------------------
+def _blocks(folder, count):
     paths = sorted(glob.glob(os.path.join(folder, "spec", "residue", "*", "codes.txt")))
-    if len(paths) != BLOCKS:
-        raise SystemExit(f"residue: {folder} holds {len(paths)} blocks, not {BLOCKS}")
+    if len(paths) != count:
+        raise SystemExit(f"residue: {folder} holds {len(paths)} blocks, not {count}")
     tables = []
     for path in paths:
         table = _table(path, COLUMNS)
@@ -32,29 +36,40 @@ def _blocks(folder):
     return tables
 
 
-def collect(folder):
-    """Inputs, codes and remainders of the run, the repeated first conversions apart."""
-    tables = _blocks(folder)
+def collect(folder, count=BLOCKS, inputs=INPUTS):
+    """Rows of the run sorted by input, without the repeated first conversions.
 
-    # conversion 0 of each block repeats conversion 1, the first after reset
+    Conversion 0 of each block repeats the input of conversion 1, so it is
+    left out and only the largest code step between the two is returned.
+    """
+    tables = _blocks(folder, count)
     first_step = max(abs(table[0, 2] - table[1, 2]) for table in tables)
     rows = np.concatenate([table[1:] for table in tables])
     rows = rows[np.argsort(rows[:, 1])]
-    if len(np.unique(np.round(rows[:, 1], 6))) != INPUTS:
-        raise SystemExit(f"residue: the blocks do not hold {INPUTS} distinct inputs")
-    return rows[:, 1], rows[:, 2], rows[:, 4], first_step
+    if len(np.unique(np.round(rows[:, 1], 6))) != inputs:
+        raise SystemExit(f"residue: the blocks do not hold {inputs} distinct inputs")
+    return rows, first_step
 
 
+# ----------------------------------------------------------------------------
+# Residue run
+# ----------------------------------------------------------------------------
 def report(folder):
-    inputs, codes, remainders, first_step = collect(folder)
+    rows, first_step = collect(folder)
+    inputs, codes, remainders = rows[:, 1], rows[:, 2], rows[:, 4]
     residual, gain, offset = measure.line_residues(inputs, codes)
     fine = measure.remainder_codes(codes, remainders, gain)
     fine_residual, fine_gain, fine_offset = measure.line_residues(inputs, fine)
     near = np.abs(inputs) < NEAR_ZERO_V
 
-    lines = ["* input_v code residue_lsb remainder_code remainder_residue_lsb"]
-    for row in zip(inputs, codes, residual, fine, fine_residual):
-        lines.append("{:+.3f} {:4.0f} {:+.3f} {:9.3f} {:+.3f}".format(*row))
+    # The waking preamplifier shifts the held difference. Its part off a line
+    # is what it would convert if the charge did not return at balance.
+    wake = (rows[:, 6] - rows[:, 5]) * gain
+    wake_residual, wake_slope, _ = measure.line_residues(inputs, wake)
+
+    lines = ["* input_v code residue_lsb remainder_code remainder_residue_lsb wake_shift_lsb"]
+    for row in zip(inputs, codes, residual, fine, fine_residual, wake):
+        lines.append("{:+.3f} {:4.0f} {:+.3f} {:9.3f} {:+.3f} {:+.3f}".format(*row))
     table = "\n".join(lines) + "\n"
     with open(os.path.join(folder, "residues.txt"), "w") as handle:
         handle.write(table)
@@ -68,13 +83,43 @@ def report(folder):
     print(f"offset_codes = {offset:.3f}")
     print(f"remainder_gain_codes_per_v = {fine_gain:.3f}")
     print(f"remainder_offset_codes = {fine_offset:.3f}")
+    print(f"wake_shift_max_lsb = {np.max(np.abs(wake)):.4f}")
+    print(f"wake_shift_slope_lsb_per_v = {wake_slope:.3f}")
+    print(f"wake_shift_off_line_max_lsb = {np.max(np.abs(wake_residual)):.4f}")
     print(f"first_conversion_step_codes = {first_step:.0f}")
+    return gain, offset
+
+
+# ----------------------------------------------------------------------------
+# Overrange block
+# ----------------------------------------------------------------------------
+def overrange(folder, gain, offset):
+    """Codes beyond full scale, and the input range that the line gives.
+
+    An input beyond the range must give code 0 or 1023. Any other code is
+    counted as a wrap.
+    """
+    rows, _ = collect(folder, count=1, inputs=CONVERSIONS - 1)
+    low = -offset / gain
+    high = (FULL_CODE - offset) / gain
+    wraps = 0
+    print("* input_v code")
+    for volts, code in zip(rows[:, 1], rows[:, 2]):
+        print(f"{volts:+.3f} {code:4.0f}")
+        if (volts < low and code != 0) or (volts > high and code != FULL_CODE):
+            wraps += 1
+    print(f"range_low_v = {low:.4f}")
+    print(f"range_high_v = {high:.4f}")
+    print(f"overrange_wraps = {wraps}")
+    return wraps
 
 
 def main(argv):
-    if len(argv) != 1:
-        raise SystemExit("usage: python3 -m fogsar.residue RUN_FOLDER")
-    report(argv[0])
+    if len(argv) not in (1, 2):
+        raise SystemExit("usage: python3 -m fogsar.residue RESIDUE_FOLDER [OVERRANGE_FOLDER]")
+    gain, offset = report(argv[0])
+    if len(argv) == 2 and overrange(argv[1], gain, offset):
+        raise SystemExit("residue: an input beyond full scale did not give 0 or 1023")
 
 
 if __name__ == "__main__":

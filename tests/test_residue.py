@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_residue.py   residue run collection on written run folders
+# test_residue.py   residue and overrange figures from written run folders
 # ----------------------------------------------------------------------------
 import numpy as np
 import pytest
@@ -7,29 +7,41 @@ import pytest
 from fogsar import residue
 
 GAIN = 668.0
+OFFSET = 511.3
 INPUTS = np.round(np.linspace(-0.2, 0.2, 21), 3)
+OVERRANGE = [-0.85, -0.80, -0.78, 0.0, 0.78, 0.80, 0.85]
 
 
-def ideal(volts):
-    value = 511.3 + GAIN * volts
-    code = np.floor(value)
+# ----------------------------------------------------------------------------
+# Written run folders
+# ----------------------------------------------------------------------------
+def ideal(volts, error=0.0):
+    """Code and remainder of an ideal converter, with an error in LSB."""
+    value = OFFSET + GAIN * volts + error
+    code = np.clip(np.floor(value), 0, 1023)
     threshold = code - np.mod(code, 2) + 1.0
     return code, (value - threshold) / GAIN
 
 
-def write_blocks(folder, step_error=0.0, blocks=3):
+def write_block(run, volts, errors=None, wake=None, codes=None):
+    run.mkdir(parents=True)
+    volts = np.concatenate([volts[:1], volts])
+    lines = ["* conversion input_v code valid remainder_v before_wake_v awake_v"]
+    for index, value in enumerate(volts):
+        error = 0.0 if errors is None else errors.get(round(float(value), 3), 0.0)
+        code, remainder = ideal(value, error)
+        if codes is not None:
+            code = codes.get(round(float(value), 3), code)
+        before = 0.95 * value
+        awake = before + (0.0 if wake is None else wake(value))
+        lines.append(f"{index} {value:e} {code:.0f} 1 {remainder:e} {before:e} {awake:e}")
+    (run / "codes.txt").write_text("\n".join(lines) + "\n")
+
+
+def write_blocks(folder, errors=None, wake=None, blocks=3):
     for block in range(blocks):
         run = folder / "spec" / "residue" / f"tt_block_{block}.0"
-        run.mkdir(parents=True)
-        volts = INPUTS[7 * block:7 * block + 7]
-        volts = np.concatenate([volts[:1], volts])
-        lines = ["* conversion input_v code valid remainder_v"]
-        for index, value in enumerate(volts):
-            code, remainder = ideal(value)
-            if abs(value) < 1e-9:
-                code += step_error
-            lines.append(f"{index} {value:e} {code:.0f} 1 {remainder:e}")
-        (run / "codes.txt").write_text("\n".join(lines) + "\n")
+        write_block(run, INPUTS[7 * block:7 * block + 7], errors, wake)
 
 
 def figures(output):
@@ -41,24 +53,48 @@ def figures(output):
     return result
 
 
+# ----------------------------------------------------------------------------
+# Residues
+# ----------------------------------------------------------------------------
 def test_ideal_converter_has_no_remainder_residue(tmp_path, capsys):
     write_blocks(tmp_path)
-    residue.report(str(tmp_path))
+    gain, offset = residue.report(str(tmp_path))
     result = figures(capsys.readouterr().out)
     assert result["residue_max_lsb"] <= 0.55
     assert result["remainder_residue_max_lsb"] == pytest.approx(0.0, abs=0.005)
-    assert result["gain_codes_per_v"] == pytest.approx(GAIN, rel=0.01)
+    assert gain == pytest.approx(GAIN, rel=0.01)
     assert result["remainder_gain_codes_per_v"] == pytest.approx(GAIN, abs=0.05)
+    assert result["remainder_offset_codes"] == pytest.approx(OFFSET, abs=0.01)
     assert (tmp_path / "residues.txt").read_text().count("\n") == 22
 
 
+@pytest.mark.parametrize("errors", [{-0.1: 0.2, 0.1: -0.6}, {-0.1: -0.6, 0.1: 0.2}])
+def test_worst_remainder_residue_in_either_order(tmp_path, capsys, errors):
+    # With both errors at +-0.1 V the line moves by (a + b)/21 in offset and by
+    # 0.1 (b - a)/0.308 in gain, which leaves 0.555 LSB at the larger error.
+    write_blocks(tmp_path, errors=errors)
+    residue.report(str(tmp_path))
+    result = figures(capsys.readouterr().out)
+    assert result["remainder_residue_max_lsb"] == pytest.approx(0.555, abs=0.002)
+
+
 def test_code_step_at_zero_shows_near_zero(tmp_path, capsys):
-    # two codes too many at 0 V, with its remainder unchanged
-    write_blocks(tmp_path, step_error=2.0)
+    write_blocks(tmp_path, errors={0.0: 2.0})
     residue.report(str(tmp_path))
     result = figures(capsys.readouterr().out)
     assert result["remainder_residue_near_zero_max_lsb"] == pytest.approx(2.0 * 20 / 21, abs=0.01)
     assert result["remainder_residue_max_lsb"] == result["remainder_residue_near_zero_max_lsb"]
+
+
+def test_wake_shift_slope_and_bow(tmp_path, capsys):
+    # a 10% loss of the held difference plus a bow of 0.2 LSB at the ends,
+    # where x squared sits 0.02533 V^2 above its mean over the 21 inputs
+    bow = 0.2 / (GAIN * 0.025333)
+    write_blocks(tmp_path, wake=lambda volts: -0.095 * volts + bow * volts ** 2)
+    residue.report(str(tmp_path))
+    result = figures(capsys.readouterr().out)
+    assert result["wake_shift_slope_lsb_per_v"] == pytest.approx(-0.095 * GAIN, rel=0.01)
+    assert result["wake_shift_off_line_max_lsb"] == pytest.approx(0.2, rel=0.01)
 
 
 def test_missing_block_fails(tmp_path):
@@ -73,3 +109,34 @@ def test_garbled_block_fails(tmp_path):
     path.write_text(path.read_text().replace(" 1 ", " one ", 1))
     with pytest.raises(SystemExit, match="not numeric"):
         residue.report(str(tmp_path))
+
+
+def test_short_block_fails(tmp_path):
+    write_blocks(tmp_path)
+    path = tmp_path / "spec" / "residue" / "tt_block_2.0" / "codes.txt"
+    path.write_text("\n".join(path.read_text().splitlines()[:-1]) + "\n")
+    with pytest.raises(SystemExit, match="7 conversions, not 8"):
+        residue.report(str(tmp_path))
+
+
+# ----------------------------------------------------------------------------
+# Overrange
+# ----------------------------------------------------------------------------
+def test_clipped_codes_have_no_wrap(tmp_path, capsys):
+    write_block(tmp_path / "spec" / "residue" / "tt_block_3.0", np.array(OVERRANGE))
+    assert residue.overrange(str(tmp_path), GAIN, OFFSET) == 0
+    result = figures(capsys.readouterr().out)
+    assert result["range_low_v"] == pytest.approx(-0.7654, abs=1e-4)
+    assert result["range_high_v"] == pytest.approx(0.7660, abs=1e-4)
+
+
+@pytest.mark.parametrize("volts, code", [(-0.85, 1023), (0.85, 0), (0.80, 1000)])
+def test_wrapped_code_is_counted(tmp_path, volts, code):
+    write_block(tmp_path / "spec" / "residue" / "tt_block_3.0", np.array(OVERRANGE),
+                codes={volts: code})
+    assert residue.overrange(str(tmp_path), GAIN, OFFSET) == 1
+
+
+def test_missing_overrange_block_fails(tmp_path):
+    with pytest.raises(SystemExit, match="0 blocks, not 1"):
+        residue.overrange(str(tmp_path), GAIN, OFFSET)
