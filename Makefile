@@ -36,21 +36,6 @@ $(COSIM): $(RTL)
 convert: venv cosim
 	signoff sim $(CONFIG) convert --corner tt
 
-# Residue run, 21 inputs of ±0.2 V in three blocks
-residue: venv cosim
-	signoff sim $(RUNS) residue --corner tt --at block=0,1,2 -j 3 --out build/runs/residue
-	python3 -m fogsar.residue build/runs/residue
-
-# Ramp through zero at the sampling edge, at the three corners of the record
-zero-cross: venv
-	for corner in tt ff_hot ss_cold; do \
-	  signoff sim $(CONFIG) zero_cross --corner $$corner --out build/runs/zero_cross_$$corner || exit 1; \
-	done
-
-# Convert bench with mismatch, five fixed seeds at tt
-convert-mismatch: venv cosim
-	signoff sim $(RUNS) convert --corner tt --samples 5 -j 3 --out build/runs/convert_mismatch
-
 # MIM unit mismatch at three sizes
 unitcap: venv
 	python3 benches/gen_unitcap.py
@@ -80,6 +65,24 @@ crossings: venv cosim
 	signoff sim $(CONFIG) $(CROSSING) --corner ff_hot --at vdd=1.62 -j $(JOBS) \
 	  --out build/crossings/ff_hot_1v62 || status=1; \
 	exit $$status
+
+# Residue run of 21 inputs in three blocks, then the overrange block
+residue: venv cosim
+	signoff sim $(RUNS) residue --corner tt --at block=0,1,2 -j $(JOBS) --out build/runs/residue
+	signoff sim $(RUNS) residue --corner tt --at block=3 --out build/runs/overrange
+	python3 -m fogsar.residue build/runs/residue build/runs/overrange
+
+# Ramp through zero at the sampling edge, at the three corners
+zero-cross: venv
+	status=0; \
+	for corner in tt ss_cold ff_hot; do \
+	  signoff sim $(CONFIG) zero_cross --corner $$corner --out build/runs/zero_cross/$$corner || status=1; \
+	done; \
+	exit $$status
+
+# Convert bench with mismatch, five fixed seeds at tt
+convert-mismatch: venv cosim
+	signoff sim $(RUNS) convert --corner tt --samples 5 -j $(JOBS) --out build/runs/convert_mismatch
 
 # Unit tests, then the whole sign-off
 test: venv cosim
