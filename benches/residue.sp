@@ -116,15 +116,19 @@ let vtop = v(xadc.topp) - v(xadc.topn)
 *------------------------------------------------------------------------------
 * The remainder is the top-plate difference left after the last plate switch
 * (falling edge in cycle 12), read just before the rising edge of cycle 13
-* whose strobe takes the last bit. The held difference is read 0.2 ns before
-* the preamplifier enable rises and again just before the first strobe, so
-* their difference is the charge that the waking preamplifier draws from the
-* floating top plates.
-echo "* conversion input_v code valid remainder_v before_wake_v awake_v" > codes.txt
+* whose strobe takes the last bit. The awake preamplifier loads the top
+* plates, so the remainder is scaled by the step of that last switch, one
+* LSB unit, read across cycle 12 with the latch in reset at both ends. The
+* held difference is read 0.2 ns
+* before the preamplifier enable rises and again just before the first
+* strobe, so their difference is the charge that the waking preamplifier
+* draws from the floating top plates.
+echo "* conversion input_v code valid remainder_v lsb_step_v before_wake_v awake_v" > codes.txt
 let k = 0
 repeat 8
   let tread = 2280e-9 + k*1e-6
   let trem = 2124e-9 + k*1e-6
+  let tlast = 2062e-9 + k*1e-6
   let tlow = 1320e-9 + k*1e-6
   let tstrobe = 1562e-9 + k*1e-6
 
@@ -154,6 +158,8 @@ repeat 8
 
   let remainder = 99
   meas tran remainder find vtop at=$&trem
+  let last = 99
+  meas tran last find vtop at=$&tlast
   let tenable = 99
   meas tran tenable when v(xadc.enable)=$&halfvdd rise=1 td=$&tlow
   let tbefore = tenable - 0.2e-9
@@ -161,14 +167,15 @@ repeat 8
   meas tran before find vtop at=$&tbefore
   let awake = 99
   meas tran awake find vtop at=$&tstrobe
-  if remainder = 99 | tenable = 99 | before = 99 | awake = 99
+  if remainder = 99 | last = 99 | tenable = 99 | before = 99 | awake = 99
     let failures = failures + 1
   end
 
   let vin = vin_p - vin_n
+  let lsb_step = remainder - last
   let valid_high = valid_level gt halfvdd
   echo "code$&k = $&code"
-  echo "$&k $&vin $&code $&valid_high $&remainder $&before $&awake" >> codes.txt
+  echo "$&k $&vin $&code $&valid_high $&remainder $&lsb_step $&before $&awake" >> codes.txt
   let k = k + 1
 end
 echo "measure_failures = $&failures"

@@ -126,12 +126,12 @@ def line_fit(inputs_v, codes):
     return LineFit(float(residual[worst]), gain, offset)
 
 
-def remainder_codes(codes, remainders_v, gain):
+def remainder_codes(codes, remainders_v, scale):
     """Codes refined by the top-plate remainder left for the last decision.
 
     The last decision compares the remainder with zero and switches nothing,
-    so its threshold lies one code above the code with that bit cleared, and
-    the remainder times the gain places the input about it.
+    so its threshold lies one code above the code with that bit cleared.
+    scale is the remainder's codes per volt on the top plates.
     """
     code = _vector(codes, "the code list", 1)
     remainder = _vector(remainders_v, "the remainder list", 1)
@@ -140,9 +140,9 @@ def remainder_codes(codes, remainders_v, gain):
     if np.any(code != np.round(code)) or np.any(code < 0):
         raise ValueError("a code is not a whole number of at least 0")
     try:
-        slope = float(gain)
+        slope = float(scale)
     except (TypeError, ValueError):
-        raise ValueError("the gain is not a number") from None
+        raise ValueError("the scale is not a number") from None
     if not np.isfinite(slope) or slope <= 0.0:
-        raise ValueError(f"the gain {gain} must be a positive number of codes per volt")
+        raise ValueError(f"the scale {scale} must be a positive number of codes per volt")
     return code - np.mod(code, 2) + 1.0 + remainder * slope

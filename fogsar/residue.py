@@ -12,7 +12,7 @@ from fogsar.post import _table
 
 BLOCKS = 3
 CONVERSIONS = 8
-COLUMNS = 7
+COLUMNS = 8
 INPUTS = 21
 NEAR_ZERO_V = 0.045
 FULL_CODE = 1023
@@ -54,17 +54,28 @@ def collect(folder, count=BLOCKS, inputs=INPUTS):
 # ----------------------------------------------------------------------------
 # Residue run
 # ----------------------------------------------------------------------------
+def lsb_step(steps):
+    """Mean size in volts of the last plate step, one LSB on the awake top plates."""
+    size = np.abs(np.asarray(steps, dtype=float))
+    mean = float(np.mean(size))
+    if mean <= 0.0 or np.min(size) < 0.5 * mean or np.max(size) > 1.5 * mean:
+        raise SystemExit(f"residue: the last plate steps run from {np.min(size):.3e} "
+                         f"to {np.max(size):.3e} V, not one LSB each")
+    return mean, float(np.max(size) - np.min(size))
+
+
 def report(folder):
     rows, first_step = collect(folder)
     inputs, codes, remainders = rows[:, 1], rows[:, 2], rows[:, 4]
     residual, gain, offset = measure.line_residues(inputs, codes)
-    fine = measure.remainder_codes(codes, remainders, gain)
+    step, step_spread = lsb_step(rows[:, 5])
+    fine = measure.remainder_codes(codes, remainders, 1.0 / step)
     fine_residual, fine_gain, fine_offset = measure.line_residues(inputs, fine)
     near = np.abs(inputs) < NEAR_ZERO_V
 
     # The waking preamplifier shifts the held difference. Its part off a line
     # is what it would convert if the charge did not return at balance.
-    wake = (rows[:, 6] - rows[:, 5]) * gain
+    wake = (rows[:, 7] - rows[:, 6]) * gain
     wake_residual, wake_slope, _ = measure.line_residues(inputs, wake)
 
     lines = ["* input_v code residue_lsb remainder_code remainder_residue_lsb wake_shift_lsb"]
@@ -83,6 +94,9 @@ def report(folder):
     print(f"offset_codes = {offset:.3f}")
     print(f"remainder_gain_codes_per_v = {fine_gain:.3f}")
     print(f"remainder_offset_codes = {fine_offset:.3f}")
+    print(f"lsb_step_mv = {step * 1e3:.4f}")
+    print(f"lsb_step_spread_mv = {step_spread * 1e3:.4f}")
+    print(f"awake_lsb_ratio = {step * fine_gain:.4f}")
     print(f"wake_shift_max_lsb = {np.max(np.abs(wake)):.4f}")
     print(f"wake_shift_slope_lsb_per_v = {wake_slope:.3f}")
     print(f"wake_shift_off_line_max_lsb = {np.max(np.abs(wake_residual)):.4f}")

@@ -23,25 +23,28 @@ def ideal(volts, error=0.0):
     return code, (value - threshold) / GAIN
 
 
-def write_block(run, volts, errors=None, wake=None, codes=None):
+def write_block(run, volts, errors=None, wake=None, codes=None, awake=1.0, steps=None):
+    """One block of the residue deck, with the top plates awake scaled by awake."""
     run.mkdir(parents=True)
     volts = np.concatenate([volts[:1], volts])
-    lines = ["* conversion input_v code valid remainder_v before_wake_v awake_v"]
+    lines = ["* conversion input_v code valid remainder_v lsb_step_v before_wake_v awake_v"]
     for index, value in enumerate(volts):
         error = 0.0 if errors is None else errors.get(round(float(value), 3), 0.0)
         code, remainder = ideal(value, error)
         if codes is not None:
             code = codes.get(round(float(value), 3), code)
+        step = (-1.0) ** code * awake / GAIN if steps is None else steps[index]
         before = 0.95 * value
-        awake = before + (0.0 if wake is None else wake(value))
-        lines.append(f"{index} {value:e} {code:.0f} 1 {remainder:e} {before:e} {awake:e}")
+        after = before + (0.0 if wake is None else wake(value))
+        lines.append(f"{index} {value:e} {code:.0f} 1 {awake * remainder:e} {step:e} "
+                     f"{before:e} {after:e}")
     (run / "codes.txt").write_text("\n".join(lines) + "\n")
 
 
-def write_blocks(folder, errors=None, wake=None, blocks=3):
+def write_blocks(folder, blocks=3, **options):
     for block in range(blocks):
         run = folder / "spec" / "residue" / f"tt_block_{block}.0"
-        write_block(run, INPUTS[7 * block:7 * block + 7], errors, wake)
+        write_block(run, INPUTS[7 * block:7 * block + 7], **options)
 
 
 def figures(output):
@@ -66,6 +69,17 @@ def test_ideal_converter_has_no_remainder_residue(tmp_path, capsys):
     assert result["remainder_gain_codes_per_v"] == pytest.approx(GAIN, abs=0.05)
     assert result["remainder_offset_codes"] == pytest.approx(OFFSET, abs=0.01)
     assert (tmp_path / "residues.txt").read_text().count("\n") == 22
+
+
+def test_awake_remainder_is_scaled_by_the_last_step(tmp_path, capsys):
+    # Awake top plates at 0.89 of the input scale. Scaling the remainder by
+    # the line's gain would leave up to 0.11 LSB; the step takes it out.
+    write_blocks(tmp_path, awake=0.89)
+    residue.report(str(tmp_path))
+    result = figures(capsys.readouterr().out)
+    assert result["awake_lsb_ratio"] == pytest.approx(0.89, abs=0.002)
+    assert result["lsb_step_mv"] == pytest.approx(0.89e3 / GAIN, abs=1e-4)
+    assert result["remainder_residue_max_lsb"] == pytest.approx(0.0, abs=0.005)
 
 
 @pytest.mark.parametrize("errors", [{-0.1: 0.2, 0.1: -0.6}, {-0.1: -0.6, 0.1: 0.2}])
@@ -95,6 +109,15 @@ def test_wake_shift_slope_and_bow(tmp_path, capsys):
     result = figures(capsys.readouterr().out)
     assert result["wake_shift_slope_lsb_per_v"] == pytest.approx(-0.095 * GAIN, rel=0.01)
     assert result["wake_shift_off_line_max_lsb"] == pytest.approx(0.2, rel=0.01)
+
+
+@pytest.mark.parametrize("bad", [0.0, 3.0 / GAIN])
+def test_step_that_is_not_one_lsb_fails(tmp_path, bad):
+    steps = np.full(8, 1.0 / GAIN)
+    steps[4] = bad
+    write_blocks(tmp_path, steps=steps)
+    with pytest.raises(SystemExit, match="not one LSB each"):
+        residue.report(str(tmp_path))
 
 
 def test_missing_block_fails(tmp_path):
