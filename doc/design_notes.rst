@@ -174,6 +174,15 @@ which must stay within 5% of Ctot (2.79 pF a side).
    The first convert run printed no power, because its save list left out
    v(vdd), which the control block reads. The node is saved now.
 
+2.5.3 Remainder scaled by the input gain
+   The first residue run turned each last-bit remainder into a fraction of a
+   code with the line's gain of 669.7 codes/V, and left 0.13 LSB of residue
+   that followed the remainder rather than the input. The remainder is read
+   with the preamplifier awake, whose input capacitance shrinks every
+   top-plate step to about 0.89 of its size in track. The residue deck now
+   reads the step of the last LSB unit across cycle 12 and scales the
+   remainder by that step.
+
 In an ngspice control block, ``meas ... find v(a,b)`` fails, so differences
 are formed as vectors with ``let`` first. A variable followed by a dot, as in
 ``$half.gate``, is read as one variable name, so both switch halves are
