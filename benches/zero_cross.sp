@@ -22,29 +22,32 @@ ibias    vdd    ibias  10u
 * has its sampling edge at 1343.75 ns + k us and crosses zero at the offset
 * listed in the control block. Odd conversions ramp downwards. Each ramp
 * restarts at the start of the next track.
+* The switches open 1 to 1.5 ns after the edge of sample_in, behind the
+* clock-line resistors, so the offsets cluster from 0.7 to 1.7 ns to keep
+* held samples within 0.78 mV of zero at every corner.
 .param vcm = 0.9
 vdiff    diff   0      pwl
 + 0.0000n -0.476850  1125.0000n -0.476850  1425.0000n +0.183150
 + 2125.0000n +0.183150  2126.0000n +0.474650  2425.0000n -0.183150
-+ 3125.0000n -0.183150  3126.0000n -0.476850  3425.0000n +0.180950
-+ 4125.0000n +0.180950  4126.0000n +0.476850  4425.0000n -0.180950
-+ 5125.0000n -0.180950  5126.0000n -0.477730  5425.0000n +0.180070
-+ 6125.0000n +0.180070  6126.0000n +0.477730  6425.0000n -0.180070
-+ 7125.0000n -0.180070  7126.0000n -0.478170  7425.0000n +0.179630
-+ 8125.0000n +0.179630  8126.0000n +0.478170  8425.0000n -0.179630
-+ 9125.0000n -0.179630  9126.0000n -0.478390  9425.0000n +0.179410
-+ 10125.0000n +0.179410  10126.0000n +0.478390  10425.0000n -0.179410
-+ 11125.0000n -0.179410  11126.0000n -0.478610  11425.0000n +0.179190
-+ 12125.0000n +0.179190  12126.0000n +0.478610  12425.0000n -0.179190
-+ 13125.0000n -0.179190  13126.0000n -0.478830  13425.0000n +0.178970
-+ 14125.0000n +0.178970  14126.0000n +0.478830  14425.0000n -0.178970
-+ 15125.0000n -0.178970  15126.0000n -0.479050  15425.0000n +0.178750
-+ 16125.0000n +0.178750  16126.0000n +0.479050  16425.0000n -0.178750
-+ 17125.0000n -0.178750  17126.0000n -0.479490  17425.0000n +0.178310
-+ 18125.0000n +0.178310  18126.0000n +0.479490  18425.0000n -0.178310
-+ 19125.0000n -0.178310  19126.0000n -0.481250  19425.0000n +0.176550
-+ 20125.0000n +0.176550  20126.0000n +0.481250  20425.0000n -0.176550
-+ 21125.0000n -0.176550
++ 3125.0000n -0.183150  3126.0000n -0.479050  3425.0000n +0.178750
++ 4125.0000n +0.178750  4126.0000n +0.479050  4425.0000n -0.178750
++ 5125.0000n -0.178750  5126.0000n -0.480590  5425.0000n +0.177210
++ 6125.0000n +0.177210  6126.0000n +0.480590  6425.0000n -0.177210
++ 7125.0000n -0.177210  7126.0000n -0.481030  7425.0000n +0.176770
++ 8125.0000n +0.176770  8126.0000n +0.481030  8425.0000n -0.176770
++ 9125.0000n -0.176770  9126.0000n -0.481470  9425.0000n +0.176330
++ 10125.0000n +0.176330  10126.0000n +0.481470  10425.0000n -0.176330
++ 11125.0000n -0.176330  11126.0000n -0.481910  11425.0000n +0.175890
++ 12125.0000n +0.175890  12126.0000n +0.481910  12425.0000n -0.175890
++ 13125.0000n -0.175890  13126.0000n -0.482350  13425.0000n +0.175450
++ 14125.0000n +0.175450  14126.0000n +0.482350  14425.0000n -0.175450
++ 15125.0000n -0.175450  15126.0000n -0.482790  15425.0000n +0.175010
++ 16125.0000n +0.175010  16126.0000n +0.482790  16425.0000n -0.175010
++ 17125.0000n -0.175010  17126.0000n -0.483450  17425.0000n +0.174350
++ 18125.0000n +0.174350  18126.0000n +0.483450  18425.0000n -0.174350
++ 19125.0000n -0.174350  19126.0000n -0.487850  19425.0000n +0.169950
++ 20125.0000n +0.169950  20126.0000n +0.487850  20425.0000n -0.169950
++ 21125.0000n -0.169950
 ecm      cm     0      value={vcm}
 einp     inp_src cm    diff 0  0.5
 einn     inn_src cm    diff 0 -0.5
@@ -144,7 +147,7 @@ tran 0.1n 20475.0n 0 1n
 * decision is read 1.25 ns before the falling clock edge at which the
 * controller takes it. A failed measure keeps its old value, so each one is
 * checked against a sentinel.
-compose offsets    values (-2.0) (-2.0) (-1.0) (-1.0) (-0.6) (-0.6) (-0.4) (-0.4) (-0.3) (-0.3) (-0.2) (-0.2) (-0.1) (-0.1) 0.0 0.0 0.2 0.2 1.0 1.0
+compose offsets    values (-2.0) (-2.0) 0.0 0.0 0.7 0.7 0.9 0.9 1.1 1.1 1.3 1.3 1.5 1.5 1.7 1.7 2.0 2.0 4.0 4.0
 compose directions values 1 (-1) 1 (-1) 1 (-1) 1 (-1) 1 (-1) 1 (-1) 1 (-1) 1 (-1) 1 (-1) 1 (-1)
 let resolution = 0.78e-3
 let halfvdd = 0.5*v(vdd)[0]

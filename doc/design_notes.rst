@@ -297,6 +297,16 @@ which must stay within 5% of Ctot (2.79 pF a side).
    reads the step of the last LSB unit across cycle 12 and scales the
    remainder by that step.
 
+2.5.4 Zero-crossing ramps off the sampling instant
+   Once the clock lines were slowed (2.1.5), the zero-crossing bench held
+   only 2 samples within 0.78 mV of zero at tt, ss_hot and ff_hot and none
+   at ss_cold, against the 4 that its coverage row asks
+   (build/runs/zero_cross-CORNER). The switches now open 1.0 ns (ff_hot) to
+   1.5 ns (ss_cold) after the edge of sample_in, while the ramps crossed zero
+   from 2 ns before to 1 ns after it. The crossings were moved to 0.7 to
+   1.7 ns after the edge, which gave 8 samples near zero at tt and 6 at
+   ss_cold with no MSB error (build/runs/zc2-CORNER).
+
 In an ngspice control block, ``meas ... find v(a,b)`` fails, so differences
 are formed as vectors with ``let`` first. A variable followed by a dot, as in
 ``$half.gate``, is read as one variable name, so both switch halves are
