@@ -22,32 +22,32 @@ ibias    vdd    ibias  10u
 * has its sampling edge at 1343.75 ns + k us and crosses zero at the offset
 * listed in the control block. Odd conversions ramp downwards. Each ramp
 * restarts at the start of the next track.
-* The switches open 1 to 1.5 ns after the edge of sample_in, behind the
-* clock-line resistors, so the offsets cluster from 0.7 to 1.7 ns to keep
+* The switches open 0.4 to 0.8 ns after the edge of sample_in, behind the
+* sample_b line resistor, so the offsets cluster from 0.2 to 0.95 ns to keep
 * held samples within 0.78 mV of zero at every corner.
 .param vcm = 0.9
 vdiff    diff   0      pwl
 + 0.0000n -0.476850  1125.0000n -0.476850  1425.0000n +0.183150
 + 2125.0000n +0.183150  2126.0000n +0.474650  2425.0000n -0.183150
-+ 3125.0000n -0.183150  3126.0000n -0.479050  3425.0000n +0.178750
-+ 4125.0000n +0.178750  4126.0000n +0.479050  4425.0000n -0.178750
-+ 5125.0000n -0.178750  5126.0000n -0.480590  5425.0000n +0.177210
-+ 6125.0000n +0.177210  6126.0000n +0.480590  6425.0000n -0.177210
-+ 7125.0000n -0.177210  7126.0000n -0.481030  7425.0000n +0.176770
-+ 8125.0000n +0.176770  8126.0000n +0.481030  8425.0000n -0.176770
-+ 9125.0000n -0.176770  9126.0000n -0.481470  9425.0000n +0.176330
-+ 10125.0000n +0.176330  10126.0000n +0.481470  10425.0000n -0.176330
-+ 11125.0000n -0.176330  11126.0000n -0.481910  11425.0000n +0.175890
-+ 12125.0000n +0.175890  12126.0000n +0.481910  12425.0000n -0.175890
-+ 13125.0000n -0.175890  13126.0000n -0.482350  13425.0000n +0.175450
-+ 14125.0000n +0.175450  14126.0000n +0.482350  14425.0000n -0.175450
-+ 15125.0000n -0.175450  15126.0000n -0.482790  15425.0000n +0.175010
-+ 16125.0000n +0.175010  16126.0000n +0.482790  16425.0000n -0.175010
-+ 17125.0000n -0.175010  17126.0000n -0.483450  17425.0000n +0.174350
-+ 18125.0000n +0.174350  18126.0000n +0.483450  18425.0000n -0.174350
-+ 19125.0000n -0.174350  19126.0000n -0.487850  19425.0000n +0.169950
-+ 20125.0000n +0.169950  20126.0000n +0.487850  20425.0000n -0.169950
-+ 21125.0000n -0.169950
++ 3125.0000n -0.183150  3126.0000n -0.477950  3425.0000n +0.179850
++ 4125.0000n +0.179850  4126.0000n +0.477950  4425.0000n -0.179850
++ 5125.0000n -0.179850  5126.0000n -0.479490  5425.0000n +0.178310
++ 6125.0000n +0.178310  6126.0000n +0.479490  6425.0000n -0.178310
++ 7125.0000n -0.178310  7126.0000n -0.479820  7425.0000n +0.177980
++ 8125.0000n +0.177980  8126.0000n +0.479820  8425.0000n -0.177980
++ 9125.0000n -0.177980  9126.0000n -0.480150  9425.0000n +0.177650
++ 10125.0000n +0.177650  10126.0000n +0.480150  10425.0000n -0.177650
++ 11125.0000n -0.177650  11126.0000n -0.480480  11425.0000n +0.177320
++ 12125.0000n +0.177320  12126.0000n +0.480480  12425.0000n -0.177320
++ 13125.0000n -0.177320  13126.0000n -0.480810  13425.0000n +0.176990
++ 14125.0000n +0.176990  14126.0000n +0.480810  14425.0000n -0.176990
++ 15125.0000n -0.176990  15126.0000n -0.481140  15425.0000n +0.176660
++ 16125.0000n +0.176660  16126.0000n +0.481140  16425.0000n -0.176660
++ 17125.0000n -0.176660  17126.0000n -0.481690  17425.0000n +0.176110
++ 18125.0000n +0.176110  18126.0000n +0.481690  18425.0000n -0.176110
++ 19125.0000n -0.176110  19126.0000n -0.485650  19425.0000n +0.172150
++ 20125.0000n +0.172150  20126.0000n +0.485650  20425.0000n -0.172150
++ 21125.0000n -0.172150
 ecm      cm     0      value={vcm}
 einp     inp_src cm    diff 0  0.5
 einn     inn_src cm    diff 0 -0.5
@@ -108,10 +108,9 @@ vstrobe  strobe_in 0      pwl(0 0
 + 18374.95n 0 18375.05n {vdd} 18406.20n {vdd} 18406.30n 0
 + 19374.95n 0 19375.05n {vdd} 19406.20n {vdd} 19406.30n 0
 + 20374.95n 0 20375.05n {vdd} 20406.20n {vdd} 20406.30n 0)
-xbs      sample_in  0 0 vdd vdd  sample_drive    sky130_fd_sc_hd__buf_1
+xbs      sample_in  0 0 vdd vdd  sample          sky130_fd_sc_hd__buf_1
 xbsb     sample_in  0 0 vdd vdd  sample_b_drive  sky130_fd_sc_hd__inv_1
-xrs      sample_drive    sample    0  sky130_fd_pr__res_high_po w=0.35 l=30
-xrsb     sample_b_drive  sample_b  0  sky130_fd_pr__res_high_po w=0.35 l=30
+xrsb     sample_b_drive  sample_b  0  sky130_fd_pr__res_high_po w=0.35 l=10
 xbst     strobe_in  0 0 vdd vdd  strobe    sky130_fd_sc_hd__buf_4
 cwst     strobe     0    5f
 
@@ -129,7 +128,8 @@ xcdacp   topp vref 0 vref 0 vref 0 vref 0 vref 0 vref 0 vref 0 vref 0 vref 0  cd
 xcdacn   topn vref 0 vref 0 vref 0 vref 0 vref 0 vref 0 vref 0 vref 0 vref 0  cdac
 
 *---- comparator with the converter's enable and output buffers ---------------
-xwake    sample enable vdd 0  wakeup
+xbsl     sample_b 0 0 vdd vdd  sample_late  sky130_fd_sc_hd__inv_1
+xwake    sample_late enable vdd 0  wakeup
 xcmp     topp topn strobe enable ibias q qb vdd 0  comparator
 xbq      q      0 0 vdd vdd  q_out     sky130_fd_sc_hd__buf_1
 xbqb     qb     0 0 vdd vdd  qb_out    sky130_fd_sc_hd__buf_1
@@ -147,7 +147,7 @@ tran 0.1n 20475.0n 0 1n
 * decision is read 1.25 ns before the falling clock edge at which the
 * controller takes it. A failed measure keeps its old value, so each one is
 * checked against a sentinel.
-compose offsets    values (-2.0) (-2.0) 0.0 0.0 0.7 0.7 0.9 0.9 1.1 1.1 1.3 1.3 1.5 1.5 1.7 1.7 2.0 2.0 4.0 4.0
+compose offsets    values (-2.0) (-2.0) (-0.5) (-0.5) 0.2 0.2 0.35 0.35 0.5 0.5 0.65 0.65 0.8 0.8 0.95 0.95 1.2 1.2 3.0 3.0
 compose directions values 1 (-1) 1 (-1) 1 (-1) 1 (-1) 1 (-1) 1 (-1) 1 (-1) 1 (-1) 1 (-1) 1 (-1)
 let resolution = 0.78e-3
 let halfvdd = 0.5*v(vdd)[0]

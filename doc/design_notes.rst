@@ -143,11 +143,14 @@ which must stay within 5% of Ctot (2.79 pF a side).
    bootswitch, and the clock lines cannot remove it. A 100 kohm resistor
    still left 1.9835 V in the startup bench (build/run-r100k-startup-ff_hot).
 
-   The third attempt is kept, which leaves the row open at 1.990 V. Its
-   slower edges raised the held-sample SFDR at every corner and changed no
-   other row. With the original drivers the SFDR read 87.3, 92.7, 104.2 and
-   83.6 dB at tt, ss_hot, ss_cold and ff_hot (build/run-base-sampler-CORNER). The kept design gives the figures in the following table
-   (runs build/run-a3-BENCH-CORNER).
+   The third attempt left the row open at 1.990 V. Its slower edges raised
+   the held-sample SFDR at every corner and changed no other row at the
+   nominal corners. With the original drivers the SFDR read 87.3, 92.7,
+   104.2 and 83.6 dB at tt, ss_hot, ss_cold and ff_hot
+   (build/run-base-sampler-CORNER). The third attempt gave the figures in the
+   following table (runs build/run-a3-BENCH-CORNER), all on the schematic
+   pair. It was later found to break the switch with mismatch at ss_cold
+   (2.1.6), and the line of sample was made fast again.
 
    .. list-table:: Table 3. Sampler and startup with 30 kohm clock lines
       :header-rows: 1
@@ -185,6 +188,34 @@ which must stay within 5% of Ctot (2.79 pF a side).
 
    The convert bench includes the same drivers and resistors from
    fogsar.spice.
+
+2.1.6 Switch turn-on race behind a slow sample line
+   With 30 kohm on both clock lines, two of the ten mismatch samples of the
+   sampler bench at ss_cold read 9.1 and 9.9 dB of SFDR, and at the
+   ss_cold_lowrc crossing 9.8 and 10.3 dB (build/runs/sampler-ss_cold-mm,
+   build/crossings/ss_cold_lowrc). The nominal runs and the CI row at tt
+   passed. In the failing samples one switch never booted, and its gate
+   crept to 1.5 V over the whole track. At the start of track xpgon must pull
+   pgate down to cbbot while cbbot is still near ground. With a 3 ns rise of
+   sample, xinkick and xinbot lifted cbbot towards the input first, so xpgon
+   was left with about 0.8 V of gate drive, under its threshold with body
+   effect at -40 C. The kick of cbtop through the overlap of xtop then
+   returned pgate to VDD. With the original buf_4 and inv_4 the same sample
+   booted with 1.39 V of Vgs.
+
+   The sample line is now driven by buf_1 directly, so that its rise stays
+   well under a nanosecond. The resistor stays on sample_b only, at 10 kohm,
+   which still softens the inverter's overshoot. Because the switches open on
+   the rise of sample_b while sample now falls earlier, the preamplifier's
+   wake-up is timed from sample_b through one more inverter (sample_late).
+   Timed from the fast sample, the enable rose 0.58 ns before the gates were
+   off at ff_hot. At ss_cold every mismatch sample then booted (boosted Vgs
+   at least 1.40 V, SFDR at least 93.2 dB), and the enable lag was 0.60 ns
+   at ss_cold and 0.40 ns at ff_hot (build/runs/v2-sampler-ss_cold,
+   build/runs/v2-ff_hot). A 30 kohm sample_b line left the lag at 0.30 ns at
+   ff_hot. The device voltage at ff_hot is 2.008 V in the sampler bench and
+   2.004 V in the startup bench, against 1.994 V with both lines slow, so
+   the row stays open (signoff/pending).
 
 2.2 Comparator
 ~~~~~~~~~~~~~~
@@ -305,7 +336,10 @@ which must stay within 5% of Ctot (2.79 pF a side).
    1.5 ns (ss_cold) after the edge of sample_in, while the ramps crossed zero
    from 2 ns before to 1 ns after it. The crossings were moved to 0.7 to
    1.7 ns after the edge, which gave 8 samples near zero at tt and 6 at
-   ss_cold with no MSB error (build/runs/zc2-CORNER).
+   ss_cold with no MSB error (build/runs/zc2-CORNER). With the faster
+   sample_b line of 2.1.6 the switches open 0.4 to 0.8 ns after the edge, and
+   the crossings now lie from 0.2 to 0.95 ns, which gives 8 to 10 samples near
+   zero at every corner (build/runs/v2-zc4).
 
 In an ngspice control block, ``meas ... find v(a,b)`` fails, so differences
 are formed as vectors with ``let`` first. A variable followed by a dot, as in
