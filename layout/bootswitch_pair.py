@@ -48,9 +48,10 @@ TRACK_W     = 0.30
 RAIL_Y      = (-0.90, -0.49)    # substrate and well tap rails
 
 # Track order, bottom up. The quiet input and supply tracks keep the clock
-# edges off gmid and pgate, which sit near the device limit.
-TRACKS = ["gate", "vin", "gmid", "vdd", "pgate", "cbbot", "csrc", "cbtop",
-          "sample_b", "sample", "boost"]
+# edges off gmid and pgate, which sit near the device limit. vinx carries the
+# other half's input to the cancelling device and crosses over at x = 0.
+TRACKS = ["gate", "vin", "vinx", "gmid", "vdd", "pgate", "cbbot", "csrc",
+          "cbtop", "sample_b", "sample", "boost"]
 SHARED = {"sample", "sample_b", "boost", "vdd"}
 
 # Input-to-output coupling on the main switch feeds the moving input onto
@@ -58,14 +59,22 @@ SHARED = {"sample", "sample_b", "boost", "vdd"}
 # when the gate rises. Both get wider strips, and the output leaves the main
 # switch downwards to a track under the tap rail, so that its straps run
 # beside the input straps only over the diffusion.
-WIDE_STRIPS = {"xmain": 0.60, "xgcas": 0.60}
+WIDE_STRIPS = {"xmain": 0.60, "xcancel": 0.60, "xgcas": 0.60}
 BELOW       = {"vout": -1.60}
+CROSS_X     = 0.45    # input crossover legs, each side of the centre line
 
 # The strip beside the gate pad takes the drain, except on the three pgate
 # devices, where pgate takes the far strip to keep it off the sample and gate
 # straps, whose edges otherwise kick pgate above the device limit.
+# xcancel is a copy of xmain held off, from the other half's input to this
+# output. Its strips and straps couple vinx to vout as xmain's couple vin to
+# vout, so the input feedthrough cancels in the differential held sample and
+# only a common-mode part is left. A drawn copy tracks the strip, contact and
+# junction parts of that coupling over process, where a metal capacitor
+# would not.
 # name        w     l     fingers  drain    gate        source
 NMOS = [
+    ("xcancel", 2.5,  0.15, 4,       "vinx",  "vss",      "vout"),
     ("xmain",   2.5,  0.15, 4,       "vin",   "gate",     "vout"),
     ("xinbot",  2.0,  0.15, 1,       "vin",   "gate",     "cbbot"),
     ("xinkick", 0.5,  0.50, 1,       "vin",   "sample",   "cbbot"),
@@ -86,7 +95,7 @@ RES_SEGMENTS = 4        # res_high_po w=0.35 l=40 as four 10 um segments
 RES_W        = 0.35
 RES_SEG_L    = 10.0
 RES_PITCH    = 0.80
-RES_X        = 15.20
+RES_X        = 19.80
 RES_Y        = 13.00    # bottom of the lowest body
 CAP_SIDE     = 13.0     # cap_mim_m3_1 w=13 l=13
 CAP_X        = 1.20
@@ -167,7 +176,10 @@ class Half:
         self.square("npc", pad_x, pad_y, 0.37)
         self.square("li", pad_x, pad_y, 0.33)
         self.square("mcon", pad_x, pad_y, 0.17)
-        self.strap(pad_x, pad_y - 0.145, gate)
+        if gate == "vss":
+            self.box("met1", pad_x - 0.115, sum(RAIL_Y) / 2, pad_x + 0.115, pad_y + 0.145)
+        else:
+            self.strap(pad_x, pad_y - 0.145, gate)
 
         # source and drain strips
         for k in range(fingers + 1):
@@ -316,6 +328,8 @@ class Half:
 
         self.capacitor(CAP_X, CAP_Y)
         self.resistor(RES_X, RES_Y)
+        self.reach["vin"].append(CROSS_X)
+        self.reach["vinx"].append(CROSS_X)
         self.tracks()
 
 
@@ -333,6 +347,28 @@ top.insert(db.DCellInstArray(half_cell.cell_index(), db.DTrans(db.DTrans.R0, 0, 
 top.insert(db.DCellInstArray(half_cell.cell_index(), db.DTrans(db.DTrans.M90, 0, 0)))
 top.flatten(True)
 layout.cleanup()
+
+
+def box(layer, x0, y0, x1, y1):
+    top.shapes(layout.layer(*LAYERS[layer])).insert(db.DBox(x0, y0, x1, y1))
+
+
+# ---- input crossover --------------------------------------------------------
+# Each input steps from its own vin track to the other half's vinx track:
+# vinp on metal3 and vinn on metal1, mirror images apart from the layer.
+y_in, y_cross = track_y("vin"), track_y("vinx")
+y_mid = (y_in + y_cross) / 2
+for x in (CROSS_X, -CROSS_X):
+    box("via2", x - 0.1, (y_in if x > 0 else y_cross) - 0.1,
+        x + 0.1, (y_in if x > 0 else y_cross) + 0.1)
+    box("via1", x - 0.075, (y_cross if x > 0 else y_in) - 0.075,
+        x + 0.075, (y_cross if x > 0 else y_in) + 0.075)
+box("met3", CROSS_X - 0.2, y_in - 0.2, CROSS_X + 0.2, y_mid + 0.2)
+box("met3", -CROSS_X - 0.2, y_mid - 0.2, CROSS_X + 0.2, y_mid + 0.2)
+box("met3", -CROSS_X - 0.2, y_mid - 0.2, -CROSS_X + 0.2, y_cross + 0.2)
+box("met1", -CROSS_X - 0.13, y_in - 0.16, -CROSS_X + 0.13, y_mid + 0.13)
+box("met1", -CROSS_X - 0.13, y_mid - 0.13, CROSS_X + 0.13, y_mid + 0.13)
+box("met1", CROSS_X - 0.13, y_mid - 0.13, CROSS_X + 0.13, y_cross + 0.16)
 
 # ports: xp on the right, xn on the left
 ports = [
