@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 CONFIG  := signoff/fogsar.toml
 PAIR    := signoff/bootswitch_pair.toml
+RUNS    := benches/runs.toml
 COSIM   := build/cosim/sar_ctrl_cosim.so
 RTL     := rtl/sar_ctrl_cosim.v rtl/sar_ctrl.sv
 VENV    := build/venv
@@ -12,7 +13,8 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 # Post scripts run as python3 from the venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv cosim layout picture convert test signoff unitcap offset-corners crossings clean
+.PHONY: all venv cosim layout picture convert residue zero-cross convert-mismatch test signoff unitcap \
+        offset-corners crossings clean
 
 all: venv cosim
 
@@ -74,6 +76,24 @@ crossings: venv cosim layout
 	signoff sim $(CONFIG) $(CROSSING) --corner ff_hot --at vdd=1.62 -j $(JOBS) \
 	  --out build/crossings/ff_hot_1v62 || status=1; \
 	exit $$status
+
+# Residue run of 21 inputs in three blocks, then the overrange block
+residue: venv cosim layout
+	signoff sim $(RUNS) residue --corner tt --at block=0,1,2 -j $(JOBS) --out build/runs/residue
+	signoff sim $(RUNS) residue --corner tt --at block=3 --out build/runs/overrange
+	python3 -m fogsar.residue build/runs/residue build/runs/overrange
+
+# Ramp through zero at the sampling edge, at the three corners
+zero-cross: venv layout
+	status=0; \
+	for corner in tt ss_cold ff_hot; do \
+	  signoff sim $(CONFIG) zero_cross --corner $$corner --out build/runs/zero_cross/$$corner || status=1; \
+	done; \
+	exit $$status
+
+# Convert bench with mismatch, five fixed seeds at tt
+convert-mismatch: venv cosim layout
+	signoff sim $(RUNS) convert --corner tt --samples 5 -j $(JOBS) --out build/runs/convert_mismatch
 
 # Unit tests, then the whole sign-off of both configurations
 test: venv cosim layout
