@@ -59,7 +59,7 @@ SHARED = {"sample", "sample_b", "boost", "vdd"}
 # when the gate rises. Both get wider strips, and the output leaves the main
 # switch downwards to a track under the tap rail, so that its straps run
 # beside the input straps only over the diffusion.
-WIDE_STRIPS = {"xmain": 0.60, "xcancel": 0.60, "xgcas": 0.60}
+WIDE_STRIPS = {"xmain": 0.60, "xcancel": 0.56, "xgcas": 0.60}
 BELOW       = {"vout": -1.60}
 CROSS_X     = 0.45    # input crossover legs, each side of the centre line
 
@@ -300,7 +300,8 @@ class Half:
             right = self.mos(x, device, "vss")
             x = right + DEV_GAP
         nmos_end = right
-        self.box("nsdm", 0.0, -0.125, nmos_end + 0.125, 2.625)
+        self.box("nsdm", 0.0, -0.125, nmos_end + 0.125,
+                 max(device[1] for device in NMOS) + 0.125)
         self.rail(0.0, nmos_end + 0.3, "psdm")
 
         # vdd well: the sources reach the rail on li
