@@ -49,8 +49,9 @@ RAIL_Y      = (-0.90, -0.49)    # substrate and well tap rails
 
 # Track order, bottom up. The quiet input and supply tracks keep the clock
 # edges off gmid and pgate, which sit near the device limit. vinx carries the
-# other half's input to the cancelling device and crosses over at x = 0.
-TRACKS = ["gate", "vin", "vinx", "gmid", "vdd", "pgate", "cbbot", "csrc",
+# other half's input to xcancel and sits above gmid, because below it the
+# gmid and sample_b straps would run side by side for one more pitch.
+TRACKS = ["gate", "vin", "gmid", "vinx", "vdd", "pgate", "cbbot", "csrc",
           "cbtop", "sample_b", "sample", "boost"]
 SHARED = {"sample", "sample_b", "boost", "vdd"}
 
@@ -58,20 +59,24 @@ SHARED = {"sample", "sample_b", "boost", "vdd"}
 # the held sample, and drain-to-source coupling on the cascode kicks gmid
 # when the gate rises. Both get wider strips, and the output leaves the main
 # switch downwards to a track under the tap rail, so that its straps run
-# beside the input straps only over the diffusion.
+# beside the input straps only over the diffusion. The strips of xcancel
+# are 0.04 um narrower than those of xmain, which brings its extracted vinx
+# to vout coupling to the vin to vout coupling of xmain.
 WIDE_STRIPS = {"xmain": 0.60, "xcancel": 0.56, "xgcas": 0.60}
 BELOW       = {"vout": -1.60}
 CROSS_X     = 0.45    # input crossover legs, each side of the centre line
 
+# boost is lifted off the sample track. Beside it over the longer row, the
+# sample edge kicked the booster's kick node to the highest device voltage.
+LIFT        = {"boost": 0.30}
+
 # The strip beside the gate pad takes the drain, except on the three pgate
 # devices, where pgate takes the far strip to keep it off the sample and gate
 # straps, whose edges otherwise kick pgate above the device limit.
-# xcancel is a copy of xmain held off, from the other half's input to this
-# output. Its strips and straps couple vinx to vout as xmain's couple vin to
-# vout, so the input feedthrough cancels in the differential held sample and
-# only a common-mode part is left. A drawn copy tracks the strip, contact and
-# junction parts of that coupling over process, where a metal capacitor
-# would not.
+# xcancel is xmain held off, from the other half's input to this output. It
+# couples vinx onto vout as xmain couples vin, so the input feedthrough
+# cancels in the differential held sample. A drawn copy tracks that coupling
+# over process, where a metal capacitor would not.
 # name        w     l     fingers  drain    gate        source
 NMOS = [
     ("xcancel", 2.5,  0.15, 4,       "vinx",  "vss",      "vout"),
@@ -105,7 +110,7 @@ CAP_Y        = 12.00
 def track_y(net):
     if net in BELOW:
         return BELOW[net]
-    return TRACK_Y0 + TRACKS.index(net) * TRACK_PITCH
+    return TRACK_Y0 + TRACKS.index(net) * TRACK_PITCH + LIFT.get(net, 0.0)
 
 
 def snap(value):
