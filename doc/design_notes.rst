@@ -344,22 +344,63 @@ resistor adds its own capacitance).
 2.6.5 Input feedthrough onto the held sample
    The sampler bench's hold droop rose from 0.018 LSB on the schematic to
    0.78 LSB at ff_hot. The droop was not leakage, because vinp and topp were
-   coupled by 2.25 fF, through the interdigitated strips of xmain and their
-   straps running side by side up to adjacent tracks. The output now leaves
-   xmain downwards to a track under the tap rail, so that its straps run
-   beside the input straps only over the diffusion, and the strips of xmain
-   are 0.6 um wide. The coupling is 1.12 fF a side and the droop 0.37 LSB at
-   ff_hot (Table 7). The budget of 0.25 LSB would need about 0.75 fF, which
-   wider strips approach slowly (0.95 fF at 0.9 um), so this is left open.
+   coupled by 2.25 fF through the interdigitated strips of xmain and their
+   straps, which ran side by side up to adjacent tracks. The output was then
+   taken out of xmain downwards to a track under the tap rail, and the strips
+   of xmain were widened to 0.6 um. That pair still coupled 1.08 fF a side,
+   and with the 30 kohm clock lines of 2.1.5 it drooped by 0.30 LSB at tt and
+   0.37 LSB at ff_hot (build/signoff-base). Wider strips approach the 0.75 fF
+   that the budget allows only slowly (0.95 fF at 0.9 um).
+
+   The feedthrough is now cancelled. Each top plate also takes a copy of
+   xmain from the other half's input, held off with its gate on vss
+   (xcancelp from vinn to topp, xcanceln from vinp to topn). It couples the
+   opposite input onto the top plate as xmain couples its own, so the two
+   couplings cancel in the differential held sample. The copy is placed
+   between xmain and the centre line, where the inputs cross over onto a vinx
+   track in each half, vinp on metal3 and vinn on metal1. A drawn device
+   tracks the strip, contact and junction parts of the coupling over process,
+   which a metal capacitor would not.
+
+   Drawn as an exact copy, xcancel coupled 1.083 fF against 1.126 fF for
+   xmain and left 0.024 LSB at ff_hot (build/signoff-wip). Its width could
+   not trim the difference, because at 2.6 um each strip takes an eighth
+   contact and the coupling steps from 1.085 fF (2.55 um) to 1.230 fF
+   (build/pex-w2.55, build/pex-w2.6). Narrower strips bring its straps closer
+   together instead. Strips of 0.55 um gave 1.131 fF (build/pex-sd0.55), and
+   the kept 0.56 um gives 1.120 fF against 1.124 fF for xmain
+   (build/signoff-pair).
+
+   The longer row raised the device voltage by 0.3 to 0.7 mV at every corner
+   (build/signoff-sd056). With vinx below gmid, the gmid and sample_b straps
+   ran side by side for one more track pitch (1.05 fF against 0.92 fF), and
+   the lengthened boost track took 4.33 fF from the sample track against
+   3.60 fF, which kicked the booster's kick node. vinx now sits above gmid,
+   and the boost track is lifted 0.3 um off the sample track (2.93 fF). Every
+   corner then reads at or below its figure before the fix (Table 7).
+
+   The hold droop is now at most 0.019 LSB, at ff_hot. The cancelling device
+   adds 8.6 fF to each top plate at tt and 9.2 fF at ss_hot, of which about
+   2 fF is wiring and the rest its source junctions and gate overlap. The pair
+   then loads each top plate with at most 18.4 fF, 0.7% of Ctot. These
+   figures come from an AC analysis of the extracted pair in hold, with every
+   other port at a fixed voltage (build/cap).
+
+   At ff_hot, which sets the pair_sfdr row, the SFDR rose from 97.1 dB to
+   97.6 dB. At tt it reads 114.6 dB against 115.4 dB. There the largest
+   harmonic is about 1.3 uV, near the simulator's voltage tolerance, and two
+   layouts that differed only in the boost track gave 116.0 dB and 114.6 dB
+   (build/run-reorder-tt, build/run-lift03-tt).
 
 2.6.6 gmid kicked by the cascode
    xgcas has the same interdigitated strips, between gate and gmid, and with
    the gmid track beside the gate track the rising gate lifted gmid to
-   2.05 V at ff_hot. The cascode's strips are 0.6 um wide and gmid sits
-   between the vin and vdd tracks, which brings the gate to gmid coupling from
-   3.4 fF to 2.0 fF. The gmid peak fell only from 2.051 V to 2.047 V, and the
-   figure at ff_hot is now set by the sample line's own overshoot (2.050 V),
-   as in 2.1.5.
+   2.05 V at ff_hot. The cascode's strips were widened to 0.6 um and the
+   gmid track was moved beside the vin track, which brought the gate to gmid
+   coupling from 3.4 fF to 2.0 fF. With the vinx track of 2.6.5 above gmid
+   the coupling is now 1.9 fF. The gmid peak fell only from 2.051 V to
+   2.047 V. With the 30 kohm clock lines of 2.1.5 it is 1.993 V at ff_hot,
+   set by the rise of sample_b through xgoff and xgpre (Table 7).
 
 3 Corner, mismatch and crossing records
 ---------------------------------------
@@ -463,11 +504,13 @@ writes build/gds/bootswitch_pair.gds with klayout.db. One switch is drawn and
 mirrored about the pair's centre line, so both switches see the same wiring
 and the same capacitor, resistor, boost and clock placement. Each half holds
 one row of transistors above a substrate tap rail, with xgpre and xpgup in a
-vdd n-well and xtop in its own n-well tied to cbtop. Eleven metal2 tracks,
-one a net, run above the row, and the 13 by 13 um MIM and the res_high_po,
-folded into four 10 um segments, sit above the tracks. The output track runs
-under the tap rail. The clock, boost and supply tracks and the tap rail run
-across the centre line.
+vdd n-well and xtop in its own n-well tied to cbtop. The row starts at the
+centre line with xcancel, the feedthrough-cancelling copy of xmain (2.6.5).
+Twelve metal2 tracks, one a net, run above the row, and the 13 by 13 um MIM
+and the res_high_po, folded into four 10 um segments, sit above the tracks.
+The output track runs under the tap rail. The clock, boost and supply tracks
+and the tap rail run across the centre line, and each input crosses it onto
+the other half's vinx track, vinp on metal3 and vinn on metal1.
 
 .. figure:: bootswitch_pair.png
    :width: 100%
@@ -496,13 +539,13 @@ The ports are labelled in the top cell as listed below.
      - substrate tap rail
 
 The pair's configuration, signoff/bootswitch_pair.toml, holds the one row
-pair_sfdr. The run ``signoff run signoff/bootswitch_pair.toml -j 2`` (folder
-build/signoff/bootswitch_pair) found no DRC error in the kit's KLayout deck or
-Magic's rules, matched 28 devices and 9 ports in netgen, and gave 1629 um2 of
-area and 149.8 fF of extracted wiring capacitance for the pair. Its sampler
-runs on the extracted pair gave the figures below.
+pair_sfdr. The run ``signoff run signoff/bootswitch_pair.toml -j 2 --out
+build/signoff-pair`` found no DRC error in the kit's KLayout deck or Magic's
+rules, matched 30 devices and 9 ports in netgen, and gave 1867 um2 of area
+and 162.8 fF of extracted wiring capacitance for the pair. Its sampler runs
+on the extracted pair gave the figures below.
 
-.. list-table:: Table 7. Sampler on the extracted pair, build/signoff/bootswitch_pair
+.. list-table:: Table 7. Sampler on the extracted pair, build/signoff-pair
    :header-rows: 1
 
    * - Corner
@@ -511,34 +554,33 @@ runs on the extracted pair gave the figures below.
      - Hold droop (LSB)
      - Boosted Vgs (V)
    * - tt
-     - 88.4
-     - 1.902
-     - 0.30
-     - 1.569
+     - 114.6
+     - 1.815
+     - 0.008
+     - 1.552
    * - ss_hot
-     - 93.4
-     - 1.794
-     - 0.24
-     - 1.422
+     - 110.0
+     - 1.726
+     - 0.009
+     - 1.414
    * - ss_cold
-     - 107.6
-     - 1.870
-     - 0.24
-     - 1.423
+     - 118.1
+     - 1.836
+     - 0.014
+     - 1.425
    * - ff_hot
-     - 81.3
-     - 2.050
-     - 0.37
-     - 1.711
+     - 97.6
+     - 1.993
+     - 0.019
+     - 1.680
 
-Through the converter's configuration the sampler bench gave 88.9 dB of SFDR
+Through the converter's configuration the sampler bench gave 114.7 dB of SFDR
 at tt (``signoff sim signoff/fogsar.toml sampler --corner tt --samples 0``,
-build/run-sampler), against 87.3 dB on the schematic. The startup bench at tt
-settled in 2 cycles with 1.909 V across the worst device pair (build/run-startup).
-The sampler's device voltage at ff_hot is 2.050 V, against 2.029 V on the
-schematic, where the clock-line overshoot of 2.1.5 already sets the figure
-(build/run-sampler-ff). The startup bench at ff_hot reads 2.079 V, from pgate
-to cbbot on the first edges after reset (build/run-startup-ff).
+build/run-pair-sampler-tt), against 110.3 dB on the schematic (Table 3). The
+startup bench at tt settled in 2 cycles with 1.815 V across the worst device
+pair (build/run-pair-startup-tt). At ff_hot both benches read 1.993 V, against
+1.990 V on the schematic, from gmid to ground at the rise of sample_b as in
+2.1.5 (build/run-pair-sampler-ff_hot, build/run-pair-startup-ff_hot).
 
 5 Planted faults
 ----------------
