@@ -66,8 +66,8 @@ WIDE_STRIPS = {"xmain": 0.60, "xcancel": 0.56, "xgcas": 0.60}
 BELOW       = {"vout": -1.60}
 CROSS_X     = 0.45    # input crossover legs, each side of the centre line
 
-# boost is lifted off the sample track. Beside it over the longer row, the
-# sample edge kicked the booster's kick node to the highest device voltage.
+# boost is lifted off the sample track. At the usual pitch over the longer
+# row, the sample edge kicked the booster's kick node past the gmid peak.
 LIFT        = {"boost": 0.30}
 
 # The strip beside the gate pad takes the drain, except on the three pgate
