@@ -539,11 +539,12 @@ The ports are labelled in the top cell as listed below.
      - substrate tap rail
 
 The pair's configuration, signoff/bootswitch_pair.toml, holds the one row
-pair_sfdr. The run ``signoff run signoff/bootswitch_pair.toml -j 2 --out
-build/signoff-pair`` found no DRC error in the kit's KLayout deck or Magic's
-rules, matched 30 devices and 9 ports in netgen, and gave 1867 um2 of area
-and 162.8 fF of extracted wiring capacitance for the pair. Its sampler runs
-on the extracted pair gave the figures below.
+pair_sfdr. The run in build/signoff-pair, made by
+``signoff run signoff/bootswitch_pair.toml -j 2 --out build/signoff-pair``,
+found no DRC error in the kit's KLayout deck or Magic's rules, matched 30
+devices and 9 ports in netgen, and gave 1867 um2 of area and 162.8 fF of
+extracted wiring capacitance for the pair. Its sampler runs on the extracted
+pair gave the figures below.
 
 .. list-table:: Table 7. Sampler on the extracted pair, build/signoff-pair
    :header-rows: 1
