@@ -100,10 +100,10 @@ RES_SEGMENTS = 4        # res_high_po w=0.35 l=40 as four 10 um segments
 RES_W        = 0.35
 RES_SEG_L    = 10.0
 RES_PITCH    = 0.80
-RES_X        = 19.80
+RES_X        = 19.60
 RES_Y        = 13.00    # bottom of the lowest body
 CAP_SIDE     = 13.0     # cap_mim_m3_1 w=13 l=13
-CAP_X        = 1.20
+CAP_X        = 5.60
 CAP_Y        = 12.00
 
 
