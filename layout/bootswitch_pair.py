@@ -68,7 +68,7 @@ CROSS_X     = 0.45    # input crossover legs, each side of the centre line
 
 # boost is lifted off the sample track. At the usual pitch over the longer
 # row, the sample edge kicked the booster's kick node past the gmid peak.
-LIFT        = {"boost": 0.30}
+LIFT        = {"boost": 0.15}
 
 # The strip beside the gate pad takes the drain, except on the three pgate
 # devices, where pgate takes the far strip to keep it off the sample and gate
