@@ -375,9 +375,18 @@ resistor adds its own capacitance).
    (build/signoff-sd056). With vinx below gmid, the gmid and sample_b straps
    ran side by side for one more track pitch (1.05 fF against 0.92 fF), and
    the lengthened boost track took 4.33 fF from the sample track against
-   3.60 fF, which kicked the booster's kick node. vinx now sits above gmid,
-   and the boost track is lifted 0.3 um off the sample track (2.93 fF). Every
-   corner then reads at or below its figure before the fix (Table 7).
+   3.60 fF, which kicked the booster's kick node. vinx now sits above gmid.
+   Lifting the boost track 0.3 um off the sample track brought the device
+   voltage under its former figure at tt and ff_hot, but the boosted Vgs at
+   ff_hot fell to 1.680 V, under 0.85 VDD (build/run-lift03-tt,
+   build/run-lift03-ff_hot). Part of that came
+   from the cbtop track, which starts at the fixed capacitor and so ran
+   4.4 um further beside sample_b. The capacitor and resistor now move right
+   with the row, and the boost track is lifted 0.15 um (3.49 fF to sample).
+   This gives 1.683 V at ff_hot, against 1.684 V before the fix, and the
+   device voltage stays at or below its former figure at every corner but
+   ss_hot, where the gate to gmid voltage reads 1.729 V against 1.728 V
+   (Table 7, build/signoff-base).
 
    The hold droop is now at most 0.019 LSB, at ff_hot. The cancelling device
    adds 8.6 fF to each top plate at tt and 9.2 fF at ss_hot, of which about
@@ -387,8 +396,8 @@ resistor adds its own capacitance).
    other port at a fixed voltage (build/cap).
 
    At ff_hot, which sets the pair_sfdr row, the SFDR rose from 97.1 dB to
-   97.6 dB. At tt it reads 114.6 dB against 115.4 dB. There the largest
-   harmonic is about 1.3 uV, near the simulator's voltage tolerance, and two
+   97.3 dB. At tt it reads 114.0 dB against 115.4 dB. There the largest
+   harmonic is about 1.4 uV, near the simulator's voltage tolerance, and two
    layouts that differed only in the boost track gave 116.0 dB and 114.6 dB
    (build/run-reorder-tt, build/run-lift03-tt).
 
@@ -397,8 +406,7 @@ resistor adds its own capacitance).
    the gmid track beside the gate track the rising gate lifted gmid to
    2.05 V at ff_hot. The cascode's strips were widened to 0.6 um and the
    gmid track was moved beside the vin track, which brought the gate to gmid
-   coupling from 3.4 fF to 2.0 fF. With the vinx track of 2.6.5 above gmid
-   the coupling is now 1.9 fF. The gmid peak fell only from 2.051 V to
+   coupling from 3.4 fF to 2.0 fF. The gmid peak fell only from 2.051 V to
    2.047 V. With the 30 kohm clock lines of 2.1.5 it is 1.993 V at ff_hot,
    set by the rise of sample_b through xgoff and xgpre (Table 7).
 
@@ -542,7 +550,7 @@ The pair's configuration, signoff/bootswitch_pair.toml, holds the one row
 pair_sfdr. The run in build/signoff-pair, made by
 ``signoff run signoff/bootswitch_pair.toml -j 2 --out build/signoff-pair``,
 found no DRC error in the kit's KLayout deck or Magic's rules, matched 30
-devices and 9 ports in netgen, and gave 1867 um2 of area and 162.8 fF of
+devices and 9 ports in netgen, and gave 1867 um2 of area and 162.6 fF of
 extracted wiring capacitance for the pair. Its sampler runs on the extracted
 pair gave the figures below.
 
@@ -555,25 +563,25 @@ pair gave the figures below.
      - Hold droop (LSB)
      - Boosted Vgs (V)
    * - tt
-     - 114.6
-     - 1.815
+     - 114.0
+     - 1.816
      - 0.008
-     - 1.552
+     - 1.554
    * - ss_hot
-     - 110.0
-     - 1.726
+     - 110.5
+     - 1.729
      - 0.009
-     - 1.414
+     - 1.416
    * - ss_cold
-     - 118.1
-     - 1.836
+     - 118.0
+     - 1.838
      - 0.014
-     - 1.425
+     - 1.428
    * - ff_hot
-     - 97.6
+     - 97.3
      - 1.993
      - 0.019
-     - 1.680
+     - 1.683
 
 Through the converter's configuration the sampler bench gave 114.7 dB of SFDR
 at tt (``signoff sim signoff/fogsar.toml sampler --corner tt --samples 0``,
