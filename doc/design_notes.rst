@@ -583,13 +583,14 @@ pair gave the figures below.
      - 0.019
      - 1.683
 
-Through the converter's configuration the sampler bench gave 114.7 dB of SFDR
+Through the converter's configuration the sampler bench gave 114.2 dB of SFDR
 at tt (``signoff sim signoff/fogsar.toml sampler --corner tt --samples 0``,
 build/run-pair-sampler-tt), against 110.3 dB on the schematic (Table 3). The
 startup bench at tt settled in 2 cycles with 1.815 V across the worst device
-pair (build/run-pair-startup-tt). At ff_hot both benches read 1.993 V, against
-1.990 V on the schematic, from gmid to ground at the rise of sample_b as in
-2.1.5 (build/run-pair-sampler-ff_hot, build/run-pair-startup-ff_hot).
+pair (build/run-pair-startup-tt). At ff_hot both benches read 1.993 V,
+against 1.990 V on the schematic. In the sampler bench that is gmid to ground
+at the rise of sample_b, as in 2.1.5 (build/run-pair-sampler-ff_hot), and in
+the startup bench the booster's kick node (build/run-pair-startup-ff_hot).
 
 5 Planted faults
 ----------------
