@@ -379,10 +379,10 @@ resistor adds its own capacitance).
    Lifting the boost track 0.3 um off the sample track brought the device
    voltage under its former figure at tt and ff_hot, but the boosted Vgs at
    ff_hot fell to 1.680 V, under 0.85 VDD (build/run-lift03-tt,
-   build/run-lift03-ff_hot). Part of that came
-   from the cbtop track, which starts at the fixed capacitor and so ran
-   4.4 um further beside sample_b. The capacitor and resistor now move right
-   with the row, and the boost track is lifted 0.15 um (3.49 fF to sample).
+   build/run-lift03-ff_hot). Part of that came from the cbtop track, which
+   starts at the fixed capacitor and so ran 4.4 um further beside sample_b.
+   The capacitor and resistor now move right with the row, and the boost
+   track is lifted 0.15 um (3.49 fF to sample).
    This gives 1.683 V at ff_hot, against 1.684 V before the fix, and the
    device voltage stays at or below its former figure at every corner but
    ss_hot, where the gate to gmid voltage reads 1.729 V against 1.728 V
