@@ -430,7 +430,8 @@ resistor adds its own capacitance).
    This gives 1.683 V at ff_hot, against 1.684 V before the fix, and the
    device voltage stays at or below its former figure at every corner but
    ss_hot, where the gate to gmid voltage reads 1.729 V against 1.728 V
-   (Table 7, build/signoff-base).
+   (build/signoff-pair against build/signoff-base, both with the 30 kohm
+   clock lines).
 
    The hold droop is now at most 0.019 LSB, at ff_hot. The cancelling device
    adds 8.6 fF to each top plate at tt and 9.2 fF at ss_hot, of which about
@@ -451,8 +452,10 @@ resistor adds its own capacitance).
    2.05 V at ff_hot. The cascode's strips were widened to 0.6 um and the
    gmid track was moved beside the vin track, which brought the gate to gmid
    coupling from 3.4 fF to 2.0 fF. The gmid peak fell only from 2.051 V to
-   2.047 V. With the 30 kohm clock lines of 2.1.5 it is 1.993 V at ff_hot,
-   set by the rise of sample_b through xgoff and xgpre (Table 7).
+   2.047 V. With the 30 kohm clock lines of 2.1.5 it was 1.993 V at ff_hot,
+   set by the rise of sample_b through xgoff and xgpre (build/signoff-pair).
+   With the clock lines of 2.1.6 the largest device voltage of the pair's
+   runs is 2.006 V at ff_hot (Table 10).
 
 3 Corner, mismatch and crossing records
 ---------------------------------------
@@ -548,6 +551,157 @@ exists to divide the latch offset, and the offset sigma there is 1.33 mV
 against the 1.6 mV budget, so no change was made. Noise stays within the
 150 uV estimate budget.
 
+The startup and sampler benches were run at the same crossings on the final
+clock lines of 2.1.6, with the extracted pair and 10 mismatch samples of the
+sampler at each (``make crossings CROSSING="startup sampler" JOBS=6``,
+6 min 17 s on six cores, folders build/crossings/C). They gave the figures
+below.
+
+.. list-table:: Table 6. Sampler and start-up at the crossings
+   :header-rows: 1
+
+   * - Corner
+     - SFDR (dB)
+     - Mismatch SFDR (dB)
+     - Enable lag (ns)
+     - Device voltage, sampler / startup (V)
+     - Settle cycles, boost / Cb
+   * - ss_cold_lowrc
+     - 95.8
+     - 91.5 to 100.8
+     - 0.64
+     - 1.826 / 1.806
+     - 2 / 2
+   * - ss_hot_lowrc
+     - 103.8
+     - 92.6 to 108.0
+     - 0.54
+     - 1.716 / 1.688
+     - 2 / 2
+   * - ff_hot_highrc
+     - 101.4
+     - 97.4 to 106.4
+     - 0.37
+     - 2.007 / 2.006
+     - 2 / 2
+   * - ff_hot_1v62
+     - 99.8
+     - 93.3 to 110.4
+     - 0.61
+     - 1.645 / 1.646
+     - 2 / 2
+
+Every row holds at the crossings except the device voltage at
+ff_hot_highrc, which misses 1.98 V as it does at ff_hot (2.1.5 and 2.1.6).
+An earlier run of these benches, with 30 kohm on both clock lines, found two
+unbooted switches among the mismatch samples at ss_cold_lowrc (2.1.6). That
+case is kept in CI as the project row sampler_mismatch_sfdr_cold, 10 samples
+at ss_cold, which read 92.0 to 97.6 dB on the final design
+(build/runs/sampler-ss_cold-final).
+
+3.3 Mismatch of the sampler and the converter
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The sampler row on 10 fixed-seed mismatch samples at tt read 95.7 to
+106.5 dB in the sign-off run (build/signoff/fogsar), against 66 dB. The
+convert bench was run with mismatch of the arrays, switches and comparator
+for five fixed seeds at tt by ``make convert-mismatch JOBS=5``
+(build/runs/convert_mismatch, about 5 min on five cores). No measure failed,
+and the figures are given below.
+
+.. list-table:: Table 7. Convert bench with mismatch, tt
+   :header-rows: 1
+
+   * - Run
+     - Distance from the line (LSB)
+     - Gain (codes/V)
+     - Offset (code)
+     - Power (uW)
+   * - nominal
+     - 0.58
+     - 669.95
+     - 511.55
+     - 78.8
+   * - seed 1
+     - 0.00
+     - 670.00
+     - 512.00
+     - 77.9
+   * - seed 2
+     - 0.00
+     - 670.00
+     - 511.00
+     - 76.9
+   * - seed 3
+     - 0.87
+     - 670.11
+     - 511.90
+     - 77.6
+   * - seed 4
+     - 0.00
+     - 670.00
+     - 511.00
+     - 79.0
+   * - seed 5
+     - 0.00
+     - 670.00
+     - 512.00
+     - 78.1
+
+Four seeds put the eight codes exactly on a line of 134 codes per 0.2 V
+step, so their distance reads zero. The worst seed is 0.87 LSB from its line
+against the 1 LSB typical row. Gain spreads by 0.11 codes/V and offset by
+one code.
+
+3.4 Residue run
+~~~~~~~~~~~~~~~
+
+The residue run converts 21 inputs from -0.2 V to +0.2 V in 20 mV steps on
+the whole converter at tt, in three decks of seven, and a fourth deck of
+seven inputs beyond full scale (``make residue JOBS=3``, build/runs/residue
+and build/runs/overrange, about 5 min). Each deck reads the code, the
+top-plate remainder left for the last decision, and the held difference
+just before and after the preamplifier wakes. The figures are given below.
+
+.. list-table:: Table 8. Residue run, tt
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Codes, largest distance from their line
+     - 0.48 LSB
+   * - Codes refined by the last remainder, largest distance
+     - 0.062 LSB (0.038 LSB within ±45 mV)
+   * - Gain and offset of the line
+     - 671.9 codes/V, 511.48
+   * - Held-difference shift as the preamplifier wakes
+     - up to 8.07 LSB, -46.3 LSB/V, 1.18 LSB off its line
+   * - Input range from the line
+     - -0.761 V to +0.761 V
+   * - Codes at -0.85, -0.80 and -0.78 V
+     - 0, 0, 0
+   * - Codes at +0.78, +0.80 and +0.85 V
+     - 1023, 1023, 1023
+
+The refined codes follow the input within 0.062 LSB, although waking the
+preamplifier moves the held difference by up to 8 LSB and by 1.18 LSB off a
+line. The awake preamplifier's charge is therefore returned at balance, as
+the architecture intends, and the converter with its real enable path
+converts the sample taken with the preamplifier disabled. Full scale is
+±0.761 V, 4.8% short of 1.6 Vpp, and inputs beyond it give 0 or 1023 with
+no wrap.
+
+3.5 Zero-crossing run
+~~~~~~~~~~~~~~~~~~~~~
+
+The zero_cross bench ramps the input through zero at 2.2 mV/ns near the
+sampling edge in 20 conversions, and compares the first decision with the
+sign of the held sample. It runs in CI at every corner (about 20 s a corner).
+The sign-off run (build/signoff/fogsar) found no MSB error at any corner,
+with 10 held samples within 0.78 mV of zero at each, and no wrong decision
+among those either. The awake preamplifier shifted the held difference by at
+most 0.57 mV before the first strobe.
+
 4 Switch pair layout
 --------------------
 
@@ -571,7 +725,7 @@ the other half's vinx track, vinp on metal3 and vinn on metal1.
 
 The ports are labelled in the top cell as listed below.
 
-.. list-table:: Table 6. Layout ports
+.. list-table:: Table 9. Layout ports
    :header-rows: 1
 
    * - Port
@@ -591,14 +745,14 @@ The ports are labelled in the top cell as listed below.
      - substrate tap rail
 
 The pair's configuration, signoff/bootswitch_pair.toml, holds the one row
-pair_sfdr. The run in build/signoff-pair, made by
-``signoff run signoff/bootswitch_pair.toml -j 2 --out build/signoff-pair``,
-found no DRC error in the kit's KLayout deck or Magic's rules, matched 30
-devices and 9 ports in netgen, and gave 1867 um2 of area and 162.6 fF of
-extracted wiring capacitance for the pair. Its sampler runs on the extracted
-pair gave the figures below.
+pair_sfdr. The run ``signoff run signoff/bootswitch_pair.toml -j 3``
+(build/signoff/bootswitch_pair) found no DRC error in the kit's KLayout deck
+or Magic's rules, matched 30 devices and 9 ports in netgen, and gave
+1867 um2 of area and 162.6 fF of extracted wiring capacitance for the pair.
+Its sampler runs on the extracted pair, with the clock lines of 2.1.6, gave
+the figures below.
 
-.. list-table:: Table 7. Sampler on the extracted pair, build/signoff-pair
+.. list-table:: Table 10. Sampler on the extracted pair, build/signoff/bootswitch_pair
    :header-rows: 1
 
    * - Corner
@@ -607,34 +761,30 @@ pair gave the figures below.
      - Hold droop (LSB)
      - Boosted Vgs (V)
    * - tt
-     - 114.0
-     - 1.816
+     - 104.0
+     - 1.830
      - 0.008
-     - 1.554
+     - 1.552
    * - ss_hot
-     - 110.5
-     - 1.729
+     - 111.4
+     - 1.756
      - 0.009
-     - 1.416
+     - 1.408
    * - ss_cold
-     - 118.0
-     - 1.838
+     - 95.0
+     - 1.858
      - 0.014
-     - 1.428
+     - 1.420
    * - ff_hot
-     - 97.3
-     - 1.993
+     - 95.4
+     - 2.006
      - 0.019
-     - 1.683
+     - 1.689
 
-Through the converter's configuration the sampler bench gave 114.2 dB of SFDR
-at tt (``signoff sim signoff/fogsar.toml sampler --corner tt --samples 0``,
-build/run-pair-sampler-tt), against 110.3 dB on the schematic (Table 3). The
-startup bench at tt settled in 2 cycles with 1.815 V across the worst device
-pair (build/run-pair-startup-tt). At ff_hot both benches read 1.993 V,
-against 1.990 V on the schematic. In the sampler bench that is gmid to ground
-at the rise of sample_b, as in 2.1.5 (build/run-pair-sampler-ff_hot), and in
-the startup bench the booster's kick node (build/run-pair-startup-ff_hot).
+Through the converter's configuration (build/signoff/fogsar) the sampler
+bench gave 104.2, 111.5, 95.0 and 95.7 dB at tt, ss_hot, ss_cold and ff_hot,
+and the startup bench settled in at most 4 cycles. At ff_hot the device
+voltage reads 2.006 V in the sampler bench and 2.003 V in the startup bench.
 
 5 Planted faults
 ----------------
@@ -646,12 +796,14 @@ in place of aux. In hold the device then conducts from boost back to VDD, so
 boost is clamped about one threshold above VDD and the charging switches
 refill the bootstrap capacitors only slowly. The [[fault]] entry in
 signoff/fogsar.toml reruns the startup bench with the patch and expects
-booster_startup to fail, which it does at every corner. The patched copy gave the
-figures in the following table (runs
-build/run-fault-boost-restore-startup-CORNER), against 2 cycles at every
-corner without the patch.
+booster_startup to fail, which it does at tt, ss_hot and ff_hot. At ss_cold
+boost reaches its lower clamped level within 2 cycles, and the capacitors
+fail startup_cb_settle instead. The patched copy gave the figures in the
+following table (``signoff sim signoff/fogsar.toml startup`` on a patched
+copy, build/fault-startup), against 2 to 4 cycles at every corner without
+the patch.
 
-.. list-table:: Table 8. Startup bench with the boost restore fault
+.. list-table:: Table 11. Startup bench with the boost restore fault
    :header-rows: 1
 
    * - Corner
@@ -660,17 +812,23 @@ corner without the patch.
      - boost_settled_v (V)
    * - tt
      - 32
-     - 4
-     - 2.433
+     - 32
+     - 2.434
    * - ss_hot
      - 32
      - 32
-     - 2.209
+     - 2.210
    * - ss_cold
+     - 2
      - 32
-     - 32
-     - 2.364
+     - 2.360
    * - ff_hot
      - 32
      - 32
-     - 2.467
+     - 2.468
+
+The layout's fault, tests/faults/pair_cbtop_via.patch, leaves out the via2 of
+the bootstrap capacitor's top-plate stack in the drawing script, so that the
+capacitor's top plate no longer reaches the cbtop track. The pair's
+configuration redraws the layout from the patched script and expects LVS to
+fail, which it does (build/signoff/bootswitch_pair).

@@ -34,8 +34,9 @@ that covers it.
      - Preamplifier disabled in track (tail open, outputs shorted). Track
        ends on the falling edge in cycle 3, half a cycle before the first
        strobe.
-     - convert at tt (±0.1 V are among the inputs); the residue run is not
-       built yet and is listed as pending
+     - convert at every corner (±0.1 V are among the inputs);
+       ``make residue``, 21 inputs of ±0.2 V at tt, within 0.062 LSB of the
+       line once refined by the last remainder
    * - DR2
      - The booster is pumped only by sample and cannot settle within one
        16-cycle conversion, so the first sample is taken with an empty
@@ -66,15 +67,16 @@ that covers it.
      - minor
      - Gate rise slowed to 2 to 5 ns by a poly resistor in the bootstrap
        path. Bottom plates are restored at the end of each conversion.
-     - sampler prints device_v_max (2.03 V at ff_hot, open, from kit buffer
-       overshoot above a 1.98 V rail)
+     - sampler_device_voltage and startup_device_voltage at every corner
+       (2.006 and 2.003 V at ff_hot, open, see DR15)
    * - DR6
      - With the first strobe on the edge that ends track, buffer skew lets
        the MSB decision see the input before it is held.
      - minor
      - The DR1 timing, half a cycle between the sampling edge and the first
        strobe.
-     - zero-crossing ramp run, not built yet
+     - zero_crossing_msb and zero_crossing_coverage at every corner in CI
+       (no MSB error, 10 samples within 0.78 mV of zero at each)
    * - DR7
      - The model bench repeated the transistor conversions, putting two long
        runs in series on the critical path.
@@ -116,9 +118,10 @@ that covers it.
      - serious
      - Only the rise of enable is delayed, by two kit delay cells and a NOR,
        so the preamplifier wakes after both switches are off.
-     - convert at tt runs the real enable path, and the sampler bench
-       times it (enable_lag_ns) while its read-out keeps the comparator
-       disabled, listed as pending
+     - sampler_enable_lag at every corner (at least 0.40 ns); convert and
+       the residue run convert with the real enable path, and the residue
+       run shows that the awake preamplifier's charge moves no code by more
+       than 0.062 LSB
    * - R2
      - The start-up row allowed 16 cycles while the first conversion began
        after 8, and the first code after reset was not judged.
@@ -134,14 +137,17 @@ that covers it.
      - Project rows in the sign-off configuration on enable_lag_ns,
        cb_settle_cycles, device_v_max (sampler and startup) and
        measure_failures of every bench that prints it.
-     - those rows at every corner, and the sampler's planted fault
+     - those rows at every corner, and the booster's planted fault, which
+       fails booster_startup at three corners
    * - DR13
      - No mismatch run touched the sampler or the whole converter, so pair
        mismatch could break the cancellation of even harmonics unseen.
      - serious
      - A project row of 10 fixed-seed sampler samples at tt, each at least
        66 dB, and a five-seed convert run at tt.
-     - sampler_mismatch_sfdr in CI; ``make convert-mismatch``
+     - sampler_mismatch_sfdr in CI (95.7 dB lowest) and
+       sampler_mismatch_sfdr_cold at ss_cold; ``make convert-mismatch``,
+       five seeds at 0.87 LSB worst
    * - DR14
      - A failed bit measure in the convert bench kept the previous bit's
        value, so a code could be wrong without an error.
@@ -153,7 +159,11 @@ that covers it.
      - The largest device voltage read 2.03 V at ff_hot against 1.98 V,
        from kit-buffer overshoot on the sampling clock.
      - minor
-     - DR15_FIX
+     - Three recorded attempts on the clock lines (buf_1 and inv_1, then 10
+       and 30 kohm in series) brought it to 1.99 V. The slow sample line
+       then left a switch unbooted with mismatch at ss_cold, so sample is
+       fast again and only sample_b keeps 10 kohm (2.006 V). The row stays
+       open in signoff/pending with its 1.98 V limit.
      - sampler_device_voltage and startup_device_voltage at every corner
    * - DR16
      - Full scale is about ±0.766 V from a gain of 668 codes per volt,
@@ -162,13 +172,14 @@ that covers it.
      - The measured input range and the overrange codes are stated in the
        README.
      - convert gain at every corner; ``make residue`` overrange inputs
+       (range ±0.761 V, codes 0 and 1023 beyond it)
    * - DR17
      - The convert bench took 723 s a corner on a second machine, and the
        agreement bench and the planted faults add to the critical path.
      - minor
      - Faults aim at the sampler and startup benches. The bench times are
        read from the run folders and reported in the README.
-     - bench times of the clean-clone CI run
+     - bench times read from the run folders, given in the README
    * - DR18
      - The startup bench drives sample from its own copy of the 16 wake-up
        cycles, so a controller with its wake-up count cut would pass.
@@ -188,8 +199,8 @@ that covers it.
      - serious
      - The sampler and startup decks place the pair and the booster at
        their top level with the wire loads of sampler.spice.
-     - ``signoff sim signoff/fogsar.toml sampler --corner tt`` and startup,
-       with the layout key set
+     - sampler and startup at every corner in ``signoff run
+       signoff/fogsar.toml``, with the layout key set
    * - DR21
      - In a configuration of kind analog a listed cell without a layout
        fails, and an unlisted one is an unknown subcircuit.
@@ -203,8 +214,8 @@ that covers it.
      - serious
      - The circuit fault is planted in the clock booster or the enable
        path, and the layout fault in the layout script.
-     - ``signoff run signoff/fogsar.toml --only faults`` and the same for
-       the pair's configuration
+     - the faults check of both configurations (booster fault caught by
+       booster_startup, layout fault by LVS)
    * - DR23
      - model_yield_agreement is met at 0.000 pp whatever the analysis does,
        because at the kit's sigma every instance passes.

@@ -24,29 +24,59 @@ capacitors, and the controller runs beside them through d_cosim and Verilator.
 
 ## 2 Results
 
-The table below holds every figure of the specification that has been run.
-Each one is a schematic simulation at the corner given, made by
-`signoff run signoff/fogsar.toml` unless the run column says otherwise. Rows
-not yet built are listed in signoff/pending, which CI prints.
+The table below holds every figure of the specification that has been run,
+from `signoff run signoff/fogsar.toml -j 5` (build/signoff/fogsar) unless the
+run column says otherwise. The switch pair is simulated from its extracted
+layout in every sampler, startup, zero-crossing and convert run, and every
+other block from its schematic. The margin is the worst corner's distance
+from the limit. Rows not yet built, and rows not met, are listed in
+signoff/pending, which CI prints.
 
-| Figure | Limit | tt | ss_hot | ss_cold | ff_hot | Source, run |
-|---|---|---|---|---|---|---|
-| Held-sample SFDR, 484.4 kHz at -1 dBFS (dB) | ≥ 66 | 87.3 | 92.7 | 104.2 | 83.6 | schematic switches with the disabled comparator on the cdac; the row binds extracted switches, which are not drawn yet |
-| Comparator offset sigma, 30 mismatch samples (mV) | ≤ 2 | 1.19 | | | | schematic |
-| Eight DC inputs, largest distance from the best-fit line (LSB) | ≤ 1 at tt, ≤ 2 | 0.71 | 0.35 | 0.35 | 0.51 | whole converter on transistors, cosimulated controller |
-| Power at 1 MS/s, reference and bias included (uW) | ≤ 360 | 78.3 | 72.5 | 69.2 | 96.2 | analog blocks and kit buffers on transistors; the controller's own power is not included |
-| Cycles from the release of reset until boost settles | ≤ 16 | 2 | 2 | 4 | 2 | schematic |
-| Codes of -0.7, -0.7, -0.5, -0.3, -0.1, 0.1, 0.3, 0.5, 0.7 V | | 44 44 177 311 444 579 712 846 979 | 48 48 180 313 445 578 710 843 975 | 48 48 180 313 445 578 710 843 975 | 38 38 173 308 444 579 715 850 985 | convert; the first code after reset repeats -0.7 V |
-| Gain (codes per volt) | reported | 668.2 | 662.3 | 662.3 | 676.7 | convert |
-| Offset (code at 0 V) | reported | 511.53 | 511.52 | 511.52 | 511.52 | convert |
-| Preamplifier input noise (uV rms, estimate) | | 90 | 103 | 69 | 126 | .noise, `signoff sim signoff/fogsar.toml offset --corner C --samples 0` |
-| Largest device voltage in the sampler (V) | ≤ 1.98 | 1.87 | 1.88 | 1.96 | 2.03 | sampler; unmet at ff_hot, listed in signoff/pending |
-| Model ENOB, SNDR, yield, agreement | see specification | | | | | not built yet, listed in signoff/pending |
+| Figure | Limit | tt | ss_hot | ss_cold | ff_hot | Margin | Netlist, run |
+|---|---|---|---|---|---|---|---|
+| Held-sample SFDR, 484.4 kHz at -1 dBFS (dB) | ≥ 66 | 104.2 | 111.5 | 95.0 | 95.7 | 29.0 | extracted pair |
+| Same, the pair's own configuration (dB) | ≥ 66 | 104.0 | 111.4 | 95.0 | 95.4 | 29.0 | extracted pair, `signoff run signoff/bootswitch_pair.toml -j 3` |
+| Held-sample SFDR, 10 mismatch samples (dB) | ≥ 66 | 95.7 | | 92.0 | | 26.0 | extracted pair; ss_cold from `signoff sim signoff/fogsar.toml sampler --corner ss_cold` |
+| Comparator offset sigma, 30 mismatch samples (mV) | ≤ 2 | 1.19 | | 1.10 | 1.42 | 0.58 | schematic; ss_cold and ff_hot from `make offset-corners` |
+| Eight DC inputs, largest distance from the best-fit line (LSB) | ≤ 1 at tt, ≤ 2 | 0.58 | 0.51 | 0.51 | 0.60 | 0.42 | whole converter on transistors, cosimulated controller |
+| Same, five mismatch seeds (LSB) | ≤ 1 at tt | 0.87 | | | | 0.13 | `make convert-mismatch` |
+| Power at 1 MS/s, reference and bias included (uW) | ≤ 360 | 78.8 | 72.9 | 69.5 | 96.9 | 281 | analog blocks and kit buffers; the controller's own power is not included |
+| Cycles from the release of reset until boost settles | ≤ 16 | 4 | 2 | 4 | 2 | 12 | startup |
+| Largest device voltage, sampler and startup (V) | ≤ 1.98 | 1.83 | 1.76 | 1.86 | 2.006 | -0.026 | unmet at ff_hot, listed in signoff/pending |
+| Model ENOB, SNDR, yield, agreement | see specification | | | | | | not built yet, listed in signoff/pending |
 
-Offset and gain are untrimmed and reported only. The gain is about 668 codes
-per volt against 640 for an ideal array, because the top-plate parasitic
-shrinks the DAC steps while the input charge is taken on it too (full scale
-about ±0.77 V). Comparator noise comes from .noise and is an estimate.
+The converter's own figures, printed by the same runs, follow.
+
+| Figure | tt | ss_hot | ss_cold | ff_hot | Run |
+|---|---|---|---|---|---|
+| Codes of -0.7, -0.7, -0.5, -0.3, -0.1, 0.1, 0.3, 0.5, 0.7 V | 43 43 176 310 444 579 713 847 980 | 47 47 179 312 445 578 711 844 976 | 47 47 179 312 445 578 711 844 976 | 37 37 172 308 443 579 715 851 986 | convert; the first code after reset repeats -0.7 V |
+| Gain (codes per volt) | 669.9 | 664.0 | 664.0 | 678.2 | convert |
+| Offset (code at 0 V) | 511.55 | 511.54 | 511.54 | 511.41 | convert |
+| Hold droop over 750 ns (LSB) | 0.008 | 0.009 | 0.014 | 0.019 | sampler, pair configuration |
+| Preamplifier enable after both switch gates are off (ns) | 0.59 | 0.48 | 0.59 | 0.40 | sampler |
+| Preamplifier input noise (uV rms, estimate) | 90 | 103 | 69 | 126 | .noise, `signoff sim signoff/fogsar.toml offset --corner C --samples 0` |
+
+Offset and gain are untrimmed and reported only. At tt the input range is
+±0.761 V (`make residue`, build/runs/overrange), 4.8% short of the 1.6 Vpp
+full scale, because the top-plate parasitic and the awake preamplifier's
+input shrink the DAC steps against the sampled charge. Inputs of ±0.78, ±0.80
+and ±0.85 V gave codes 0 and 1023 with no wrap. Comparator noise comes from
+.noise and is an estimate. The crossings of process, supply and passives,
+the residue run and the mismatch runs are recorded in doc/design_notes.rst.
+
+The switch pair's layout (below, made by `make picture`) is DRC clean in the
+kit's KLayout deck and in Magic, matches its schematic in netgen (30 devices,
+9 ports), covers 1867 um² and carries 162.6 fF of extracted wiring.
+
+![switch pair layout](doc/bootswitch_pair.png)
+
+Bench times were read from the run folders of the sign-off run, one core a
+run, on an 8-core machine. A convert run took 290 to 300 s a corner, a
+sampler run 39 to 44 s (11 at tt and ss_cold with the mismatch samples), a
+zero-crossing run 19 to 22 s, a startup run 3 s and each of the 30 offset
+samples 3 to 4 s. The spec check of the whole sign-off took 405 s on five
+cores. `make convert` therefore takes about 6 minutes on a fresh machine,
+most of it the one convert run.
 
 ## 3 Ports
 
@@ -83,20 +113,36 @@ make test
 
 The project needs these tools on the machine: `signoff` (the sign-off
 command, which runs every bench at every corner and holds each figure to the
-specification), ngspice 45 with its `vlnggen` script and Verilator, the
-SKY130 kit under `$PDK_ROOT`, GNU make and Python 3 with venv. Python packages
+specification), ngspice 45 with its `vlnggen` script and Verilator, Magic and
+netgen for the layout checks, a Python at `$PYTHON_EXE` with the klayout
+module to draw the switch pair, the SKY130 kit under `$PDK_ROOT`, GNU make
+and Python 3 with venv. Python packages
 (numpy, scipy, matplotlib, pytest) are installed into build/venv from PyPI.
 Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 every failure is on the pending list.
+
+Runs too long for CI are make targets, recorded in doc/design_notes.rst.
+
+| Target | Run |
+|---|---|
+| `make residue` | 21 inputs of ±0.2 V in 20 mV steps and seven inputs beyond full scale, tt |
+| `make convert-mismatch` | convert bench with mismatch, five fixed seeds, tt |
+| `make offset-corners` | comparator offset, 30 mismatch samples at ss_cold and ff_hot |
+| `make crossings` | each block's shortest bench where process, supply and passives cross |
+| `make zero-cross` | the zero-crossing bench at tt, ss_cold and ff_hot |
+| `make picture` | the layout picture of the switch pair |
+
+`JOBS=N` sets the cores of the first four.
 
 ## 5 Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | analog/ | one subcircuit a file; sampler, comparator, wakeup and fogsar are parents included by the decks |
-| benches/ | ngspice decks of the benches; unitcap.sp is written by gen_unitcap.py |
+| benches/ | ngspice decks of the benches; unitcap.sp is written by gen_unitcap.py; runs.toml and crossings.toml configure the recorded runs |
+| layout/ | the klayout.db script that draws the switch pair, and the script of its picture |
 | rtl/ | the controller and its d_cosim wrapper |
 | fogsar/ | ENOB-yield analysis, spectrum and line-fit measurements, bench post scripts |
-| tests/ | pytest cases of the analysis and the measurements |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | pytest cases of the analysis and the measurements; planted faults in tests/faults/ |
+| signoff/ | the sign-off configurations of the converter and the switch pair, the locked limits and the pending list |
 | doc/ | design review, design notes and the ENOB-yield analysis |
