@@ -76,7 +76,9 @@ sampler run 39 to 44 s (11 at tt and ss_cold with the mismatch samples), a
 zero-crossing run 19 to 22 s, a startup run 3 s and each of the 30 offset
 samples 3 to 4 s. The spec check of the whole sign-off took 405 s on five
 cores. `make convert` therefore takes about 6 minutes on a fresh machine,
-most of it the one convert run.
+most of it the one convert run. `bash .ci/run`, which builds everything and
+runs `make test` with both sign-offs, took 10 min 9 s in a clean clone with
+an empty HOME on 8 cores.
 
 ## 3 Ports
 
