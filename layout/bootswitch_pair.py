@@ -139,14 +139,19 @@ class Half:
         self.box("met1", xc - 0.115, y0, xc + 0.115, track_y(net))
         self.drops[net].append(xc)
 
-    def column(self, xc, y0, y1):
-        # licon, li and mcon column on a contacted strip, centred in y
-        count = max(1, int((y1 - y0 - 0.17) / 0.34) + 1)
-        span = count * 0.17 + (count - 1) * 0.17
+    def cuts(self, layer, xc, y0, y1, pitch):
+        # 0.17 um cuts on a pitch, as many as fit, centred in y
+        count = max(1, int((y1 - y0 - 0.17) / pitch) + 1)
+        span = 0.17 + (count - 1) * pitch
         first = snap(y0 + (y1 - y0 - span) / 2)
         for k in range(count):
-            self.square("licon", xc, first + 0.085 + k * 0.34, 0.17)
-        li0, li1 = first - 0.08, first + span + 0.08
+            self.square(layer, xc, first + 0.085 + k * pitch, 0.17)
+        return first, first + span
+
+    def column(self, xc, y0, y1):
+        # licon and li column on a contacted strip
+        first, last = self.cuts("licon", xc, y0, y1, 0.34)
+        li0, li1 = first - 0.08, last + 0.08
         if li1 - li0 < 0.40:
             middle = (li0 + li1) / 2
             li0, li1 = middle - 0.20, middle + 0.20
@@ -154,12 +159,8 @@ class Half:
         return li0, li1
 
     def mcons(self, xc, y0, y1):
-        count = max(1, int((y1 - y0 - 0.17) / 0.36) + 1)
-        span = count * 0.17 + (count - 1) * 0.19
-        first = snap(y0 + (y1 - y0 - span) / 2)
-        for k in range(count):
-            self.square("mcon", xc, first + 0.085 + k * 0.36, 0.17)
-        return first - 0.06, first + span + 0.06
+        first, last = self.cuts("mcon", xc, y0, y1, 0.36)
+        return first - 0.06, last + 0.06
 
     # ---- transistor ---------------------------------------------------------
     def mos(self, x, device, rail_net):
