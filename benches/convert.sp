@@ -3,6 +3,7 @@ Convert eight DC inputs with the whole converter at one corner
 .include $ROOT/analog/sampler.spice
 .include $ROOT/analog/comparator.spice
 .include $ROOT/analog/wakeup.spice
+.include $ROOT/analog/sampleclk.spice
 .include $ROOT/analog/fogsar.spice
 
 *------------------------------------------------------------------------------

@@ -6,6 +6,7 @@ Residues of seven DC inputs, one block of the residue run, whole converter
 .include $ROOT/analog/sampler.spice
 .include $ROOT/analog/comparator.spice
 .include $ROOT/analog/wakeup.spice
+.include $ROOT/analog/sampleclk.spice
 .include $ROOT/analog/fogsar.spice
 
 *------------------------------------------------------------------------------

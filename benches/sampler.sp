@@ -9,6 +9,7 @@ fogsar sampler: held-sample SFDR, 484.375 kHz at -1 dBFS
 .include $ROOT/analog/latch.spice
 .include $ROOT/analog/comparator.spice
 .include $ROOT/analog/wakeup.spice
+.include $ROOT/analog/sampleclk.spice
 .option reltol=1e-5
 
 *---- supply and reference ---------------------------------------------------
@@ -27,9 +28,7 @@ rsrcn    srcn   vinn   50
 * 318.8 ns into each 1 us conversion
 vclk     clksrc 0      pulse(0 {vdd} 100n 100p 100p 218.65n 1u)
 rclk     clksrc clk    50
-xbuf     clk    0 0 vdd vdd  sample          sky130_fd_sc_hd__buf_1
-xinv     clk    0 0 vdd vdd  sample_b_drive  sky130_fd_sc_hd__inv_1
-xrsb     sample_b_drive  sample_b  0  sky130_fd_pr__res_high_po w=0.35 l=10
+xclk     clk    sample sample_b enable vdd 0  sampleclk
 
 *---- device under test ------------------------------------------------------
 * The pair and the booster sit at the deck's top level, so that probes into the
@@ -55,8 +54,6 @@ cqb      qb     0      2f
 * Only its timing is read here. The comparator stays disabled, because an
 * awake preamplifier's Miller charge would move the floating top plates at
 * the 20 ns read-out without changing what is converted.
-xbsl     sample_b 0 0 vdd vdd  sample_late  sky130_fd_sc_hd__inv_1
-xwake    sample_late enable vdd 0  wakeup
 cenable  enable 0      8f
 
 .control

@@ -8,6 +8,8 @@ fogsar startup: booster and bootstrap settling after reset
 .include $ROOT/analog/preamp.spice
 .include $ROOT/analog/latch.spice
 .include $ROOT/analog/comparator.spice
+.include $ROOT/analog/wakeup.spice
+.include $ROOT/analog/sampleclk.spice
 
 *---- supply and reference ---------------------------------------------------
 vdd      vdd    0      pwl(0 0 1u {vdd})
@@ -36,9 +38,8 @@ vclk     clksrc 0      pwl(0 0 1.99995u 0 2.00005u {vdd} 2.06245u {vdd} 2.06255u
 + 4.99995u 0 5.00005u {vdd} 5.21870u {vdd} 5.21880u 0
 + 5.99995u 0 6.00005u {vdd} 6.21870u {vdd} 6.21880u 0)
 rclk     clksrc clk    50
-xbuf     clk    0 0 vdd vdd  sample          sky130_fd_sc_hd__buf_1
-xinv     clk    0 0 vdd vdd  sample_b_drive  sky130_fd_sc_hd__inv_1
-xrsb     sample_b_drive  sample_b  0  sky130_fd_pr__res_high_po w=0.35 l=10
+xclk     clk    sample sample_b enable vdd 0  sampleclk
+cenable  enable 0      8f
 
 *---- device under test ------------------------------------------------------
 * The pair and the booster sit at the deck's top level, so that probes into the

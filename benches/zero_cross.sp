@@ -9,6 +9,7 @@ fogsar zero_cross: MSB decision on a ramp through zero at the sampling edge
 .include $ROOT/analog/latch.spice
 .include $ROOT/analog/comparator.spice
 .include $ROOT/analog/wakeup.spice
+.include $ROOT/analog/sampleclk.spice
 
 *---- supply, reference and bias ---------------------------------------------
 vdd      vdd    0      {vdd}
@@ -108,9 +109,7 @@ vstrobe  strobe_in 0      pwl(0 0
 + 18374.95n 0 18375.05n {vdd} 18406.20n {vdd} 18406.30n 0
 + 19374.95n 0 19375.05n {vdd} 19406.20n {vdd} 19406.30n 0
 + 20374.95n 0 20375.05n {vdd} 20406.20n {vdd} 20406.30n 0)
-xbs      sample_in  0 0 vdd vdd  sample          sky130_fd_sc_hd__buf_1
-xbsb     sample_in  0 0 vdd vdd  sample_b_drive  sky130_fd_sc_hd__inv_1
-xrsb     sample_b_drive  sample_b  0  sky130_fd_pr__res_high_po w=0.35 l=10
+xclk     sample_in  sample sample_b enable vdd 0  sampleclk
 xbst     strobe_in  0 0 vdd vdd  strobe    sky130_fd_sc_hd__buf_4
 cwst     strobe     0    5f
 
@@ -128,8 +127,6 @@ xcdacp   topp vref 0 vref 0 vref 0 vref 0 vref 0 vref 0 vref 0 vref 0 vref 0  cd
 xcdacn   topn vref 0 vref 0 vref 0 vref 0 vref 0 vref 0 vref 0 vref 0 vref 0  cdac
 
 *---- comparator with the converter's enable and output buffers ---------------
-xbsl     sample_b 0 0 vdd vdd  sample_late  sky130_fd_sc_hd__inv_1
-xwake    sample_late enable vdd 0  wakeup
 xcmp     topp topn strobe enable ibias q qb vdd 0  comparator
 xbq      q      0 0 vdd vdd  q_out     sky130_fd_sc_hd__buf_1
 xbqb     qb     0 0 vdd vdd  qb_out    sky130_fd_sc_hd__buf_1

@@ -215,7 +215,9 @@ which must stay within 5% of Ctot (2.79 pF a side).
    build/runs/v2-ff_hot). A 30 kohm sample_b line left the lag at 0.30 ns at
    ff_hot. The device voltage at ff_hot is 2.008 V in the sampler bench and
    2.004 V in the startup bench, against 1.994 V with both lines slow, so
-   the row stays open (signoff/pending).
+   the row stays open (signoff/pending). The drivers, the resistor and the
+   wake-up are one subcircuit (analog/sampleclk.spice), which the converter
+   and the sampler, startup and zero-crossing benches all instantiate.
 
 2.2 Comparator
 ~~~~~~~~~~~~~~
@@ -596,14 +598,14 @@ ff_hot_highrc, which misses 1.98 V as it does at ff_hot (2.1.5 and 2.1.6).
 An earlier run of these benches, with 30 kohm on both clock lines, found two
 unbooted switches among the mismatch samples at ss_cold_lowrc (2.1.6). That
 case is kept in CI as the project row sampler_mismatch_sfdr_cold, 10 samples
-at ss_cold, which read 92.0 to 97.6 dB on the final design
-(build/runs/sampler-ss_cold-final).
+at ss_cold, which read 93.1 to 97.5 dB on the final design in the sign-off
+run (build/signoff/fogsar).
 
 3.3 Mismatch of the sampler and the converter
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The sampler row on 10 fixed-seed mismatch samples at tt read 95.7 to
-106.5 dB in the sign-off run (build/signoff/fogsar), against 66 dB. The
+The sampler row on 10 fixed-seed mismatch samples at tt read 99.7 to
+108.5 dB in the sign-off run (build/signoff/fogsar), against 66 dB. The
 convert bench was run with mismatch of the arrays, switches and comparator
 for five fixed seeds at tt by ``make convert-mismatch JOBS=5``
 (build/runs/convert_mismatch, about 5 min on five cores). No measure failed,
@@ -782,9 +784,9 @@ the figures below.
      - 1.689
 
 Through the converter's configuration (build/signoff/fogsar) the sampler
-bench gave 104.2, 111.5, 95.0 and 95.7 dB at tt, ss_hot, ss_cold and ff_hot,
+bench gave 104.2, 111.7, 95.1 and 95.6 dB at tt, ss_hot, ss_cold and ff_hot,
 and the startup bench settled in at most 4 cycles. At ff_hot the device
-voltage reads 2.006 V in the sampler bench and 2.003 V in the startup bench.
+voltage reads 2.006 V in both the sampler and the startup bench.
 
 5 Planted faults
 ----------------

@@ -68,7 +68,7 @@ that covers it.
      - Gate rise slowed to 2 to 5 ns by a poly resistor in the bootstrap
        path. Bottom plates are restored at the end of each conversion.
      - sampler_device_voltage and startup_device_voltage at every corner
-       (2.006 and 2.003 V at ff_hot, open, see DR15)
+       (2.006 V at ff_hot in both, open, see DR15)
    * - DR6
      - With the first strobe on the edge that ends track, buffer skew lets
        the MSB decision see the input before it is held.
@@ -145,7 +145,7 @@ that covers it.
      - serious
      - A project row of 10 fixed-seed sampler samples at tt, each at least
        66 dB, and a five-seed convert run at tt.
-     - sampler_mismatch_sfdr in CI (95.7 dB lowest) and
+     - sampler_mismatch_sfdr in CI (99.7 dB lowest) and
        sampler_mismatch_sfdr_cold at ss_cold; ``make convert-mismatch``,
        five seeds at 0.87 LSB worst
    * - DR14

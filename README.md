@@ -25,7 +25,7 @@ capacitors, and the controller runs beside them through d_cosim and Verilator.
 ## 2 Results
 
 The table below holds every figure of the specification that has been run,
-from `signoff run signoff/fogsar.toml -j 5` (build/signoff/fogsar) unless the
+from `signoff run signoff/fogsar.toml -j 6` (build/signoff/fogsar) unless the
 run column says otherwise. The switch pair is simulated from its extracted
 layout in every sampler, startup, zero-crossing and convert run, and every
 other block from its schematic. The margin is the worst corner's distance
@@ -34,14 +34,14 @@ signoff/pending, which CI prints.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_hot | Margin | Netlist, run |
 |---|---|---|---|---|---|---|---|
-| Held-sample SFDR, 484.4 kHz at -1 dBFS (dB) | ≥ 66 | 104.2 | 111.5 | 95.0 | 95.7 | 29.0 | extracted pair |
+| Held-sample SFDR, 484.4 kHz at -1 dBFS (dB) | ≥ 66 | 104.2 | 111.7 | 95.1 | 95.6 | 29.1 | extracted pair |
 | Same, the pair's own configuration (dB) | ≥ 66 | 104.0 | 111.4 | 95.0 | 95.4 | 29.0 | extracted pair, `signoff run signoff/bootswitch_pair.toml -j 3` |
-| Held-sample SFDR, 10 mismatch samples (dB) | ≥ 66 | 95.7 | | 92.0 | | 26.0 | extracted pair; ss_cold from `signoff sim signoff/fogsar.toml sampler --corner ss_cold` |
+| Held-sample SFDR, 10 mismatch samples (dB) | ≥ 66 | 99.7 | | 93.1 | | 27.1 | extracted pair |
 | Comparator offset sigma, 30 mismatch samples (mV) | ≤ 2 | 1.19 | | 1.10 | 1.42 | 0.58 | schematic; ss_cold and ff_hot from `make offset-corners` |
 | Eight DC inputs, largest distance from the best-fit line (LSB) | ≤ 1 at tt, ≤ 2 | 0.58 | 0.51 | 0.51 | 0.60 | 0.42 | whole converter on transistors, cosimulated controller |
 | Same, five mismatch seeds (LSB) | ≤ 1 at tt | 0.87 | | | | 0.13 | `make convert-mismatch` |
 | Power at 1 MS/s, reference and bias included (uW) | ≤ 360 | 78.8 | 72.9 | 69.5 | 96.9 | 281 | analog blocks and kit buffers; the controller's own power is not included |
-| Cycles from the release of reset until boost settles | ≤ 16 | 4 | 2 | 4 | 2 | 12 | startup |
+| Cycles from the release of reset until boost settles | ≤ 16 | 4 | 2 | 2 | 2 | 12 | startup |
 | Largest device voltage, sampler and startup (V) | ≤ 1.98 | 1.83 | 1.76 | 1.86 | 2.006 | -0.026 | unmet at ff_hot, listed in signoff/pending |
 | Model ENOB, SNDR, yield, agreement | see specification | | | | | | not built yet, listed in signoff/pending |
 
@@ -71,11 +71,11 @@ kit's KLayout deck and in Magic, matches its schematic in netgen (30 devices,
 ![switch pair layout](doc/bootswitch_pair.png)
 
 Bench times were read from the run folders of the sign-off run, one core a
-run, on an 8-core machine. A convert run took 290 to 300 s a corner, a
-sampler run 39 to 44 s (11 at tt and ss_cold with the mismatch samples), a
-zero-crossing run 19 to 22 s, a startup run 3 s and each of the 30 offset
-samples 3 to 4 s. The spec check of the whole sign-off took 405 s on five
-cores. `make convert` therefore takes about 6 minutes on a fresh machine,
+run, one core a run on six of the machine's 8 cores. A convert run took 371
+to 423 s a corner, a sampler run 45 to 59 s (11 at tt and at ss_cold with
+the mismatch samples), a zero-crossing run 20 to 28 s, a startup run 5 s and
+each of the 30 offset samples 3 to 4 s. The spec check of the whole sign-off
+took 521 s. Alone, a convert run takes about 290 to 300 s. `make convert` therefore takes about 6 minutes on a fresh machine,
 most of it the one convert run. `bash .ci/run`, which builds everything and
 runs `make test` with both sign-offs, took 10 min 9 s in a clean clone with
 an empty HOME on 8 cores.
@@ -140,7 +140,7 @@ Runs too long for CI are make targets, recorded in doc/design_notes.rst.
 
 | Folder | Contents |
 |---|---|
-| analog/ | one subcircuit a file; sampler, comparator, wakeup and fogsar are parents included by the decks |
+| analog/ | one subcircuit a file; sampler, comparator, wakeup, sampleclk and fogsar are parents included by the decks |
 | benches/ | ngspice decks of the benches; unitcap.sp is written by gen_unitcap.py; runs.toml and crossings.toml configure the recorded runs |
 | layout/ | the klayout.db script that draws the switch pair, and the script of its picture |
 | rtl/ | the controller and its d_cosim wrapper |
