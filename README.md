@@ -77,8 +77,8 @@ the mismatch samples), a zero-crossing run 20 to 28 s, a startup run 5 s and
 each of the 30 offset samples 3 to 4 s. The spec check of the whole sign-off
 took 521 s. Alone, a convert run takes about 290 to 300 s. `make convert` therefore takes about 6 minutes on a fresh machine,
 most of it the one convert run. `bash .ci/run`, which builds everything and
-runs `make test` with both sign-offs, took 10 min 9 s in a clean clone with
-an empty HOME on 8 cores.
+runs `make test` with both sign-offs, took 9 min 20 s in a clean clone on
+8 cores.
 
 ## 3 Ports
 
