@@ -14,7 +14,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all venv cosim layout picture convert residue zero-cross convert-mismatch test signoff unitcap \
-        offset-corners crossings clean
+        offset-corners crossings plots clean
 
 all: venv cosim
 
@@ -94,6 +94,25 @@ zero-cross: venv layout
 # Convert bench with mismatch, five fixed seeds at tt
 convert-mismatch: venv cosim layout
 	signoff sim $(RUNS) convert --corner tt --samples 5 -j $(JOBS) --out build/runs/convert_mismatch
+
+# Datasheet plots from recorded run folders. The residue plot is made only
+# when a residue run exists, because that run takes about 15 minutes.
+SAMPLER_RUN ?= build/sheet/sampler_ss_cold
+CONVERT_RUN ?= build/sheet/convert_tt
+UNITCAP_RUN ?= build/sheet/unitcap_tt
+YIELD_RUN   ?= build/sheet/yield
+RESIDUE_RUN ?= build/runs/residue
+
+plots: venv
+	python3 doc/plots/plot_spectrum.py $(SAMPLER_RUN)
+	python3 doc/plots/plot_codes.py $(CONVERT_RUN)
+	python3 doc/plots/yield_curve.py $(YIELD_RUN)
+	python3 doc/plots/plot_yield.py $(YIELD_RUN) $(UNITCAP_RUN)
+	if [ -d $(RESIDUE_RUN) ]; then \
+	  python3 doc/plots/plot_residue.py $(RESIDUE_RUN); \
+	else \
+	  echo "plots: no residue run in $(RESIDUE_RUN), doc/residue_codes.png not made"; \
+	fi
 
 # Unit tests, then the whole sign-off of both configurations
 test: venv cosim layout
