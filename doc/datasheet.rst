@@ -1,0 +1,569 @@
+fogsar datasheet
+================
+
+10-bit, 1 MS/s differential SAR ADC on SKY130
+
+1 Description
+-------------
+
+fogsar is a 10-bit, 1 MS/s fully differential successive-approximation ADC
+for the general-purpose analog input of a low-power mixed-signal SoC on
+SKY130, built on the kit's 1.8 V devices and MIM capacitors. A pair of
+gate-boosted bootstrapped switches samples the input onto the top plates of
+two 9-bit binary MIM arrays of 512 units each. The first decision is taken on
+the raw sample, and the nine that follow switch bottom plates between the
+0.8 V reference and ground with split-capacitor, constant-common-mode
+switching, so the comparator input stays at the sampled common mode. A
+resistively loaded preamplifier drives a StrongARM latch. The preamplifier is
+disabled while the input is tracked, so its input-dependent gate charge is
+not converted. A synchronous SystemVerilog controller, clocked at 16 MHz,
+runs 16 cycles per conversion.
+
+The unit capacitor (1.5 um by 1.5 um cap_mim_m3_1, about 5.4 fF) was chosen
+with the Fredenburg-Flynn ENOB-yield analysis, extended to the split array,
+and is set by the top-plate parasitic rather than by matching (section 6).
+Only the switch pair is drawn. Every other analog block is a hand-written
+ngspice subcircuit on the kit's devices, and the controller runs beside them
+through d_cosim and Verilator.
+
+The blocks of the converter are listed below.
+
+.. list-table:: Table 1. Blocks
+   :header-rows: 1
+
+   * - Block
+     - Function
+     - View in the runs
+   * - bootswitch_pair
+     - two bootstrapped NMOS switches with their bootstrap capacitors, drawn
+       mirror-symmetric
+     - extracted layout
+   * - clkboost
+     - charge pump that lifts boost from VDD in track to 2 VDD in hold
+     - schematic
+   * - cdac
+     - one 9-bit split array, 256 to 2 units in halves, one LSB unit and one
+       dummy unit
+     - schematic
+   * - refsw
+     - seventeen break-before-make bottom-plate switches of one side
+     - schematic
+   * - preamp
+     - NMOS pair with poly-resistor loads, tail mirrored from the 10 uA bias,
+       outputs shorted while disabled
+     - schematic
+   * - latch
+     - StrongARM latch with a set-reset stage that holds the decision
+     - schematic
+   * - sar_ctrl
+     - synchronous controller
+     - SystemVerilog in d_cosim, behind kit-cell buffers
+
+2 Ports
+-------
+
+The analog core (analog/fogsar.spice) has the following ports.
+
+.. list-table:: Table 2. Analog core ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - vinp, vinn
+     - in
+     - differential input, 1.6 Vpp full scale, 0.9 V common mode
+   * - vref
+     - in
+     - 0.8 V reference, its current counted in power
+   * - ibias
+     - in
+     - 10 uA bias current
+   * - sample_in, strobe_in
+     - in
+     - controller outputs, buffered by kit cells
+   * - ctlp*_in, ctln*_in
+     - in
+     - 17 bottom-plate controls a side, buffered by kit cells
+   * - q_out, qb_out
+     - out
+     - comparator decision to the controller
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V
+
+The controller (rtl/sar_ctrl.sv) has the following ports.
+
+.. list-table:: Table 3. Controller ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - in
+     - 16 MHz conversion clock
+   * - rst_n
+     - in
+     - asynchronous reset, active low
+   * - q, qb
+     - in
+     - comparator decision
+   * - sample
+     - out
+     - high in track, low in hold
+   * - strobe
+     - out
+     - latch strobe, the clock's high phase in cycles 4 to 13
+   * - ctlp[16:0], ctln[16:0]
+     - out
+     - bottom-plate controls of the positive and negative arrays
+   * - data[9:0]
+     - out
+     - conversion result, offset binary
+   * - valid
+     - out
+     - high for one cycle with a new result
+
+3 Operating conditions and timing
+---------------------------------
+
+The converter is specified over the conditions below.
+
+.. list-table:: Table 4. Operating conditions
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - Supply
+     - 1.62 to 1.98 V, one supply
+   * - Temperature
+     - -40 to 125 C
+   * - Input
+     - 1.6 Vpp differential full scale, 0.9 V common mode, 50 ohm source a side
+   * - Reference
+     - 0.8 V through 50 ohm
+   * - Bias
+     - 10 uA into ibias
+   * - Clock
+     - 16 MHz, 100 ps edges
+   * - Reset
+     - rst_n low while the supply ramps
+
+The corners of every run are given in the next table. Resistors and
+capacitors are high at ss and low at ff.
+
+.. list-table:: Table 5. Corners
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply (V)
+     - Temperature (C)
+   * - tt
+     - tt
+     - 1.80
+     - 27
+   * - ss_hot
+     - ss
+     - 1.62
+     - 125
+   * - ss_cold
+     - ss
+     - 1.62
+     - -40
+   * - ff_hot
+     - ff
+     - 1.98
+     - 125
+
+Each conversion takes 16 clock cycles, counted from the rising edge of cycle
+0, as listed below.
+
+.. list-table:: Table 6. Conversion timing
+   :header-rows: 1
+
+   * - Cycle
+     - Event
+   * - 0 to 3
+     - track, from the rising edge of cycle 0 to the falling edge in cycle 3
+       (219 ns); the bottom plates return to their initial state
+   * - 3, second half
+     - hold; the preamplifier is enabled two kit delay cells after sample
+       falls, once both switches are off, and the held sample settles
+   * - 4 to 13
+     - ten decisions; strobe follows the clock's high phase, the decision is
+       registered on the falling edge, and the DAC settles in the low phase
+       (31 ns)
+   * - 14
+     - data[9:0] registered
+   * - 15
+     - valid high
+
+After rst_n rises, the controller toggles sample every cycle for 16 cycles
+before the first conversion, so that the booster and the bootstrap
+capacitors are charged when the first sample is taken. The first code after
+reset therefore repeats the input of the second conversion in the convert
+runs.
+
+4 Performance
+-------------
+
+4.1 Specification rows
+~~~~~~~~~~~~~~~~~~~~~~
+
+The rows of the specification that have been run are given below. Each limit
+is the specification's. The figures come from the recorded sign-off run
+``signoff run signoff/fogsar.toml -j 6`` (build/signoff/fogsar) as printed in
+the README, section 2, unless the last column names another run. They were
+read for this datasheet and not rerun, except the runs of section 4.3. The
+switch pair is its extracted layout in every sampler, startup and convert
+run, and every other analog block is its schematic.
+
+.. list-table:: Table 7. Specification rows on transistors
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - View, run
+   * - Held-sample SFDR, 484.4 kHz at -1 dBFS (dB)
+     - at least 66
+     - 104.2
+     - 111.7
+     - 95.1
+     - 95.6
+     - extracted pair
+   * - Same, the pair's own configuration (dB)
+     - at least 66
+     - 104.0
+     - 111.4
+     - 95.0
+     - 95.4
+     - extracted pair, ``signoff run signoff/bootswitch_pair.toml -j 3``
+   * - Held-sample SFDR, 10 mismatch samples, worst (dB)
+     - at least 66
+     - 99.7
+     -
+     - 93.1
+     -
+     - extracted pair
+   * - Comparator offset sigma, 30 mismatch samples (mV)
+     - at most 2
+     - 1.19
+     -
+     - 1.10
+     - 1.42
+     - schematic; ss_cold and ff_hot from ``make offset-corners``
+   * - Eight DC inputs, largest distance from the best-fit line (LSB)
+     - at most 1 at tt, 2 at every corner
+     - 0.58
+     - 0.51
+     - 0.51
+     - 0.60
+     - whole converter, extracted pair, controller cosimulated
+   * - Same, five mismatch seeds, worst (LSB)
+     - at most 1 at tt
+     - 0.87
+     -
+     -
+     -
+     - ``make convert-mismatch``
+   * - Power at 1 MS/s, reference and bias included (uW)
+     - at most 360 at tt
+     - 78.8
+     - 72.9
+     - 69.5
+     - 96.9
+     - analog blocks and kit buffers, controller not included
+   * - Cycles from the release of reset until boost settles
+     - at most 16
+     - 4
+     - 2
+     - 2
+     - 2
+     - startup, extracted pair
+   * - Largest device voltage, sampler and startup benches (V)
+     - at most 1.98
+     - 1.83
+     - 1.76
+     - 1.86
+     - 2.006
+     - extracted pair; unmet at ff_hot
+
+The device voltage is unmet at ff_hot by 26 mV. The supply there equals the
+device limit, so any node at VDD that a clock edge couples upward exceeds it.
+Three recorded attempts on the clock lines brought it to 1.994 V at best, and
+the row stands as unmet on the pending list with that figure. The design
+notes, section 2.1.5, hold the attempts.
+
+The power row covers the analog transistors, the kit-cell buffers and the
+reference and bias currents. The controller runs in d_cosim, so its own power
+is not on transistors and is not included. The architecture's estimate for
+it from the flow is about 40 uW, which has not been measured.
+
+4.2 Converter figures
+~~~~~~~~~~~~~~~~~~~~~
+
+The same runs print the figures below, which the specification reports
+without a limit. Offset and gain are untrimmed.
+
+.. list-table:: Table 8. Reported figures
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - View, run
+   * - Gain (codes per volt)
+     - 669.9
+     - 664.0
+     - 664.0
+     - 678.2
+     - convert
+   * - Offset (code at 0 V)
+     - 511.55
+     - 511.54
+     - 511.54
+     - 511.41
+     - convert
+   * - Hold droop over 750 ns (LSB)
+     - 0.008
+     - 0.009
+     - 0.014
+     - 0.019
+     - sampler, extracted pair, the pair's own configuration
+   * - Preamplifier enable after both switch gates are off (ns)
+     - 0.59
+     - 0.48
+     - 0.59
+     - 0.40
+     - sampler
+   * - Preamplifier input noise (uV rms, estimate from .noise)
+     - 90
+     - 103
+     - 69
+     - 126
+     - schematic, ``signoff sim signoff/fogsar.toml offset --corner C --samples 0``
+
+The comparator noise is an estimate. ngspice has no periodic noise analysis
+and its devices are silent in transient, so the figure is the preamplifier's
+input-referred noise from .noise in its enabled state.
+
+At tt the input range is -0.761 V to +0.761 V, 4.8% short of the 1.6 Vpp
+full scale, because the top-plate parasitic and the enabled preamplifier's
+input capacitance shrink the DAC steps against the sampled charge. This comes
+from the residue run recorded in the design notes, section 3.4
+(build/runs/overrange), where inputs of ±0.78, ±0.80 and ±0.85 V gave codes 0
+and 1023 with no wrap.
+
+4.3 Runs made for this datasheet
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The following runs were made for this datasheet on one core each, with the
+extracted switch pair where the bench uses it. Each wrote the run folder
+given, from which the plots of section 5 are drawn.
+
+.. list-table:: Table 9. Datasheet runs
+   :header-rows: 1
+
+   * - Run
+     - Command
+     - Figures printed
+   * - build/sheet/sampler_ss_cold
+     - ``signoff sim signoff/fogsar.toml sampler --corner ss_cold --samples 0 -j 1 --out build/sheet/sampler_ss_cold``
+     - SFDR 95.07 dB, device voltage 1.858 V, hold droop 0.014 LSB, enable
+       lag 0.59 ns, boosted Vgs at least 1.420 V, every row met
+   * - build/sheet/convert_tt
+     - ``signoff sim signoff/fogsar.toml convert --corner tt -j 1 --out build/sheet/convert_tt``
+     - largest distance from the line 0.578 LSB, gain 669.95 codes/V, offset
+       511.55, power 78.75 uW, no measure failure
+   * - build/sheet/unitcap_tt
+     - ``signoff sim signoff/fogsar.toml unitcap --corner tt -j 1 --out build/sheet/unitcap_tt``
+     - unit sigma 0.436%, 0.281% and 0.216% at 1.0, 1.5 and 2.0 um, 100
+       instances a size
+   * - build/sheet/yield
+     - ``python3 doc/plots/yield_curve.py build/sheet/yield``
+     - analytic split-array yield and 1000-instance counts, Table 11
+
+These figures agree with the sign-off run's at the same corners. The sampler
+run left out its 10 mismatch samples (``--samples 0``).
+
+5 Characteristics
+-----------------
+
+The held-sample spectrum at ss_cold, the corner with the lowest SFDR, is
+shown in Figure 1. The 64 held differential samples of a 484.4 kHz tone at
+-1 dBFS were taken 20 ns after each sampling edge, with the cdac and the
+disabled comparator as load. The largest spur is the third harmonic, aliased
+to 453 kHz and 95.1 dB below the carrier. The other bins lie near the simulator's tolerance and are
+not a noise measurement.
+
+.. figure:: held_spectrum.png
+   :width: 100%
+
+   Figure 1. Held-sample spectrum at ss_cold, extracted pair, from
+   build/sheet/sampler_ss_cold by ``make plots``
+
+The eight DC inputs of the convert bench at tt are shown against their
+best-fit line in Figure 2. The first conversion after reset repeats the
+-0.7 V input, so nine codes are fitted and two points coincide at -0.7 V.
+
+.. figure:: dc_codes.png
+   :width: 100%
+
+   Figure 2. Eight DC inputs at tt, whole converter on transistors, from
+   build/sheet/convert_tt by ``make plots``
+
+6 Matching and yield
+--------------------
+
+The split array's yield at 9.0 bits ENOB against the unit-capacitor sigma is
+shown in Figure 3. The curve is the analytic yield from the convolved CDF of
+the split array's structure terms, with the sampler's third harmonic carried
+coherently and the other noise terms of the ENOB budget added to the mismatch
+power. The points are counts of 1000 seeded behavioural instances (seed 12,
+16384 points, 7937 cycles, -1 dBFS), from ``fogsar.enob_yield``. The kit's
+unit sigma is marked from the unit-capacitor run at tt.
+
+.. figure:: yield_sigma.png
+   :width: 100%
+
+   Figure 3. Split-array yield against unit sigma, from build/sheet/yield and
+   build/sheet/unitcap_tt by ``make plots``
+
+The ENOB budget used as the noise terms is given below, as rms error at
+-1 dBFS and 484.4 kHz.
+
+.. list-table:: Table 10. ENOB budget
+   :header-rows: 1
+
+   * - Term
+     - Error (LSB rms)
+   * - Quantisation
+     - 0.289
+   * - Sampler harmonics (THD -66 dBc)
+     - 0.22
+   * - Comparator noise
+     - 0.10
+   * - Settling and reference
+     - 0.10
+   * - kT/C
+     - 0.035
+   * - Capacitor mismatch, split array at the chosen unit
+     - 0.03
+   * - Root sum
+     - 0.39, or 9.4 bits
+
+The analytic yield and the instance counts of the yield run are listed below.
+
+.. list-table:: Table 11. Split-array yield at 9.0 bits, build/sheet/yield
+   :header-rows: 1
+
+   * - Unit sigma (%)
+     - Analytic (%)
+     - 1000 instances (%)
+   * - 0.50
+     - 100.00
+     - 100.0
+   * - 0.80
+     - 99.97
+     - 99.9
+   * - 1.00
+     - 99.63
+     - 99.3
+   * - 1.13
+     - 99.03
+     - 98.8
+   * - 1.30
+     - 97.64
+     - 97.6
+   * - 1.50
+     - 95.18
+     - 94.8
+
+The counts lie within 0.4 points of the analytic yield at every sigma. The
+analysis allows 1.13% for 99% yield, and the chosen unit measures 0.281%, so
+matching sets no floor on the unit. These are figures of the analysis with
+budgeted noise terms. They are not the model rows of section 8, which take
+their noise, offset and gain from block simulations at each corner.
+
+7 Layout
+--------
+
+Only the bootstrapped switch pair is drawn, by layout/bootswitch_pair.py with
+klayout.db, as two mirror-image switches about a common centre line. It is
+shown in Figure 4. The sign-off run of the pair's own configuration
+(build/signoff/bootswitch_pair) found no DRC error in the kit's KLayout deck
+or in Magic, and netgen matched 30 devices and 9 ports. The pair covers
+1867 um² and carries 162.6 fF of extracted wiring. These figures were read
+from that run and not rerun here.
+
+.. figure:: bootswitch_pair.png
+   :width: 100%
+
+   Figure 4. The switch pair, drawn from the GDS by ``make picture``
+
+8 Not yet measured
+------------------
+
+The rows below have no figure yet, because their benches or flows do not
+exist. They stand on the pending list, and no number is given for them here.
+
+.. list-table:: Table 12. Rows not yet measured
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - State
+   * - Model ENOB at 484.4 kHz, worst corner
+     - at least 9.2 bits
+     - not yet measured, the model bench does not exist
+   * - Model SNDR at 484.4 kHz (stretch row)
+     - at least 60 dB, printed only
+     - not yet measured, the model bench does not exist
+   * - Model yield, 1000 mismatch instances at 9.0 bits
+     - at least 99%
+     - not yet measured, the model bench does not exist
+   * - Analytic yield against the instance count
+     - within 1 percentage point
+     - not yet measured, the model bench does not exist
+   * - Model codes against transistor codes, eight DC inputs
+     - within 1 LSB at each corner
+     - not yet measured, the agreement bench does not exist
+   * - Controller self-checking bench
+     - no failure
+     - not yet measured, the bench does not exist
+   * - Controller reset test in Icarus
+     - no unknown output
+     - not yet measured, the test does not exist
+   * - Controller through OpenROAD
+     - routed with no violation, no negative setup or hold slack at slow and
+       fast with a 5% derate
+     - not yet run
+   * - Controller power on transistors
+     - within the 360 uW power row
+     - not yet measured, the controller runs in d_cosim
+
+The stretch row will be reported as the model bench prints it. The ENOB
+budget of Table 10 puts it out of reach. An SNDR of 60 dB at -1 dBFS leaves
+0.144 LSB rms for everything but quantisation, which needs sampler THD below
+-74 dBc and comparator noise under 60 uV, against the budgeted -66 dBc and
+the 69 to 126 uV of Table 8.
+
+9 What was run
+--------------
+
+The runs of Table 9 and the unit tests of the plot scripts
+(``python3 -m pytest -q tests/test_plots.py``) were run for this datasheet.
+Every other figure was read from the recorded runs named beside it and was
+not rerun. The sampler and startup runs at ss_hot, tt and ff_hot, the offset
+runs, the crossings and the mismatch runs of the convert bench were not
+repeated. The plots are made by ``make plots`` from the run folders of
+Table 9, which the target takes as SAMPLER_RUN, CONVERT_RUN, UNITCAP_RUN and
+YIELD_RUN, and fails on a missing or garbled folder.
