@@ -186,19 +186,19 @@ Each conversion takes 16 clock cycles, counted from the rising edge of cycle
    * - Cycle
      - Event
    * - 0 to 3
-     - track, from the rising edge of cycle 0 to the falling edge in cycle 3
-       (219 ns); the bottom plates return to their initial state
+     - Track, from the rising edge of cycle 0 to the falling edge in cycle 3
+       (219 ns). The bottom plates return to their initial state.
    * - 3, second half
-     - hold; the preamplifier is enabled two kit delay cells after sample
-       falls, once both switches are off, and the held sample settles
+     - Hold. The preamplifier is enabled two kit delay cells after sample
+       falls, once both switches are off, and the held sample settles.
    * - 4 to 13
-     - ten decisions; strobe follows the clock's high phase, the decision is
+     - Ten decisions. Strobe follows the clock's high phase, the decision is
        registered on the falling edge, and the DAC settles in the low phase
-       (31 ns)
+       (31 ns).
    * - 14
-     - data[9:0] registered
+     - The result is registered on data[9:0].
    * - 15
-     - valid high
+     - Valid is high.
 
 After rst_n rises, the controller toggles sample every cycle for 16 cycles
 before the first conversion, so that the booster and the bootstrap
@@ -214,8 +214,8 @@ runs.
 
 The rows of the specification that have been run are given below. Each limit
 is the specification's. The figures come from the recorded sign-off run
-``signoff run signoff/fogsar.toml -j 6`` (build/signoff/fogsar) as printed in
-the README, section 2, unless the last column names another run. They were
+``signoff run signoff/fogsar.toml -j 6`` (build/signoff/fogsar) as recorded in
+the README, section 2 (Results), unless the last column names another run. They were
 read for this datasheet and not rerun, except the runs of section 4.3. The
 switch pair is its extracted layout in every sampler, startup and convert
 run, and every other analog block is its schematic.
@@ -257,7 +257,7 @@ run, and every other analog block is its schematic.
      -
      - 1.10
      - 1.42
-     - schematic; ss_cold and ff_hot from ``make offset-corners``
+     - schematic, ss_cold and ff_hot from ``make offset-corners``
    * - Eight DC inputs, largest distance from the best-fit line (LSB)
      - at most 1 at tt, 2 at every corner
      - 0.58
@@ -292,7 +292,7 @@ run, and every other analog block is its schematic.
      - 1.76
      - 1.86
      - 2.006
-     - extracted pair; unmet at ff_hot
+     - extracted pair, unmet at ff_hot
 
 The device voltage is unmet at ff_hot by 26 mV. The supply there equals the
 device limit, so any node at VDD that a clock edge couples upward exceeds it.
@@ -302,8 +302,9 @@ notes, section 2.1.5, hold the attempts.
 
 The power row covers the analog transistors, the kit-cell buffers and the
 reference and bias currents. The controller runs in d_cosim, so its own power
-is not on transistors and is not included. The architecture's estimate for
-it from the flow is about 40 uW, which has not been measured.
+is not on transistors and is not included. It will be added once the
+controller has been through the flow and a power bench runs it on kit-cell
+transistors.
 
 4.2 Converter figures
 ~~~~~~~~~~~~~~~~~~~~~
