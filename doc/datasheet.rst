@@ -215,10 +215,11 @@ runs.
 The rows of the specification that have been run are given below. Each limit
 is the specification's. The figures come from the recorded sign-off run
 ``signoff run signoff/fogsar.toml -j 6`` (build/signoff/fogsar) as recorded in
-the README, section 2 (Results), unless the last column names another run. They were
-read for this datasheet and not rerun, except the runs of section 4.3. The
-switch pair is its extracted layout in every sampler, startup and convert
-run, and every other analog block is its schematic.
+the README, section 2 (Results), unless the last column names another run.
+They were read for this datasheet and not rerun, apart from the runs of
+section 4.3, which repeat some of them. The switch pair is its extracted
+layout in every sampler, startup and convert run, and every other analog
+block is its schematic.
 
 .. list-table:: Table 7. Specification rows on transistors
    :header-rows: 1
