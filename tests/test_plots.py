@@ -46,7 +46,8 @@ def convert_run(folder, codes=None, valid=1):
 
 
 def residue_run(folder, shift=0.0):
-    folder.mkdir(parents=True, exist_ok=True)
+    for block in range(3):
+        (folder / "spec" / "residue" / f"tt_block_{block}.0").mkdir(parents=True)
     inputs = np.round(np.arange(-0.2, 0.2001, 0.02), 3)
     codes = np.round(511.5 + 670 * inputs)
     residual = codes - np.polyval(np.polyfit(inputs, codes, 1), inputs)
@@ -139,6 +140,13 @@ def test_codes_refuse_a_garbled_line(tmp_path):
 
 def test_residue_refuses_residues_that_do_not_follow_the_codes(tmp_path):
     assert plot("plot_residue.py", residue_run(tmp_path / "run", shift=0.5), out=tmp_path).returncode != 0
+
+
+def test_residue_refuses_a_run_without_blocks(tmp_path):
+    run = residue_run(tmp_path / "run")
+    for block in (run / "spec" / "residue").iterdir():
+        block.rmdir()
+    assert plot("plot_residue.py", run, out=tmp_path).returncode != 0
 
 
 def test_yield_refuses_a_count_over_100(tmp_path):

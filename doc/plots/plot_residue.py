@@ -9,6 +9,10 @@ from fogsar import measure
 INPUTS = 21
 
 run, = rundata.arguments(["residue_run"])
+corners = {path.name.split("_block")[0] for path in (run / "spec" / "residue").glob("*_block_*")}
+if len(corners) != 1:
+    rundata.fail(f"{run} holds blocks of {len(corners)} corners, not 1")
+corner, = corners
 rows = rundata.table(run / "residues.txt", 6, INPUTS)
 inputs, codes, fine = rows[:, 0], rows[:, 1], rows[:, 3]
 if np.any(np.diff(inputs) <= 0):
@@ -40,9 +44,9 @@ left.grid(alpha=0.3)
 right = fig.add_subplot(1, 2, 2)
 right.axhline(0.0, color="0.5", linewidth=1)
 right.plot(inputs, residual, "o", color="tab:blue", markersize=3,
-           label=f"code, largest {np.max(np.abs(residual)):.2f}")
+           label=f"code, largest {np.max(np.abs(residual)):.2f} LSB")
 right.plot(inputs, fine_residual, "^", color="tab:orange", markersize=3,
-           label=f"with remainder, largest {np.max(np.abs(fine_residual)):.3f}")
+           label=f"with remainder, largest {np.max(np.abs(fine_residual)):.3f} LSB")
 right.set_xlabel("Differential input (V)")
 right.set_ylabel("Code less the line (LSB)")
 right.set_xlim(span)
@@ -50,6 +54,6 @@ right.set_ylim(-1.0, 1.0)
 right.legend(fontsize=7, loc="lower right")
 right.grid(alpha=0.3)
 
-fig.suptitle(f"Residue run, {INPUTS} inputs in 20 mV steps, whole converter on transistors", fontsize=9)
+fig.suptitle(f"Residue run, {INPUTS} inputs in 20 mV steps, {corner}, whole converter on transistors", fontsize=9)
 fig.tight_layout()
 rundata.save(fig, "residue_codes.png", [run])
