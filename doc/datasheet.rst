@@ -359,10 +359,9 @@ input-referred noise from .noise in its enabled state.
 
 At tt the input range is -0.761 V to +0.761 V, 4.8% short of the 1.6 Vpp
 full scale, because the top-plate parasitic and the enabled preamplifier's
-input capacitance shrink the DAC steps against the sampled charge. This comes
-from the residue run recorded in the design notes, section 3.4
-(build/runs/overrange), where inputs of ±0.78, ±0.80 and ±0.85 V gave codes 0
-and 1023 with no wrap.
+input capacitance shrink the DAC steps against the sampled charge. The range
+comes from the line of the residue run (section 4.3), and inputs of ±0.78,
+±0.80 and ±0.85 V gave codes 0 and 1023 with no wrap.
 
 4.3 Runs made for this datasheet
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -389,12 +388,21 @@ given, from which the plots of section 5 are drawn.
      - ``signoff sim signoff/fogsar.toml unitcap --corner tt -j 1 --out build/sheet/unitcap_tt``
      - unit sigma 0.436%, 0.281% and 0.216% at 1.0, 1.5 and 2.0 um, 100
        instances a size
+   * - build/runs/residue, build/runs/overrange
+     - ``make residue JOBS=1``
+     - 21 inputs from -0.2 V to +0.2 V in 20 mV steps at tt, codes within
+       0.476 LSB of their line, 0.062 LSB once refined by the last
+       remainder, gain 671.88 codes/V, offset 511.48, range ±0.7613 V, no
+       wrap beyond full scale, no measure failure
    * - build/sheet/yield
      - ``python3 doc/plots/yield_curve.py build/sheet/yield``
      - analytic split-array yield and 1000-instance counts, Table 11
 
-These figures agree with the sign-off run's at the same corners. The sampler
-run left out its 10 mismatch samples (``--samples 0``).
+These figures agree with the sign-off run's at the same corners, and the
+residue run's with the earlier one in the design notes, section 3.4. The
+sampler run left out its 10 mismatch samples (``--samples 0``). The residue
+run took about 27 minutes on one core, beside other simulations on the same
+machine.
 
 5 Characteristics
 -----------------
@@ -422,11 +430,25 @@ best-fit line in Figure 2. The first conversion after reset repeats the
    Figure 2. Eight DC inputs at tt, whole converter on transistors, from
    build/sheet/convert_tt by ``make plots``
 
+The residue run converts 21 inputs across the MSB transition at zero, and is
+shown in Figure 3. Each deck also reads the top-plate
+remainder left for the last decision, which refines the code to a fraction of
+an LSB. The refined codes follow the line within 0.062 LSB, so the 0.48 LSB of
+the plain codes is their quantisation, not a transition error. Waking the
+preamplifier moves the held difference by up to 8.07 LSB in this run, and the
+refined codes show that this charge is returned at balance.
+
+.. figure:: residue_codes.png
+   :width: 100%
+
+   Figure 3. Residue run at tt, whole converter on transistors, from
+   build/runs/residue by ``make plots``
+
 6 Matching and yield
 --------------------
 
 The split array's yield at 9.0 bits ENOB against the unit-capacitor sigma is
-shown in Figure 3. The curve is the analytic yield from the convolved CDF of
+shown in Figure 4. The curve is the analytic yield from the convolved CDF of
 the split array's structure terms, with the sampler's third harmonic carried
 coherently and the other noise terms of the ENOB budget added to the mismatch
 power. The points are counts of 1000 seeded behavioural instances (seed 12,
@@ -436,7 +458,7 @@ unit sigma is marked from the unit-capacitor run at tt.
 .. figure:: yield_sigma.png
    :width: 100%
 
-   Figure 3. Split-array yield against unit sigma, from build/sheet/yield and
+   Figure 4. Split-array yield against unit sigma, from build/sheet/yield and
    build/sheet/unitcap_tt by ``make plots``
 
 The ENOB budget used as the noise terms is given below, as rms error at
@@ -500,7 +522,7 @@ their noise, offset and gain from block simulations at each corner.
 
 Only the bootstrapped switch pair is drawn, by layout/bootswitch_pair.py with
 klayout.db, as two mirror-image switches about a common centre line. It is
-shown in Figure 4. The sign-off run of the pair's own configuration
+shown in Figure 5. The sign-off run of the pair's own configuration
 (build/signoff/bootswitch_pair) found no DRC error in the kit's KLayout deck
 or in Magic, and netgen matched 30 devices and 9 ports. The pair covers
 1867 um² and carries 162.6 fF of extracted wiring. These figures were read
@@ -509,7 +531,7 @@ from that run and not rerun here.
 .. figure:: bootswitch_pair.png
    :width: 100%
 
-   Figure 4. The switch pair, drawn from the GDS by ``make picture``
+   Figure 5. The switch pair, drawn from the GDS by ``make picture``
 
 8 Not yet measured
 ------------------
@@ -567,5 +589,7 @@ Every other figure was read from the recorded runs named beside it and was
 not rerun. The sampler and startup runs at ss_hot, tt and ff_hot, the offset
 runs, the crossings and the mismatch runs of the convert bench were not
 repeated. The plots are made by ``make plots`` from the run folders of
-Table 9, which the target takes as SAMPLER_RUN, CONVERT_RUN, UNITCAP_RUN and
-YIELD_RUN, and fails on a missing or garbled folder.
+Table 9, which the target takes as SAMPLER_RUN, CONVERT_RUN, UNITCAP_RUN,
+YIELD_RUN and RESIDUE_RUN. Each plot fails on a missing or garbled folder,
+except that the residue plot is left out with a message when no residue run
+exists.
