@@ -411,8 +411,8 @@ The held-sample spectrum at ss_cold, the corner with the lowest SFDR, is
 shown in Figure 1. The 64 held differential samples of a 484.4 kHz tone at
 -1 dBFS were taken 20 ns after each sampling edge, with the cdac and the
 disabled comparator as load. The largest spur is the third harmonic, aliased
-to 453 kHz and 95.1 dB below the carrier. The other bins lie near the simulator's tolerance and are
-not a noise measurement.
+to 453 kHz and 95.1 dB below the carrier. The other bins lie near the
+simulator's tolerance and are not a noise measurement.
 
 .. figure:: held_spectrum.png
    :width: 100%
@@ -431,10 +431,10 @@ best-fit line in Figure 2. The first conversion after reset repeats the
    build/sheet/convert_tt by ``make plots``
 
 The residue run converts 21 inputs across the MSB transition at zero, and is
-shown in Figure 3. Each deck also reads the top-plate
-remainder left for the last decision, which refines the code to a fraction of
-an LSB. The refined codes follow the line within 0.062 LSB, so the 0.48 LSB of
-the plain codes is their quantisation, not a transition error. Waking the
+shown in Figure 3. Each deck also reads the top-plate remainder left for the
+last decision, which refines the code to a fraction of an LSB. The refined
+codes follow the line within 0.062 LSB, so the 0.48 LSB of the plain codes is
+their quantisation, not a transition error. Waking the
 preamplifier moves the held difference by up to 8.07 LSB in this run, and the
 refined codes show that this charge is returned at balance.
 
@@ -544,35 +544,59 @@ exist. They stand on the pending list, and no number is given for them here.
 
    * - Row
      - Limit
-     - State
-   * - Model ENOB at 484.4 kHz, worst corner
+     - Corner
+     - Figure
+     - Source, run
+   * - Model ENOB at 484.4 kHz, -1 dBFS
      - at least 9.2 bits
-     - not yet measured, the model bench does not exist
-   * - Model SNDR at 484.4 kHz (stretch row)
+     - every
+     - not yet measured
+     - model bench, not built
+   * - Model SNDR at 484.4 kHz, -1 dBFS (stretch)
      - at least 60 dB, printed only
-     - not yet measured, the model bench does not exist
+     - every
+     - not yet measured
+     - model bench, not built
    * - Model yield, 1000 mismatch instances at 9.0 bits
      - at least 99%
-     - not yet measured, the model bench does not exist
+     - every
+     - not yet measured
+     - model bench, not built
    * - Analytic yield against the instance count
      - within 1 percentage point
-     - not yet measured, the model bench does not exist
+     - every
+     - not yet measured
+     - model bench, not built
    * - Model codes against transistor codes, eight DC inputs
-     - within 1 LSB at each corner
-     - not yet measured, the agreement bench does not exist
-   * - Controller self-checking bench
-     - no failure
-     - not yet measured, the bench does not exist
-   * - Controller reset test in Icarus
-     - no unknown output
-     - not yet measured, the test does not exist
-   * - Controller through OpenROAD
-     - routed with no violation, no negative setup or hold slack at slow and
-       fast with a 5% derate
-     - not yet run
-   * - Controller power on transistors
-     - within the 360 uW power row
-     - not yet measured, the controller runs in d_cosim
+     - within 1 LSB
+     - every
+     - not yet measured
+     - agreement bench, not built
+   * - Controller self-checking bench failures
+     - none
+     - none, digital
+     - not yet measured
+     - controller bench, not built
+   * - Outputs unknown after reset, Icarus
+     - none
+     - none, digital
+     - not yet measured
+     - reset test, not built
+   * - Controller routing and DRC violations
+     - none
+     - flow's own
+     - not yet measured
+     - OpenROAD flow, not built
+   * - Controller setup and hold slack, 5% derate
+     - at least 0 ns
+     - slow and fast
+     - not yet measured
+     - OpenROAD flow, not built
+   * - Controller power on kit-cell transistors
+     - inside the 360 uW power row
+     - tt
+     - not yet measured
+     - power bench with the synthesised controller, not built
 
 The stretch row will be reported as the model bench prints it. The ENOB
 budget of Table 10 puts it out of reach. An SNDR of 60 dB at -1 dBFS leaves
@@ -583,8 +607,10 @@ the 69 to 126 uV of Table 8.
 9 What was run
 --------------
 
-The runs of Table 9 and the unit tests of the plot scripts
-(``python3 -m pytest -q tests/test_plots.py``) were run for this datasheet.
+The runs of Table 9 were made for this datasheet, and the whole unit-test
+suite (``python3 -m pytest -q tests``) was run with the plot scripts' own
+cases, which check each plot on written run folders and its failure on a
+missing or garbled one.
 Every other figure was read from the recorded runs named beside it and was
 not rerun. The sampler and startup runs at ss_hot, tt and ff_hot, the offset
 runs, the crossings and the mismatch runs of the convert bench were not
