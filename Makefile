@@ -96,7 +96,7 @@ convert-mismatch: venv cosim layout
 	signoff sim $(RUNS) convert --corner tt --samples 5 -j $(JOBS) --out build/runs/convert_mismatch
 
 # Datasheet plots from recorded run folders. The residue plot is made only
-# when a residue run exists, because that run takes about 15 minutes.
+# when a residue run exists, because that run takes 15 to 30 minutes.
 SAMPLER_RUN ?= build/sheet/sampler_ss_cold
 CONVERT_RUN ?= build/sheet/convert_tt
 UNITCAP_RUN ?= build/sheet/unitcap_tt
