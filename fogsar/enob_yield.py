@@ -33,18 +33,15 @@ from collections import namedtuple
 import numpy as np
 from scipy import optimize, special, stats
 
-from fogsar import measure
+from fogsar import measure, model
+from fogsar.model import (LEVEL_DBFS, RECORD_CYCLES, RECORD_POINTS, SPLIT_HALVES, SPLIT_UNITS,
+                          code_edges, convert_split, record_enob)
 
 ALPHA = 3.0 * (4.0 - np.pi) / np.pi     # (44)
 
 # compact yield fit, (39)
 SHAPE = 7.944
 SCALE = 13.146
-
-# coherent record of the model
-RECORD_POINTS = 16384
-RECORD_CYCLES = 7937
-LEVEL_DBFS = -1.0
 
 # added noise at -1 dBFS, LSB rms
 NOISE_BUDGET = {
@@ -54,10 +51,7 @@ NOISE_BUDGET = {
     "kT/C":                   0.035,
 }
 
-# split array, one side, unit counts of each half group from weight 256 down
 SPLIT_BITS = 10
-SPLIT_HALVES = (128, 64, 32, 16, 8, 4, 2, 1)
-SPLIT_UNITS = 512
 
 
 # ----------------------------------------------------------------------------
@@ -198,32 +192,12 @@ def split_steps(draws, sigma_unit):
     half groups a, b of weights 256 .. 2, then the LSB unit and the dummy.
     """
     capacitors = _split_capacitors(np.asarray(draws, dtype=float), sigma_unit)
-    share = SPLIT_UNITS * capacitors / capacitors.sum(axis=-1, keepdims=True)
-    plus, minus = share[..., 0, :], share[..., 1, :]
-
-    # P higher: P drops its half a, N raises its half b
-    down = plus[..., 0:16:2] + minus[..., 1:16:2]
-    up = plus[..., 1:16:2] + minus[..., 0:16:2]
-
-    # the LSB unit moves on the higher side alone
-    down = np.concatenate((down, plus[..., 16:17]), axis=-1)
-    up = np.concatenate((up, minus[..., 16:17]), axis=-1)
-    return down, up
+    return model.split_steps(SPLIT_UNITS * capacitors / capacitors.sum(axis=-1, keepdims=True))
 
 
 def split_thresholds(draws, sigma_unit):
     """Input, in LSB, at the lower edge of codes 1 .. 1023."""
-    down, up = split_steps(draws, sigma_unit)
-    codes = np.arange(1, 1 << SPLIT_BITS)
-    lowest = np.array([int(code & -code).bit_length() - 1 for code in codes])
-
-    # the edge of a code is the threshold of its lowest set bit's decision
-    edges = np.zeros(np.shape(down)[:-1] + (codes.size,))
-    for index, bit in enumerate(range(SPLIT_BITS - 1, 0, -1)):
-        taken = (codes >> bit) & 1
-        applied = bit > lowest
-        edges += applied * np.where(taken, down[..., index : index + 1], -up[..., index : index + 1])
-    return edges
+    return code_edges(*split_steps(draws, sigma_unit))
 
 
 def sine_weights(amplitude_lsb, bits=SPLIT_BITS):
@@ -350,18 +324,6 @@ def _noisy_inputs(rng, count, noise_lsb):
     return record + random_rms * rng.standard_normal(record.shape)
 
 
-def convert_split(inputs_lsb, down, up):
-    """SAR conversion of differential inputs in LSB through split-array steps."""
-    residue = np.array(inputs_lsb, dtype=float)
-    codes = np.zeros(residue.shape, dtype=np.int64)
-    for index, bit in enumerate(range(SPLIT_BITS - 1, -1, -1)):
-        higher = residue > 0.0
-        codes += higher.astype(np.int64) << bit
-        if bit:
-            residue -= np.where(higher, down[..., index : index + 1], -up[..., index : index + 1])
-    return codes
-
-
 def conventional_weights(draws, sigma_unit, bits=SPLIT_BITS):
     """Composite bit weights 2^(i-1) (1 + gamma_i) of the paper's array, in LSB.
 
@@ -388,12 +350,6 @@ def convert_conventional(inputs_lsb, weights):
         magnitude += kept.astype(np.int64) << index
     half = 1 << weights.shape[-1]
     return np.where(x >= 0.0, half + magnitude, half - 1 - magnitude)
-
-
-def record_enob(codes):
-    """ENOB of each row of coherent codes at the record's own level."""
-    power = measure.power_spectrum(codes)
-    return (measure.sndr_of_power(power, RECORD_CYCLES) - 1.76) / 6.02
 
 
 def instance_enob(count, sigma_unit, array="split", seed=1, noise_lsb=NOISE_BUDGET, batch=100):

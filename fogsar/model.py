@@ -1,0 +1,302 @@
+# ----------------------------------------------------------------------------
+# model.py   behavioural model of the converter
+# ----------------------------------------------------------------------------
+from dataclasses import dataclass, field, replace
+
+import numpy as np
+from scipy import optimize
+
+from fogsar import measure
+
+BITS = 10
+ENOB_MIN = 9.0
+INSTANCES = 1000
+YIELD_TARGET = 0.99
+BOLTZMANN = 1.380649e-23
+
+# coherent record, coprime cycles
+RECORD_POINTS = 16384
+RECORD_CYCLES = 7937
+LEVEL_DBFS = -1.0
+
+# split array, one side: half groups from weight 256 down, LSB unit, dummy
+SPLIT_HALVES = (128, 64, 32, 16, 8, 4, 2, 1)
+SPLIT_UNITS = 512
+GROUPS = ("8a", "8b", "7a", "7b", "6a", "6b", "5a", "5b", "4a", "4b",
+          "3a", "3b", "2a", "2b", "1a", "1b", "0", "dummy")
+UNITS = np.concatenate((np.repeat(SPLIT_HALVES, 2), [1, 1])).astype(float)
+
+
+# ----------------------------------------------------------------------------
+# Converter
+# ----------------------------------------------------------------------------
+@dataclass
+class Converter:
+    """One converter: both arrays, the comparator and the sampler.
+
+    capacitors has shape (2, 18), side P then side N, in farads, in the order
+    of GROUPS. parasitic is each top plate's capacitance outside the array,
+    the preamplifier's input included. harmonics lists (order, ratio, phase)
+    of the held sample against its tone, the phase in radians relative to
+    order times the tone's phase.
+    """
+    capacitors: np.ndarray
+    parasitic: float
+    vref: float = 0.8
+    offset_v: float = 0.0
+    noise_v: float = 0.0
+    temperature_c: float = 27.0
+    harmonics: list = field(default_factory=list)
+    kt_c: bool = True
+
+    def __post_init__(self):
+        self.capacitors = np.asarray(self.capacitors, dtype=float)
+        if self.capacitors.shape[-2:] != (2, len(GROUPS)):
+            raise ValueError(f"capacitors must end in shape (2, {len(GROUPS)}), not {self.capacitors.shape}")
+        if not np.all(np.isfinite(self.capacitors)) or np.any(self.capacitors <= 0.0):
+            raise ValueError("every capacitor must be positive and finite")
+        if not np.isfinite(self.parasitic) or self.parasitic < 0.0:
+            raise ValueError(f"parasitic {self.parasitic} must be finite and not negative")
+
+    # ------------------------------------------------------------------------
+    # Charge on the top plates
+    # ------------------------------------------------------------------------
+    def top_capacitance(self):
+        """Every capacitance on each top plate, shape (..., 2)."""
+        return self.capacitors.sum(axis=-1) + self.parasitic
+
+    def gain(self):
+        """Array gain Ctot/(Ctot + Cp), mean of the two sides."""
+        total = self.capacitors.sum(axis=-1)
+        return float(np.mean(total / (total + self.parasitic)))
+
+    def transfer(self):
+        """Top-plate move per volt on each bottom plate, C_g/(Ctot + Cp)."""
+        return self.capacitors / self.top_capacitance()[..., None]
+
+    def steps(self):
+        """Differential residue steps in volts after decisions 9 .. 0.
+
+        With P higher, P drops its half a from VREF to ground and N raises its
+        half b, so the residue falls by VREF (H_Pa + H_Nb). With P lower the
+        other halves move and it rises by VREF (H_Pb + H_Na). The LSB unit
+        moves on the higher side alone.
+        """
+        return split_steps(self.vref * self.transfer())
+
+    def lsb_v(self):
+        """Differential LSB at the top plates, VREF Ctot/(512 (Ctot + Cp))."""
+        return self.vref * self.gain() / SPLIT_UNITS
+
+    def full_scale_v(self):
+        """Differential peak input that reaches the array's last code edge."""
+        return self.lsb_v() * (1 << (BITS - 1))
+
+    def kt_c_v(self):
+        """Differential kT/C noise sampled on the two arrays, rms volts."""
+        total = self.capacitors.sum(axis=-1)
+        return float(np.sqrt(BOLTZMANN * (self.temperature_c + 273.15) * np.sum(1.0 / total, axis=-1).mean()))
+
+    # ------------------------------------------------------------------------
+    # Sampler
+    # ------------------------------------------------------------------------
+    def held(self, amplitude_v, angle, offset_v=0.0):
+        """Held differential sample of a tone A cos(angle) with the sampler's harmonics."""
+        sample = amplitude_v * np.cos(angle) + offset_v
+        for order, ratio, phase in self.harmonics:
+            sample = sample + amplitude_v * ratio * np.cos(order * angle + phase)
+        return sample
+
+    def harmonic_rms_v(self, amplitude_v):
+        ratios = np.array([ratio for _, ratio, _ in self.harmonics])
+        return float(amplitude_v * np.sqrt(np.sum(ratios ** 2) / 2.0))
+
+    # ------------------------------------------------------------------------
+    # Conversion
+    # ------------------------------------------------------------------------
+    def convert_held(self, held_v, rng=None):
+        """Codes of held differential samples in volts at the top plates.
+
+        The sampled kT/C noise is added once a sample, the comparator's noise
+        once a decision. Without rng both are left out.
+        """
+        held = np.array(held_v, dtype=float)
+        if rng is not None and self.kt_c:
+            held = held + self.kt_c_v() * rng.standard_normal(held.shape)
+        down, up = self.steps()
+        noise = self.noise_v if rng is not None else 0.0
+        return convert_split(held, down, up, self.offset_v, noise, rng)
+
+    def convert_dc(self, inputs_v, rng=None):
+        """Codes of DC differential inputs in volts, for comparison with transistors."""
+        inputs = np.atleast_1d(np.asarray(inputs_v, dtype=float))
+        if inputs.ndim != 1 or not np.all(np.isfinite(inputs)):
+            raise ValueError("the DC inputs must be a list of finite voltages")
+        return self.convert_held(inputs + 0.0, rng)
+
+    def record(self, rng, count=1):
+        """Coherent tone at -1 dBFS of the array, random phase, one row a record."""
+        amplitude = 10.0 ** (LEVEL_DBFS / 20.0) * self.full_scale_v()
+        phase = rng.uniform(0.0, 2.0 * np.pi, (count, 1))
+        angle = 2.0 * np.pi * RECORD_CYCLES * np.arange(RECORD_POINTS) / RECORD_POINTS + phase
+        return self.held(amplitude, angle)
+
+    def figures(self, seed=1):
+        """ENOB and SNDR of one record at -1 dBFS."""
+        rng = np.random.default_rng(seed)
+        codes = self.convert_held(self.record(rng)[0], rng)
+        sndr = measure.sndr_db(codes, RECORD_CYCLES)
+        return {"sndr_db": sndr, "enob_bits": (sndr - 1.76) / 6.02}
+
+    # ------------------------------------------------------------------------
+    # Noise terms for the analysis, LSB rms
+    # ------------------------------------------------------------------------
+    def noise_lsb(self):
+        amplitude = 10.0 ** (LEVEL_DBFS / 20.0) * self.full_scale_v()
+        terms = {
+            "sampler harmonics": self.harmonic_rms_v(amplitude),
+            "comparator":        self.noise_v,
+            "kT/C":              self.kt_c_v() if self.kt_c else 0.0,
+        }
+        return {name: value / self.lsb_v() for name, value in terms.items()}
+
+
+def split_steps(moves):
+    """Down and up steps from each group's top-plate move, shape (..., 2, 18)."""
+    plus, minus = moves[..., 0, :], moves[..., 1, :]
+    down = np.concatenate((plus[..., 0:16:2] + minus[..., 1:16:2], plus[..., 16:17]), axis=-1)
+    up = np.concatenate((plus[..., 1:16:2] + minus[..., 0:16:2], minus[..., 16:17]), axis=-1)
+    return down, up
+
+
+def code_edges(down, up):
+    """Input at the lower edge of codes 1 .. 1023, in the unit of the steps.
+
+    The edge of a code is the threshold of its lowest set bit's decision.
+    """
+    codes = np.arange(1, 1 << BITS)
+    lowest = np.array([int(code & -code).bit_length() - 1 for code in codes])
+    edges = np.zeros(np.shape(down)[:-1] + (codes.size,))
+    for index, bit in enumerate(range(BITS - 1, 0, -1)):
+        taken = (codes >> bit) & 1
+        applied = bit > lowest
+        edges += applied * np.where(taken, down[..., index : index + 1], -up[..., index : index + 1])
+    return edges
+
+
+def convert_split(held, down, up, offset=0.0, noise=0.0, rng=None):
+    """SAR conversion of held differential samples through split-array steps.
+
+    held and the steps share one unit. Each decision compares the residue
+    plus the comparator's offset and a fresh noise draw with zero.
+    """
+    residue = np.array(held, dtype=float)
+    codes = np.zeros(residue.shape, dtype=np.int64)
+    for index, bit in enumerate(range(BITS - 1, -1, -1)):
+        decision = residue + offset
+        if noise > 0.0:
+            decision = decision + noise * rng.standard_normal(residue.shape)
+        higher = decision > 0.0
+        codes += higher.astype(np.int64) << bit
+        if bit:
+            residue -= np.where(higher, down[..., index : index + 1], -up[..., index : index + 1])
+    return codes
+
+
+# ----------------------------------------------------------------------------
+# Mismatch instances
+# ----------------------------------------------------------------------------
+def draw(converter, sigmas, rng, count):
+    """count instances with each group scaled by (1 + sigma z), z standard normal."""
+    sigmas = np.broadcast_to(np.asarray(sigmas, dtype=float), (2, len(GROUPS)))
+    z = rng.standard_normal((count, 2, len(GROUPS)))
+    return replace(converter, capacitors=converter.capacitors * (1.0 + sigmas * z))
+
+
+def instance_enob(converter, sigmas, count=INSTANCES, seed=1, batch=100):
+    """ENOB at -1 dBFS of count seeded mismatch instances."""
+    rng = np.random.default_rng(seed)
+    enob = np.empty(count)
+    for start in range(0, count, batch):
+        size = min(batch, count - start)
+        instances = draw(converter, sigmas, rng, size)
+        held = converter.record(rng, size)
+        codes = instances.convert_held(held, rng)
+        enob[start : start + size] = record_enob(codes)
+    return enob
+
+
+def instance_yield(converter, sigmas, count=INSTANCES, seed=1):
+    return float(np.mean(instance_enob(converter, sigmas, count, seed) >= ENOB_MIN))
+
+
+# ----------------------------------------------------------------------------
+# Analytic yield with the split array's own terms
+# ----------------------------------------------------------------------------
+def edge_function(converter, sigmas):
+    """Code edges of the split array in LSB for draws scaled by sigma."""
+    nominal = converter.capacitors
+    sigmas = np.broadcast_to(np.asarray(sigmas, dtype=float), nominal.shape)
+
+    def edges(draws, scale):
+        capacitors = nominal * (1.0 + scale * sigmas * np.asarray(draws, dtype=float))
+        share = SPLIT_UNITS * capacitors / capacitors.sum(axis=-1, keepdims=True)
+        return code_edges(*split_steps(share))
+    return edges
+
+
+def record_enob(codes):
+    """ENOB of each row of coherent codes at the record's own level."""
+    power = measure.power_spectrum(codes)
+    return (measure.sndr_of_power(power, RECORD_CYCLES) - 1.76) / 6.02
+
+
+def analytic_yield(converter, sigmas, scale=1.0, coherent_harmonic=False):
+    """Yield at 9.0 bits from the split array's structure terms.
+
+    By default the sampler harmonics are a fixed power, as the analysis
+    adds every noise term.
+    """
+    # imported here because the analysis imports the model
+    from fogsar import enob_yield
+
+    edges = edge_function(converter, sigmas)
+
+    def terms(sigma, level, harmonic):
+        return enob_yield.structure_terms(edges, (2, len(GROUPS)), sigma, level, harmonic)
+    return enob_yield.structure_yield(terms, scale, BITS, ENOB_MIN, LEVEL_DBFS,
+                                      converter.noise_lsb(), coherent_harmonic)
+
+
+def scale_for_yield(converter, sigmas, target=YIELD_TARGET, coherent_harmonic=False):
+    """One factor on every group sigma that brings the analytic yield to target."""
+    def miss(log_scale):
+        return analytic_yield(converter, sigmas, np.exp(log_scale), coherent_harmonic) - target
+    low, high = np.log(0.1), np.log(1e4)
+    if miss(low) < 0.0 or miss(high) > 0.0:
+        raise ValueError("no sigma scale between 0.1 and 10000 brings the analytic yield to the target")
+    return float(np.exp(optimize.brentq(miss, low, high, xtol=1e-6)))
+
+
+def yield_figures(converter, sigmas, count=INSTANCES, seed=1):
+    """Instance and analytic yields at the given sigmas and at the scaled ones, in %."""
+    counted = 100.0 * instance_yield(converter, sigmas, count, seed)
+    analytic = 100.0 * analytic_yield(converter, sigmas)
+    scale = scale_for_yield(converter, sigmas)
+    scaled_sigmas = scale * np.asarray(sigmas, dtype=float)
+    scaled_count = 100.0 * instance_yield(converter, scaled_sigmas, count, seed)
+    scaled_analytic = 100.0 * analytic_yield(converter, scaled_sigmas)
+    return {
+        "yield_pct": counted,
+        "yield_analytic_pct": analytic,
+        "yield_gap_pp": abs(counted - analytic),
+        "sigma_scale": scale,
+        "yield_scaled_pct": scaled_count,
+        "yield_scaled_analytic_pct": scaled_analytic,
+        "yield_gap_scaled_pp": abs(scaled_count - scaled_analytic),
+    }
+
+
+def ideal(unit=5.45e-15, parasitic=0.0, **settings):
+    """Matched arrays of the given unit."""
+    return Converter(np.tile(UNITS * unit, (2, 1)), parasitic, **settings)
