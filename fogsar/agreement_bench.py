@@ -1,0 +1,87 @@
+# ----------------------------------------------------------------------------
+# agreement_bench.py   model codes against transistor codes
+# ----------------------------------------------------------------------------
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from fogsar import model, model_bench
+from fogsar.model_bench import BenchError
+
+CONVERSIONS = 9
+
+
+def transistor_codes(path):
+    """Inputs in volts and codes of the convert bench, every conversion valid."""
+    if not os.path.isfile(path):
+        raise BenchError(f"{path} is missing")
+    with open(path) as handle:
+        text = "\n".join(f"row {line}" for line in handle if line.strip() and not line.startswith("*"))
+    rows = model_bench.table(text, "row", 4)
+    if len(rows) != CONVERSIONS:
+        raise BenchError(f"{path} holds {len(rows)} conversions, not {CONVERSIONS}")
+    if not np.all(rows[:, 3] == 1):
+        raise BenchError("valid was low at a conversion")
+    codes = rows[:, 2]
+    if np.any(codes != np.round(codes)) or np.any((codes < 0) | (codes > 1023)):
+        raise BenchError("a transistor code is not a whole number from 0 to 1023")
+    return rows[:, 1], codes.astype(int)
+
+
+def code_error(model_codes, codes):
+    """Largest distance between the two code lists, in LSB."""
+    first = np.asarray(model_codes)
+    second = np.asarray(codes)
+    if first.shape != second.shape or first.size == 0:
+        raise BenchError(f"{first.size} model codes against {second.size} transistor codes")
+    return int(np.max(np.abs(first - second)))
+
+
+def main():
+    try:
+        model_bench.environment()
+        root = os.getcwd()
+        folder = os.environ["SIGNOFF_DIR"]
+        with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+            handle.write(model_bench.SPICEINIT + f"setcs sourcepath = ( $sourcepath '{root}' )\n")
+
+        # the convert bench on transistors, and the model's own block runs
+        decks = {
+            "convert": "\n".join(("fogsar eight DC conversions at the corner", model_bench.header(),
+                                  model_bench.cells(root),
+                                  model_bench.bench_body(os.path.join(root, "benches", "convert.sp"), root))) + "\n",
+            "array": model_bench.array_deck(root, False, 1),
+            "offset": "\n".join(("fogsar comparator offset and noise at the corner", model_bench.header(),
+                                 model_bench.cells(root),
+                                 model_bench.bench_body(os.path.join(root, "benches", "offset.sp"), root))) + "\n",
+        }
+        with ThreadPoolExecutor(model_bench.WORKERS) as pool:
+            futures = {name: pool.submit(model_bench.run, name, deck) for name, deck in decks.items()}
+            logs = {name: future.result() for name, future in futures.items()}
+
+        failures = model_bench.figures(logs["convert"], ("measure_failures",))["measure_failures"]
+        if failures != 0:
+            raise BenchError(f"the convert run has {failures:g} failed measures")
+        inputs, codes = transistor_codes(os.path.join(folder, "codes.txt"))
+
+        capacitors, parasitic = model_bench.array_nominal(logs["array"])
+        comparator = model_bench.figures(logs["offset"], ("offset_mv",))
+        converter = model.Converter(np.tile(capacitors, (2, 1)), parasitic, vref=model_bench.VREF,
+                                    offset_v=1e-3 * comparator["offset_mv"],
+                                    temperature_c=float(os.environ["SIGNOFF_TEMP"]))
+        model_codes = converter.convert_dc(inputs)
+        for index, (volts, code, estimate) in enumerate(zip(inputs, codes, model_codes)):
+            print(f"input_{index}_v = {volts:.5f}")
+            print(f"code_{index} = {code}")
+            print(f"model_code_{index} = {estimate}")
+        print(f"code_error_lsb = {code_error(model_codes, codes)}")
+    except (BenchError, ValueError, OSError) as error:
+        print(f"agreement bench: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
