@@ -164,14 +164,99 @@ tone bin lies outside the record.
 A planted error e on one of the eight DC inputs reads as e times one less its
 leverage, because the line moves towards it (0.82 e at 0.3 V).
 
-6 Tests
+6 Converter model
+-----------------
+
+``fogsar.model`` is the behavioural converter. Each side's array is described
+by its 16 half groups, the LSB unit and the dummy, and by the top-plate
+parasitic Cp outside the array. Charge is conserved on each top plate, so a
+bottom plate that moves by VREF moves its top plate by VREF C_g/(Ctot + Cp).
+A decision with P higher drops half a on side P and raises half b on side N,
+which lowers the differential residue by VREF (C_Pa/(Ctot_P + Cp) +
+C_Nb/(Ctot_N + Cp)). The LSB unit moves on the higher side alone. The array
+gain is Ctot/(Ctot + Cp), and one LSB at the top plates is VREF times that
+gain over 512.
+
+The held sample is the tone with the sampler's harmonics added, each with the
+amplitude and phase that the sampler bench gives relative to the tone. kT/C
+noise is drawn once a sample from kT over each side's array capacitance, and
+the comparator's offset and noise are added at every decision. Every random
+draw comes from a seeded numpy generator. ENOB and SNDR are taken on the
+16384-point record of 7937 cycles at -1 dBFS of the array's own full scale.
+``convert_dc`` converts given DC inputs in volts, without the harmonics.
+
+The yield is the share of 1000 seeded instances, each with every group drawn
+at the simulated sigma of that half group, that reach 9.0 bits. The analytic
+yield uses the structure terms of section 2, derived from the same groups and
+sigmas, with the sampler harmonics, comparator noise and kT/C as fixed
+powers. At the kit's sigma both yields are 100%, so the bench also scales
+every group sigma by one factor that brings the analytic yield to 99% and
+repeats the count there.
+
+The model bench (``python3 -m fogsar.model_bench``) makes the following
+simulations at its corner through the sign-off header and netlist.
+
+.. list-table:: Table 4. Block simulations of the model bench
+   :header-rows: 1
+
+   * - Run
+     - Parameters
+   * - array
+     - transfer of each half group to the floating top plates with the
+       comparator in place and disabled, and each group's capacitance with
+       the top plate held, so Cp and the array gain
+   * - mismatch_1 .. mismatch_8
+     - 16 copies of the cdac netlist a seed with mismatch on, so 128 draws of
+       each half group's capacitance and its sigma
+   * - offset
+     - the offset testbench: comparator offset at the corner without
+       mismatch, and input-referred noise from .noise (an estimate)
+   * - sampler
+     - the sampler testbench: 64 held samples with the extracted pair, from
+       which harmonics 2 to 7 are read as amplitude and phase
+
+The comparator is disabled in the array run. An awake preamplifier adds a
+Miller capacitance for a differential drive, but every code edge is decided
+at balance, where that charge is the same for every input. The dummy is
+taken equal to the LSB unit, as it is drawn. The bench prints the figures
+below, with the parameters it used.
+
+.. list-table:: Table 5. Model figures at tt
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - array gain, Cp
+     - 0.9601, 115.9 fF
+   * - half-group sigma, 8a and 1a
+     - 0.023%, 0.288%
+   * - offset, noise (estimate), kT/C
+     - -0.02 mV, 89.8 uV, 54.5 uV
+   * - largest harmonic (third)
+     - -104.2 dBc
+   * - enob_bits, sndr_db
+     - 9.790, 60.69 dB
+   * - yield_pct, analytic
+     - 100.0%, 100.0%
+   * - sigma scale, yield_scaled_pct, analytic
+     - 6.71, 99.2%, 99.0%
+   * - yield_gap_scaled_pp
+     - 0.2
+
+The held-sample harmonics at tt are far below the budget's -66 dBc, so the
+difference between a coherent harmonic and a fixed power does not show in
+the scaled gap here. With every group written with m=k and no mult, one draw
+covers each group and the group sigmas are all near the unit's 0.28%. The
+instance yield then falls to 94.0% against 95.1% analytic at tt.
+
+7 Tests
 -------
 
 The test suite is run by ``build/venv/bin/python -m pytest -q tests`` and takes
 about 16 s on one core. The analysis and measurement cases give 86 passes and
 2 expected failures, and the post-script cases eight more passes.
 
-.. list-table:: Table 4. Expected failures
+.. list-table:: Table 6. Expected failures
    :header-rows: 1
 
    * - Case
