@@ -253,8 +253,8 @@ instance yield then falls to 94.0% against 95.1% analytic at tt.
 -------
 
 The test suite is run by ``build/venv/bin/python -m pytest -q tests`` and takes
-about 16 s on one core. The analysis and measurement cases give 86 passes and
-2 expected failures, and the post-script cases eight more passes.
+about 40 s on one core. It gives 148 passes and 2 expected failures, of which
+22 passes are the model and bench cases.
 
 .. list-table:: Table 6. Expected failures
    :header-rows: 1
