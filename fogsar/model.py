@@ -132,7 +132,7 @@ class Converter:
         inputs = np.atleast_1d(np.asarray(inputs_v, dtype=float))
         if inputs.ndim != 1 or not np.all(np.isfinite(inputs)):
             raise ValueError("the DC inputs must be a list of finite voltages")
-        return self.convert_held(inputs + 0.0, rng)
+        return self.convert_held(inputs, rng)
 
     def record(self, rng, count=1):
         """Coherent tone at -1 dBFS of the array, random phase, one row a record."""
