@@ -199,8 +199,9 @@ RESET = [VREF if name.endswith("a") or name == "bot0" else 0.0 for name in BOTTO
 
 
 def array_deck(root, mismatch, seed):
-    """Two arrays with floating top plates and the comparator in place, and
-    copies of the array with their top plates held for the capacitances.
+    """Two arrays with floating top plates, the comparator and the input
+    switches in hold in place, and copies of the array with their top plates
+    held for the capacitances.
 
     The comparator stays disabled, as at the sampling instant. An awake
     preamplifier's Miller capacitance cancels at balance, where every code
@@ -218,10 +219,15 @@ def array_deck(root, mismatch, seed):
     pins_p = " ".join(f"{name}p" for name in BOTTOMS)
     pins_n = " ".join(f"{name}n" for name in BOTTOMS)
 
+    # The input switches load the top plates in hold too. The bias resistors
+    # are kept at 100 Mohm so that switch leakage at ff_hot cannot move the
+    # top plates, and they shift the real part of the transfer by under 1e-6.
     if not mismatch:
         lines += [f"xcp topp {pins_p} 0 cdac", f"xcn topn {pins_n} 0 cdac",
                   "xcmp topp topn strobe enable ibias q qb vdd 0 comparator",
-                  "rtp topp cm 1e10", "rtn topn cm 1e10"]
+                  "xpair vinp vinn topp topn sample sample_b boost vdd 0 bootswitch_pair",
+                  f"vip vinp 0 {VCM}", f"vin vinn 0 {VCM}", "vsm sample 0 0", "vsb sample_b 0 {vdd}",
+                  "vbo boost 0 {2*vdd}", "rtp topp cm 1e8", "rtn topn cm 1e8"]
 
     # top plates held by sources that read each group's charge
     for copy in range(copies):
