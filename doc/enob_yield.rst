@@ -203,8 +203,8 @@ simulations at its corner through the sign-off header and netlist.
      - Parameters
    * - array
      - transfer of each half group to the floating top plates with the
-       comparator in place and disabled, and each group's capacitance with
-       the top plate held, so Cp and the array gain
+       comparator disabled and the extracted input switches in hold, and each
+       group's capacitance with the top plate held, so Cp and the array gain
    * - mismatch_1 .. mismatch_8
      - 16 copies of the cdac netlist a seed with mismatch on, so 128 draws of
        each half group's capacitance and its sigma
@@ -227,7 +227,7 @@ below, with the parameters it used.
    * - Figure
      - Value
    * - array gain, Cp
-     - 0.9601, 115.9 fF
+     - 0.9545, 133.1 fF
    * - half-group sigma, 8a and 1a
      - 0.023%, 0.288%
    * - offset, noise (estimate), kT/C
@@ -235,7 +235,7 @@ below, with the parameters it used.
    * - largest harmonic (third)
      - -104.2 dBc
    * - enob_bits, sndr_db
-     - 9.790, 60.69 dB
+     - 9.789, 60.69 dB
    * - yield_pct, analytic
      - 100.0%, 100.0%
    * - sigma scale, yield_scaled_pct, analytic
