@@ -249,6 +249,15 @@ the scaled gap here. With every group written with m=k and no mult, one draw
 covers each group and the group sigmas are all near the unit's 0.28%. The
 instance yield then falls to 94.0% against 95.1% analytic at tt.
 
+The agreement bench (``python3 -m fogsar.agreement_bench``) runs the convert
+testbench on transistors with the header and netlist of its corner, and the
+model's own array and offset runs beside it. It converts the same nine inputs
+(the eight DC inputs, the first one twice) with ``convert_dc`` and prints
+``code_error_lsb``, the largest distance between a model code and the
+transistor code. At tt it reads 1 LSB, at -0.7 V and 0.7 V, where the model's
+gain is 0.2% below the transistors'. The bench takes about 350 s a corner,
+nearly all of it the convert testbench.
+
 7 Tests
 -------
 
