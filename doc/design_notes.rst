@@ -343,6 +343,14 @@ which must stay within 5% of Ctot (2.79 pF a side).
    the crossings now lie from 0.2 to 0.95 ns, which gives 8 to 10 samples near
    zero at every corner (build/runs/v2-zc4).
 
+2.5.5 Model gain without the input switches
+   The first agreement run at tt gave a code error of 2 LSB at -0.7 V and
+   0.7 V, and at most 1 LSB elsewhere (build/agreement_tt). The model's array
+   run had the comparator on the top plates but not the input switches, so
+   its array gain was 0.9601 against 0.9562 from the transistor codes. The
+   extracted pair now loads the top plates in hold in that run, which adds
+   17 fF a side and gives 0.9545, and the code error is 1 LSB.
+
 In an ngspice control block, ``meas ... find v(a,b)`` fails, so differences
 are formed as vectors with ``let`` first. A variable followed by a dot, as in
 ``$half.gate``, is read as one variable name, so both switch halves are
