@@ -842,3 +842,13 @@ the bootstrap capacitor's top-plate stack in the drawing script, so that the
 capacitor's top plate no longer reaches the cbtop track. The pair's
 configuration redraws the layout from the patched script and expects LVS to
 fail, which it does (build/signoff/bootswitch_pair).
+
+The model's fault, tests/faults/cdac_group_mult.patch, writes every DAC group
+of analog/cdac.spice with m=k and no mult. Copies made with m share one
+mismatch draw, so each half group varies as much as one unit does (0.26% to
+0.31% in the mismatch runs, against 0.023% for the largest half group of the
+product). The [[fault]] entry reruns the model bench and expects model_yield
+to fail. At tt 94.0% of 1000 instances reach 9.0 bits, against 95.1%
+analytic, and model_yield_agreement fails too at 1.1 pp. These figures come
+from a patched copy of the project run with
+``signoff sim signoff/fogsar.toml model --corner tt``.

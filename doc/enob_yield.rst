@@ -243,6 +243,11 @@ below, with the parameters it used.
    * - yield_gap_scaled_pp
      - 0.2
 
+At the other corners the array gain is 0.962 (ss_hot), 0.963 (ss_cold) and
+0.941 (ff_hot), ENOB is 9.781, 9.808 and 9.750 bits, SNDR 60.64, 60.80 and
+60.45 dB, and the scaled gap is 0.2 pp at each. The bench takes 55 to 70 s a
+corner on three cores, most of it the sampler testbench.
+
 The held-sample harmonics at tt are far below the budget's -66 dBc, so the
 difference between a coherent harmonic and a fixed power does not show in
 the scaled gap here. With every group written with m=k and no mult, one draw
