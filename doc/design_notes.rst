@@ -351,6 +351,15 @@ which must stay within 5% of Ctot (2.79 pF a side).
    extracted pair now loads the top plates in hold in that run, which adds
    17 fF a side and gives 0.9545, and the code error is 1 LSB.
 
+2.5.6 Model gain below the transistors' at ff_hot
+   At ff_hot the agreement bench reads 2 LSB at -0.7 V and 0.7 V
+   (build/agreement_ff_hot), because the model's array gain of 0.941 is 0.4%
+   below the gain of the transistor codes. The model takes Cp with the
+   comparator disabled at a 0.9 V common mode and the switches in hold, and
+   leaves out the preamplifier's input charge between sampling and balance,
+   which is a likely source of the difference. The cause is not yet
+   established, and model_agreement stays unmet at ff_hot.
+
 In an ngspice control block, ``meas ... find v(a,b)`` fails, so differences
 are formed as vectors with ``let`` first. A variable followed by a dot, as in
 ``$half.gate``, is read as one variable name, so both switch halves are

@@ -260,8 +260,10 @@ model's own array and offset runs beside it. It converts the same nine inputs
 (the eight DC inputs, the first one twice) with ``convert_dc`` and prints
 ``code_error_lsb``, the largest distance between a model code and the
 transistor code. At tt it reads 1 LSB, at -0.7 V and 0.7 V, where the model's
-gain is 0.2% below the transistors'. The bench takes about 350 s a corner,
-nearly all of it the convert testbench.
+gain is 0.2% below the transistors'. At ff_hot it reads 2 LSB, again at the
+ends of the range, with the model's gain 0.4% below, so model_agreement is
+not met there. The bench takes 300 to 350 s a corner, nearly all of it the
+convert testbench.
 
 7 Tests
 -------
