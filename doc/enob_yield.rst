@@ -262,7 +262,7 @@ model's own array and offset runs beside it. It converts the same nine inputs
 transistor code. At tt it reads 1 LSB, at -0.7 V and 0.7 V, where the model's
 gain is 0.2% below the transistors'. At ff_hot it reads 2 LSB, again at the
 ends of the range, with the model's gain 0.4% below, so model_agreement is
-not met there. At ss_cold it reads 1 LSB. ss_hot has not been run. The bench takes 300 to 350 s a corner, nearly all of it the
+not met there. At ss_cold and ss_hot it reads 1 LSB. The bench takes 300 to 350 s a corner, nearly all of it the
 convert testbench.
 
 7 Tests
