@@ -343,6 +343,23 @@ which must stay within 5% of Ctot (2.79 pF a side).
    the crossings now lie from 0.2 to 0.95 ns, which gives 8 to 10 samples near
    zero at every corner (build/runs/v2-zc4).
 
+2.5.5 Model gain without the input switches
+   The first agreement run at tt gave a code error of 2 LSB at -0.7 V and
+   0.7 V, and at most 1 LSB elsewhere (build/agreement_tt). The model's array
+   run had the comparator on the top plates but not the input switches, so
+   its array gain was 0.9601 against 0.9562 from the transistor codes. The
+   extracted pair now loads the top plates in hold in that run, which adds
+   17 fF a side and gives 0.9545, and the code error is 1 LSB.
+
+2.5.6 Model gain below the transistors' at ff_hot
+   At ff_hot the agreement bench reads 2 LSB at -0.7 V and 0.7 V
+   (build/agreement_ff_hot), because the model's array gain of 0.941 is 0.4%
+   below the gain of the transistor codes. The model takes Cp with the
+   comparator disabled at a 0.9 V common mode and the switches in hold, and
+   leaves out the preamplifier's input charge between sampling and balance,
+   which is a likely source of the difference. The cause is not yet
+   established, and model_agreement stays unmet at ff_hot.
+
 In an ngspice control block, ``meas ... find v(a,b)`` fails, so differences
 are formed as vectors with ``let`` first. A variable followed by a dot, as in
 ``$half.gate``, is read as one variable name, so both switch halves are
@@ -834,3 +851,13 @@ the bootstrap capacitor's top-plate stack in the drawing script, so that the
 capacitor's top plate no longer reaches the cbtop track. The pair's
 configuration redraws the layout from the patched script and expects LVS to
 fail, which it does (build/signoff/bootswitch_pair).
+
+The model's fault, tests/faults/cdac_group_mult.patch, writes every DAC group
+of analog/cdac.spice with m=k and no mult. Copies made with m share one
+mismatch draw, so each half group varies as much as one unit does (0.26% to
+0.31% in the mismatch runs, against 0.023% for the largest half group of the
+product). The [[fault]] entry reruns the model bench and expects model_yield
+to fail. At tt 94.0% of 1000 instances reach 9.0 bits, against 95.1%
+analytic, and model_yield_agreement fails too at 1.1 pp. These figures come
+from a patched copy of the project run with
+``signoff sim signoff/fogsar.toml model --corner tt``.
