@@ -14,7 +14,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all venv cosim layout picture convert residue zero-cross convert-mismatch test signoff unitcap \
-        offset-corners crossings clean
+        offset-corners crossings flow clean
 
 all: venv cosim
 
@@ -94,6 +94,10 @@ zero-cross: venv layout
 # Convert bench with mismatch, five fixed seeds at tt
 convert-mismatch: venv cosim layout
 	signoff sim $(RUNS) convert --corner tt --samples 5 -j $(JOBS) --out build/runs/convert_mismatch
+
+# Controller through the stock flow on sky130hd
+flow: venv
+	sh flow/run_flow.sh
 
 # Unit tests, then the whole sign-off of both configurations
 test: venv cosim layout
