@@ -14,7 +14,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all venv cosim layout picture convert residue zero-cross convert-mismatch test signoff unitcap \
-        offset-corners crossings flow clean
+        offset-corners crossings flow flow-spice clean
 
 all: venv cosim
 
@@ -98,6 +98,10 @@ convert-mismatch: venv cosim layout
 # Controller through the stock flow on sky130hd
 flow: venv
 	sh flow/run_flow.sh
+
+# Routed controller as a kit-cell subcircuit, committed in flow/
+flow-spice: flow
+	python3 flow/gen_spice.py build/flow
 
 # Unit tests, then the whole sign-off of both configurations
 test: venv cosim layout

@@ -1,11 +1,9 @@
 # ----------------------------------------------------------------------------
 # report.tcl   slack and electrical checks of the routed controller
 # ----------------------------------------------------------------------------
-set lib_dir $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
-
 define_corners slow fast
-read_liberty -corner slow $lib_dir/sky130_fd_sc_hd__ss_100C_1v60.lib
-read_liberty -corner fast $lib_dir/sky130_fd_sc_hd__ff_n40C_1v95.lib
+read_liberty -corner slow $::env(SLOW_LIB_FILES)
+read_liberty -corner fast $::env(FAST_LIB_FILES)
 
 read_db   $::env(RESULTS)/6_final.odb
 read_sdc  $::env(FOGSAR_ROOT)/flow/constraint.sdc
@@ -25,6 +23,8 @@ foreach corner {slow fast} {
 }
 
 # Electrical limits over both corners
+# Fanout is not counted. No fanout limit is set, and OpenROAD crashes in its
+# fanout count without one.
 puts "electrical slew [sta::max_slew_violation_count]"
 puts "electrical capacitance [sta::max_capacitance_violation_count]"
 

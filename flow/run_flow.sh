@@ -10,6 +10,16 @@ cores=${FLOW_CORES:-2}
 
 export FOGSAR_ROOT="$root"
 
+# Timing corners
+# At 1.60 V the cold slow library is slower than the hot one on this
+# controller, and the cold fast library gives the least hold slack.
+lib="$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib"
+export SLOW_LIB_FILES="$lib/sky130_fd_sc_hd__ss_n40C_1v60.lib"
+export FAST_LIB_FILES="$lib/sky130_fd_sc_hd__ff_n40C_1v95.lib"
+for file in "$SLOW_LIB_FILES" "$FAST_LIB_FILES"; do
+  [ -f "$file" ] || { echo "flow: missing $file" >&2; exit 1; }
+done
+
 # Place and route
 if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
      NUM_CORES="$cores" > "$work/flow.log" 2>&1; then
