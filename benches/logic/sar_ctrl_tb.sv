@@ -12,7 +12,7 @@ module sar_ctrl_tb;
   localparam logic [16:0] PLATES_INIT    = 17'h15555;
   localparam int          WAKE_CYCLES    = 16;
   localparam int          RANDOM_CODES   = 300;
-  localparam int          SEED           = 20261224;
+  localparam int          SEED           = 1;
   localparam int          REPORT_LIMIT   = 20;
 
   logic        clk   = 1'b0;
