@@ -21,8 +21,8 @@ for file in "$SLOW_LIB_FILES" "$FAST_LIB_FILES"; do
 done
 
 # Place and route
-# Earlier stages are removed first, because the flow's make would reuse them
-# even when the RTL or the SDC has changed.
+# Earlier stages are removed first, because the flow's make does not track
+# the RTL or this configuration and would reuse them.
 rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results"
 if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
      NUM_CORES="$cores" > "$work/flow.log" 2>&1; then
