@@ -22,7 +22,7 @@ done
 
 # Place and route
 # Earlier stages are removed first, because the flow's make does not track
-# the RTL or this configuration and would reuse them.
+# config.mk or the Liberty choice and would reuse them.
 rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results"
 if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
      NUM_CORES="$cores" > "$work/flow.log" 2>&1; then
