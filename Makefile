@@ -14,7 +14,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all venv cosim layout picture convert residue zero-cross convert-mismatch test signoff unitcap \
-        offset-corners crossings plots clean
+        offset-corners crossings plots flow flow-spice clean
 
 all: venv cosim
 
@@ -113,6 +113,14 @@ plots: venv
 	else \
 	  echo "plots: no residue run in $(RESIDUE_RUN), doc/residue_codes.png not made"; \
 	fi
+
+# Controller through the stock flow on sky130hd
+flow: venv
+	sh flow/run_flow.sh
+
+# Routed controller as a kit-cell subcircuit, committed in flow/
+flow-spice: flow
+	python3 flow/gen_spice.py build/flow
 
 # Unit tests, then the whole sign-off of both configurations
 test: venv cosim layout
