@@ -533,76 +533,104 @@ from that run and not rerun here.
 
    Figure 5. The switch pair, drawn from the GDS by ``make picture``
 
-8 Not yet measured
-------------------
+8 Model and controller
+---------------------
 
-The rows below have no figure yet, because their benches or flows do not
-exist. They stand on the pending list, and no number is given for them here.
+The behavioural model (fogsar/model.py) takes every parameter from block
+simulations that its bench makes at the corner: the array's gain and group
+capacitances with the extracted pair and the comparator in place, each half
+group's sigma from eight seeds of sixteen cdac copies, the comparator's offset
+and its .noise estimate, and the held-sample harmonics of the sampler deck.
+The model figures below come from ``signoff sim signoff/fogsar.toml model
+--corner C`` at each corner, and the agreement figures from the same command
+on the agreement bench. Both benches are part of the sign-off run.
 
-.. list-table:: Table 12. Rows not yet measured
+.. list-table:: Table 12. Model and agreement, at each corner
    :header-rows: 1
 
-   * - Row
+   * - Figure
      - Limit
-     - Corner
-     - Figure
-     - Source, run
-   * - Model ENOB at 484.4 kHz, -1 dBFS
-     - at least 9.2 bits
-     - every
-     - not yet measured
-     - model bench, not built
-   * - Model SNDR at 484.4 kHz, -1 dBFS (stretch)
-     - at least 60 dB, printed only
-     - every
-     - not yet measured
-     - model bench, not built
-   * - Model yield, 1000 mismatch instances at 9.0 bits
-     - at least 99%
-     - every
-     - not yet measured
-     - model bench, not built
-   * - Analytic yield against the instance count
-     - within 1 percentage point
-     - every
-     - not yet measured
-     - model bench, not built
-   * - Model codes against transistor codes, eight DC inputs
-     - within 1 LSB
-     - every
-     - not yet measured
-     - agreement bench, not built
-   * - Controller self-checking bench failures
-     - none
-     - none, digital
-     - not yet measured
-     - controller bench, not built
-   * - Outputs unknown after reset, Icarus
-     - none
-     - none, digital
-     - not yet measured
-     - reset test, not built
-   * - Controller routing and DRC violations
-     - none
-     - flow's own
-     - not yet measured
-     - OpenROAD flow, not built
-   * - Controller setup and hold slack, 5% derate
-     - at least 0 ns
-     - slow and fast
-     - not yet measured
-     - OpenROAD flow, not built
-   * - Controller power on kit-cell transistors
-     - inside the 360 uW power row
      - tt
-     - not yet measured
-     - power bench with the synthesised controller, not built
+     - ss_hot
+     - ss_cold
+     - ff_hot
+   * - ENOB at 484.4 kHz, -1 dBFS (bits)
+     - at least 9.2
+     - 9.789
+     - 9.781
+     - 9.808
+     - 9.750
+   * - SNDR at 484.4 kHz, -1 dBFS (dB, stretch)
+     - at least 60, printed only
+     - 60.69
+     - 60.64
+     - 60.80
+     - 60.45
+   * - Yield, 1000 instances at 9.0 bits (%)
+     - at least 99
+     - 100
+     - 100
+     - 100
+     - 100
+   * - Analytic yield against the count (pp)
+     - at most 1
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Same, group sigmas scaled to 99% analytic (pp)
+     - at most 1 (project row)
+     - 0.2
+     - 0.2
+     - 0.2
+     - 0.2
+   * - Model codes against transistor codes (LSB)
+     - at most 1
+     - 1
+     - 1
+     - 1
+     - 2 (unmet)
 
-The stretch row will be reported as the model bench prints it. The ENOB
-budget of Table 10 puts it out of reach. An SNDR of 60 dB at -1 dBFS leaves
-0.144 LSB rms for everything but quantisation, which needs sampler THD below
--74 dBc and comparator noise under 60 uV, against the budgeted -66 dBc and
-the 69 to 126 uV of Table 8.
+The stretch SNDR row is met in the model, although the ENOB budget of
+Table 10 put it out of reach. The simulated sampler harmonics lie 30 to 45 dB
+below the budgeted -66 dBc, and the comparator noise of Table 8 is the larger
+error term. The model agreement misses by one code at ff_hot, at ±0.7 V,
+where the model's gain is about 0.4% below the transistors'. That row stands
+on the pending list.
+
+The controller's figures come from its Icarus testbench and reset test and
+from the stock OpenROAD flow on sky130_fd_sc_hd at 16 MHz with a 5% derate
+(``signoff sim signoff/fogsar.toml logic flow --corner tt``).
+
+.. list-table:: Table 13. Controller
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Value
+   * - Testbench failures, 341 conversions
+     - none
+     - 0
+   * - Outputs unknown after reset
+     - none
+     - 0
+   * - Routing and DRC violations
+     - none
+     - 0
+   * - Setup slack, slow and fast (ns)
+     - at least 0
+     - 14.22 and 15.66
+   * - Hold slack, slow and fast (ns)
+     - at least 0
+     - 0.79 and 0.20
+   * - Power on kit-cell transistors
+     - inside the 360 uW power row
+     - not measured
+
+The controller's power is not yet part of the power row. Its routed netlist
+is written as a kit-cell subcircuit, but a transient of it did not advance
+in ngspice, so the power row of Table 4 holds the analog transistors, the kit
+buffers, the reference and the bias alone.
 
 9 What was run
 --------------

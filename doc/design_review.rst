@@ -36,7 +36,9 @@ that covers it.
        strobe.
      - convert at every corner (±0.1 V are among the inputs);
        ``make residue``, 21 inputs of ±0.2 V at tt, within 0.062 LSB of the
-       line once refined by the last remainder
+       line once refined by the last remainder; model_agreement at every
+       corner (1 LSB at tt, ss_hot and ss_cold, 2 LSB at ff_hot, open).
+       The residue run through the model is not built yet
    * - DR2
      - The booster is pumped only by sample and cannot settle within one
        16-cycle conversion, so the first sample is taken with an empty
@@ -44,7 +46,8 @@ that covers it.
      - serious
      - Sample is low in reset, then toggles every cycle for 16 cycles before
        the first conversion (R2).
-     - startup at every corner; the controller's own bench is not built yet
+     - startup at every corner; logic_bench checks the 16 wake-up cycles
+       of the controller itself (0 failures)
    * - DR3
      - A 4096-point record of 31/64 visits only 64 phases, so an ideal
        quantiser reads 9.42 to 10.12 bits by phase.
@@ -58,7 +61,8 @@ that covers it.
        by LSB²/4, and at the kit's sigma they cannot fail.
      - serious
      - One basis: ENOB at -1 dBFS, threshold 4^(N - ENOB_MIN - 1/6.02) - 1,
-       added noise over LSB²/12. The planted DAC fault is not built yet.
+       added noise over LSB²/12. Each group's sigma comes from a
+       mismatch run of the cdac netlist in the model bench.
      - pytest: Fig. 9 example, 4.47% and 2.99% for N = 10 at 9.0 bits, and
        the 1000-instance count against the analytic yield
    * - DR5
@@ -94,7 +98,8 @@ that covers it.
      - The stretch SNDR row leaves 0.144 LSB rms for all but quantisation.
      - minor
      - None, the row gates nothing.
-     - model bench, not built yet
+     - model bench prints sndr_db (60.45 to 60.80 dB, met in the model,
+       because the simulated harmonics lie far below the budget)
    * - DR10
      - The unit sigma depends on which kit models are loaded.
      - minor
@@ -177,21 +182,23 @@ that covers it.
      - The convert bench took 723 s a corner on a second machine, and the
        agreement bench and the planted faults add to the critical path.
      - minor
-     - Faults aim at the sampler and startup benches. The bench times are
-       read from the run folders and reported in the README.
+     - Faults aim at the startup, model and logic benches, and the
+       agreement bench runs beside convert. The bench times are read from
+       the run folders and reported in the README.
      - bench times read from the run folders, given in the README
    * - DR18
      - The startup bench drives sample from its own copy of the 16 wake-up
        cycles, so a controller with its wake-up count cut would pass.
      - minor
      - The controller's own bench checks the 16 wake-up cycles.
-     - logic_bench, built with the model and the controller's bench
+     - logic_bench (0 failures; a copy with a wake-up count of 8 failed it)
    * - DR19
      - A planted fault on one DAC group moves no model figure at the kit's
        unit sigma.
      - serious
      - The fault writes every group with m=k and no mult.
-     - the model fault, built with the model bench
+     - the cdac_group_mult fault, which fails model_yield (94.0% against
+       99% at tt, model bench on a patched copy)
    * - DR20
      - The extracted pair is flat, and probes through the sampler parent
        (xs.xpair.xp.gate) are not rewritten, so the sampler and startup
@@ -222,4 +229,8 @@ that covers it.
      - serious
      - The model bench also prints the gap at the group sigmas scaled to
        99% analytic yield, held to 1 pp by a project row.
-     - that row, built with the model bench
+     - model_yield_agreement_scaled at every corner (0.2 pp, met). The
+       expected 4.4 pp miss did not appear, because the simulated sampler
+       harmonics lie 30 to 45 dB below the budget, so the harmonic taken as
+       a power hardly moves the bound; the pytest case with the budgeted
+       harmonic stays a listed miss

@@ -43,7 +43,17 @@ signoff/pending, which CI prints.
 | Power at 1 MS/s, reference and bias included (uW) | ≤ 360 | 78.8 | 72.9 | 69.5 | 96.9 | 281 | analog blocks and kit buffers; the controller's own power is not included |
 | Cycles from the release of reset until boost settles | ≤ 16 | 4 | 2 | 2 | 2 | 12 | startup |
 | Largest device voltage, sampler and startup (V) | ≤ 1.98 | 1.83 | 1.76 | 1.86 | 2.006 | -0.026 | unmet at ff_hot, listed in signoff/pending |
-| Model ENOB, SNDR, yield, agreement | see specification | | | | | | not built yet, listed in signoff/pending |
+| Model ENOB, 484.4 kHz at -1 dBFS (bits) | ≥ 9.2 | 9.789 | 9.781 | 9.808 | 9.750 | 0.55 | model, parameters from block simulations at the corner |
+| Model SNDR, same tone (dB, stretch) | ≥ 60 | 60.69 | 60.64 | 60.80 | 60.45 | 0.45 | model |
+| Model yield, 1000 instances at 9.0 bits (%) | ≥ 99 | 100 | 100 | 100 | 100 | 1 | model |
+| Analytic yield against the count (pp) | ≤ 1 | 0 | 0 | 0 | 0 | 1 | model |
+| Same, group sigmas scaled to 99% analytic (pp) | ≤ 1 | 0.2 | 0.2 | 0.2 | 0.2 | 0.8 | model, project row |
+| Model codes against transistor codes (LSB) | ≤ 1 | 1 | 1 | 1 | 2 | -1 | agreement; unmet at ff_hot, listed in signoff/pending |
+| Controller testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | | 0 | Icarus, logic bench |
+| Controller routing violations, setup and hold slack (ns) | 0, ≥ 0, ≥ 0 | 0, 14.22, 0.20 | | | | 0.20 | stock OpenROAD flow, sky130_fd_sc_hd, slow and fast with 5% derate |
+
+The datasheet (doc/datasheet.rst) gives every figure with its corner, view and
+run, and its plots.
 
 The converter's own figures, printed by the same runs, follow.
 
@@ -116,7 +126,9 @@ make test
 The project needs these tools on the machine: `signoff` (the sign-off
 command, which runs every bench at every corner and holds each figure to the
 specification), ngspice 45 with its `vlnggen` script and Verilator, Magic and
-netgen for the layout checks, a Python at `$PYTHON_EXE` with the klayout
+netgen for the layout checks, Icarus Verilog for the controller's testbench,
+Yosys, OpenROAD and the stock OpenROAD flow under `$FLOW_HOME` for the
+controller's place and route, a Python at `$PYTHON_EXE` with the klayout
 module to draw the switch pair, the SKY130 kit under `$PDK_ROOT`, GNU make
 and Python 3 with venv. Python packages
 (numpy, scipy, matplotlib, pytest) are installed into build/venv from PyPI.
@@ -133,6 +145,9 @@ Runs too long for CI are make targets, recorded in doc/design_notes.rst.
 | `make crossings` | each block's shortest bench where process, supply and passives cross |
 | `make zero-cross` | the zero-crossing bench at tt, ss_cold and ff_hot |
 | `make picture` | the layout picture of the switch pair |
+| `make flow` | the controller through the stock OpenROAD flow, as the flow bench runs it |
+| `make flow-spice` | the routed controller written as a kit-cell subcircuit (flow/sar_ctrl_gates.spice) |
+| `make plots` | the datasheet's plots from recorded run folders |
 
 `JOBS=N` sets the cores of the first four.
 
@@ -141,10 +156,11 @@ Runs too long for CI are make targets, recorded in doc/design_notes.rst.
 | Folder | Contents |
 |---|---|
 | analog/ | one subcircuit a file; sampler, comparator, wakeup, sampleclk and fogsar are parents included by the decks |
-| benches/ | ngspice decks of the benches; unitcap.sp is written by gen_unitcap.py; runs.toml and crossings.toml configure the recorded runs |
+| benches/ | ngspice decks of the benches; the controller's Icarus testbench and reset test in benches/logic/; unitcap.sp is written by gen_unitcap.py; runs.toml and crossings.toml configure the recorded runs |
 | layout/ | the klayout.db script that draws the switch pair, and the script of its picture |
 | rtl/ | the controller and its d_cosim wrapper |
-| fogsar/ | ENOB-yield analysis, spectrum and line-fit measurements, bench post scripts |
+| flow/ | the controller's stock-flow configuration, constraints, run and report scripts, and its generated kit-cell subcircuit |
+| fogsar/ | ENOB-yield analysis, behavioural converter model, model and agreement benches, spectrum and line-fit measurements, bench post scripts |
 | tests/ | pytest cases of the analysis and the measurements; planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations of the converter and the switch pair, the locked limits and the pending list |
-| doc/ | design review, design notes and the ENOB-yield analysis |
+| doc/ | datasheet and its plots (doc/plots/), design review, design notes and the ENOB-yield analysis |
