@@ -867,10 +867,12 @@ in cycle 12 on the side that compared lower. The last decision then repeats
 the one before it, so codes ending in binary 10 read one high and codes
 ending in 01 read one low. Its [[fault]] entry expects logic_bench to fail,
 which it does with 12674 failures (``signoff run signoff/fogsar.toml --only
-faults -j 2``, build/faults/faults/lsb_wrong_side). That faults run was
-stopped during its clean reference run, in the sampler's mismatch samples,
-so the faults check as a whole has not yet completed. The testbench reported the
-wrong plates of cycle 12 as well as the wrong codes.
+faults -j 2``, build/faults/faults/lsb_wrong_side). The testbench reported the
+wrong plates of cycle 12 as well as the wrong codes. In the faults check of
+the clean-clone CI run the three faults of the converter's configuration were
+caught: the controller fault by logic_bench (12674 failures), the DAC group
+fault by model_yield at every corner (92.0 to 96.1%), and the booster fault by
+booster_startup (32 cycles at three corners).
 
 6 Controller
 ------------

@@ -197,8 +197,8 @@ that covers it.
        unit sigma.
      - serious
      - The fault writes every group with m=k and no mult.
-     - the cdac_group_mult fault, which fails model_yield (94.0% against
-       99% at tt, model bench on a patched copy)
+     - the cdac_group_mult fault, which fails model_yield at every corner
+       (92.0 to 96.1% against 99%, faults check of the clean-clone CI run)
    * - DR20
      - The extracted pair is flat, and probes through the sampler parent
        (xs.xpair.xp.gate) are not rewritten, so the sampler and startup

@@ -80,15 +80,16 @@ kit's KLayout deck and in Magic, matches its schematic in netgen (30 devices,
 
 ![switch pair layout](doc/bootswitch_pair.png)
 
-Bench times were read from the run folders of the sign-off run, one core a
-run, one core a run on six of the machine's 8 cores. A convert run took 371
-to 423 s a corner, a sampler run 45 to 59 s (11 at tt and at ss_cold with
-the mismatch samples), a zero-crossing run 20 to 28 s, a startup run 5 s and
-each of the 30 offset samples 3 to 4 s. The spec check of the whole sign-off
-took 521 s. Alone, a convert run takes about 290 to 300 s. `make convert` therefore takes about 6 minutes on a fresh machine,
-most of it the one convert run. `bash .ci/run`, which builds everything and
-runs `make test` with both sign-offs, took 9 min 20 s in a clean clone on
-8 cores.
+Bench times were read from the run folders of the sign-off run in the
+clean-clone CI run, one core a ngspice run on the machine's 8 cores. A convert
+run took 359 to 380 s a corner and an agreement run 332 to 385 s, the two
+running side by side. A model run took 74 to 85 s on up to three cores, a
+sampler run 46 to 60 s (11 at tt and at ss_cold with the mismatch samples),
+the flow 120 s and the logic bench 1 s. The spec check of the whole sign-off
+took 613 s and the faults check 144 s. Alone, a convert run takes about 290
+to 300 s, so `make convert` takes about 6 minutes on a fresh machine, most of
+it the one convert run. `bash .ci/run`, which builds everything and runs
+`make test` with both sign-offs, took 15 min 14 s in a clean clone on 8 cores.
 
 ## 3 Ports
 
