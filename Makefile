@@ -13,7 +13,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 # Post scripts run as python3 from the venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv cosim layout picture convert residue zero-cross convert-mismatch test signoff unitcap \
+.PHONY: all venv cosim layout picture convert residue residue-model zero-cross convert-mismatch test signoff unitcap \
         offset-corners crossings plots flow flow-spice clean
 
 all: venv cosim
@@ -95,6 +95,13 @@ zero-cross: venv layout
 convert-mismatch: venv cosim layout
 	signoff sim $(RUNS) convert --corner tt --samples 5 -j $(JOBS) --out build/runs/convert_mismatch
 
+# Residue run through the model built from the tt block runs
+MODEL_RUN ?= build/runs/model_tt
+
+residue-model: venv layout
+	signoff sim $(CONFIG) model --corner tt --out $(MODEL_RUN)
+	python3 -m fogsar.residue --model build/runs/residue $(MODEL_RUN)
+
 # Datasheet plots from recorded run folders. The residue plot is made only
 # when a residue run exists, because that run takes 15 to 30 minutes.
 SAMPLER_RUN ?= build/sheet/sampler_ss_cold
@@ -102,9 +109,11 @@ CONVERT_RUN ?= build/sheet/convert_tt
 UNITCAP_RUN ?= build/sheet/unitcap_tt
 YIELD_RUN   ?= build/sheet/yield
 RESIDUE_RUN ?= build/runs/residue
+MODEL_SHEET ?= build/sheet/model_ff_hot
 
 plots: venv
 	python3 doc/plots/plot_spectrum.py $(SAMPLER_RUN)
+	python3 doc/plots/plot_model_spectrum.py $(MODEL_SHEET)
 	python3 doc/plots/plot_codes.py $(CONVERT_RUN)
 	python3 doc/plots/yield_curve.py $(YIELD_RUN)
 	python3 doc/plots/plot_yield.py $(YIELD_RUN) $(UNITCAP_RUN)

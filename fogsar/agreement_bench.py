@@ -57,9 +57,7 @@ def main():
                                  model_bench.cells(root),
                                  model_bench.bench_body(os.path.join(root, "benches", "offset.sp"), root))) + "\n",
         }
-        with ThreadPoolExecutor(model_bench.WORKERS) as pool:
-            futures = {name: pool.submit(model_bench.run, name, deck) for name, deck in decks.items()}
-            logs = {name: future.result() for name, future in futures.items()}
+        logs = model_bench.run_all(root, decks)
 
         failures = model_bench.figures(logs["convert"], ("measure_failures",))["measure_failures"]
         if failures != 0:
@@ -71,7 +69,9 @@ def main():
         converter = model.Converter(np.tile(capacitors, (2, 1)), parasitic, vref=model_bench.VREF,
                                     offset_v=1e-3 * comparator["offset_mv"],
                                     temperature_c=float(os.environ["SIGNOFF_TEMP"]))
+        converter, _ = model_bench.with_balance(converter, logs)
         model_codes = converter.convert_dc(inputs)
+        print(f"balance_gain = {converter.balance[1]:.5f}")
         for index, (volts, code, estimate) in enumerate(zip(inputs, codes, model_codes)):
             print(f"input_{index}_v = {volts:.5f}")
             print(f"code_{index} = {code}")

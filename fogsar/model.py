@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------------
 # model.py   behavioural model of the converter
 # ----------------------------------------------------------------------------
-from dataclasses import dataclass, field, replace
+from dataclasses import asdict, dataclass, field, fields, replace
 
 import numpy as np
 from scipy import optimize
@@ -36,9 +36,13 @@ class Converter:
 
     capacitors has shape (2, 18), side P then side N, in farads, in the order
     of GROUPS. parasitic is each top plate's capacitance outside the array,
-    the preamplifier's input included. harmonics lists (order, ratio, phase)
-    of the held sample against its tone, the phase in radians relative to
-    order times the tone's phase.
+    the preamplifier's input included. balance holds the coefficients of 1,
+    v, v^2 and v^3 in the held differential sample, as the array sees it at
+    balance, against a DC input v. It takes in the charge that the switches
+    inject at the sampling edge and the preamplifier's input charge between
+    sampling and balance. harmonics lists (order, ratio, phase) of the held
+    sample against its tone at 484 kHz, the phase in radians relative to order
+    times the tone's phase.
     """
     capacitors: np.ndarray
     parasitic: float
@@ -46,6 +50,7 @@ class Converter:
     offset_v: float = 0.0
     noise_v: float = 0.0
     temperature_c: float = 27.0
+    balance: tuple = (0.0, 1.0, 0.0, 0.0)
     harmonics: list = field(default_factory=list)
     kt_c: bool = True
 
@@ -57,6 +62,9 @@ class Converter:
             raise ValueError("every capacitor must be positive and finite")
         if not np.isfinite(self.parasitic) or self.parasitic < 0.0:
             raise ValueError(f"parasitic {self.parasitic} must be finite and not negative")
+        self.balance = tuple(float(value) for value in self.balance)
+        if len(self.balance) != 4 or not np.all(np.isfinite(self.balance)) or self.balance[1] <= 0.0:
+            raise ValueError(f"balance {self.balance} must be four finite coefficients with a positive gain")
 
     # ------------------------------------------------------------------------
     # Charge on the top plates
@@ -89,8 +97,8 @@ class Converter:
         return self.vref * self.gain() / SPLIT_UNITS
 
     def full_scale_v(self):
-        """Differential peak input that reaches the array's last code edge."""
-        return self.lsb_v() * (1 << (BITS - 1))
+        """Differential peak input that reaches the array's last code edge at the linear gain."""
+        return self.lsb_v() * (1 << (BITS - 1)) / self.balance[1]
 
     def kt_c_v(self):
         """Differential kT/C noise sampled on the two arrays, rms volts."""
@@ -101,15 +109,22 @@ class Converter:
     # Sampler
     # ------------------------------------------------------------------------
     def held(self, amplitude_v, angle, offset_v=0.0):
-        """Held differential sample of a tone A cos(angle) with the sampler's harmonics."""
+        """Held differential sample of an input tone A cos(angle), with the sampler's
+        harmonics and the transfer at balance."""
         sample = amplitude_v * np.cos(angle) + offset_v
         for order, ratio, phase in self.harmonics:
             sample = sample + amplitude_v * ratio * np.cos(order * angle + phase)
-        return sample
+        return self.balanced(sample)
 
-    def harmonic_rms_v(self, amplitude_v):
-        ratios = np.array([ratio for _, ratio, _ in self.harmonics])
-        return float(amplitude_v * np.sqrt(np.sum(ratios ** 2) / 2.0))
+    def balanced(self, volts):
+        """Held sample at balance of DC inputs, h0 + h1 v + h2 v^2 + h3 v^3."""
+        return np.polynomial.polynomial.polyval(volts, self.balance)
+
+    def harmonic_rms_v(self, amplitude_v, points=256):
+        """Rms of every harmonic of the held sample for an input tone of amplitude_v."""
+        angle = 2.0 * np.pi * np.arange(points) / points
+        spectrum = np.fft.rfft(self.held(amplitude_v, angle)) / points
+        return float(np.sqrt(2.0 * np.sum(np.abs(spectrum[2:points // 2]) ** 2)))
 
     # ------------------------------------------------------------------------
     # Conversion
@@ -132,7 +147,7 @@ class Converter:
         inputs = np.atleast_1d(np.asarray(inputs_v, dtype=float))
         if inputs.ndim != 1 or not np.all(np.isfinite(inputs)):
             raise ValueError("the DC inputs must be a list of finite voltages")
-        return self.convert_held(inputs, rng)
+        return self.convert_held(self.balanced(inputs), rng)
 
     def record(self, rng, count=1):
         """Coherent tone at -1 dBFS of the array, random phase, one row a record."""
@@ -141,12 +156,36 @@ class Converter:
         angle = 2.0 * np.pi * RECORD_CYCLES * np.arange(RECORD_POINTS) / RECORD_POINTS + phase
         return self.held(amplitude, angle)
 
+    def record_codes(self, seed=1):
+        """Held samples and codes of one record at -1 dBFS."""
+        rng = np.random.default_rng(seed)
+        held = self.record(rng)[0]
+        return held, self.convert_held(held, rng)
+
     def figures(self, seed=1):
         """ENOB and SNDR of one record at -1 dBFS."""
-        rng = np.random.default_rng(seed)
-        codes = self.convert_held(self.record(rng)[0], rng)
-        sndr = measure.sndr_db(codes, RECORD_CYCLES)
+        sndr = measure.sndr_db(self.record_codes(seed)[1], RECORD_CYCLES)
         return {"sndr_db": sndr, "enob_bits": (sndr - 1.76) / 6.02}
+
+    # ------------------------------------------------------------------------
+    # Parameters as a file
+    # ------------------------------------------------------------------------
+    def parameters(self):
+        """Every parameter as plain numbers and lists, for JSON."""
+        values = asdict(self)
+        values["capacitors"] = self.capacitors.tolist()
+        values["harmonics"] = [list(item) for item in self.harmonics]
+        values["balance"] = list(self.balance)
+        return values
+
+    @classmethod
+    def from_parameters(cls, values):
+        known = {item.name for item in fields(cls)}
+        if not isinstance(values, dict) or set(values) != known:
+            raise ValueError(f"model parameters must name exactly {sorted(known)}")
+        values = dict(values)
+        values["harmonics"] = [(int(order), float(ratio), float(phase)) for order, ratio, phase in values["harmonics"]]
+        return cls(**values)
 
     # ------------------------------------------------------------------------
     # Noise terms for the analysis, LSB rms

@@ -1,11 +1,13 @@
 # ----------------------------------------------------------------------------
 # model_bench.py   block simulations at the corner, then the model
 # ----------------------------------------------------------------------------
+import json
 import os
 import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
 
 import numpy as np
 
@@ -284,48 +286,215 @@ def array_sigmas(logs):
 
 
 # ----------------------------------------------------------------------------
+# Held sample at balance
+# ----------------------------------------------------------------------------
+BALANCE_INPUTS = (-0.72, -0.6, -0.5, -0.35, -0.2, -0.05, 0.05, 0.2, 0.35, 0.5, 0.6, 0.72)
+BALANCE_CONVERSIONS = 4
+BALANCE_SETTLE = 340e-9
+BALANCE_READ = 780e-9
+BALANCE_PROBE = 800e-9
+BALANCE_PROBE_READ = 950e-9
+BALANCE_RELEASE = 1090e-9
+
+
+def plate_levels(code):
+    """Each bottom plate's level after the decisions of code, side P then N.
+
+    Bit 0 moves no plate, so codes 2k and 2k + 1 set the same levels.
+    """
+    levels = {}
+    for side in "pn":
+        levels.update({f"{name}{side}": level for name, level in zip(BOTTOMS, RESET)})
+    for bit in range(model.BITS - 1, 0, -1):
+        higher = (code >> bit) & 1
+        if bit == 1:
+            levels["bot0p" if higher else "bot0n"] = 0.0
+            continue
+        group = bit - 1
+        if higher:
+            levels[f"bot{group}ap"], levels[f"bot{group}bn"] = 0.0, VREF
+        else:
+            levels[f"bot{group}bp"], levels[f"bot{group}an"] = VREF, 0.0
+    return levels
+
+
+def balance_deck(root, volts, code):
+    """Sampler, both arrays and the comparator, as in the converter, with the
+    bottom plates driven to the levels of code after each sampling edge.
+
+    The comparator wakes as in a conversion. Its awake input capacitance
+    shrinks the top-plate steps, so one LSB unit is moved again late in the
+    last conversion and its step scales the residue read before it.
+    """
+    period = 1e-6
+    lines = [f"fogsar held sample at balance, {volts:+.3f} V, code {code}", header(), cells(root),
+             f".include {root}/analog/sampler.spice", f".include {root}/analog/wakeup.spice",
+             f".include {root}/analog/sampleclk.spice",
+             "vdd   vdd    0  {vdd}", "ibias vdd ibias 10u", "vst   strobe 0  0",
+             f"vinp  inp_src 0 {VCM + volts / 2:.6f}", f"vinn  inn_src 0 {VCM - volts / 2:.6f}",
+             "rinp  inp_src vinp 50", "rinn  inn_src vinn 50",
+             "vclk  clk_src 0  pulse(0 {vdd} 100n 100p 100p 218.65n 1u)", "rclk  clk_src clk 50",
+             "xclk  clk sample sample_b enable vdd 0 sampleclk",
+             "xsamp vinp vinn topp topn sample sample_b vdd 0 sampler",
+             "xcmp  topp topn strobe enable ibias q qb vdd 0 comparator",
+             "cq    q  0 2f", "cqb   qb 0 2f"]
+    levels = plate_levels(code)
+    last = (BALANCE_CONVERSIONS - 1) * period
+    for side in "pn":
+        for name, reset in zip(BOTTOMS, RESET):
+            node = f"{name}{side}"
+            level = levels[node]
+            points = [(0.0, reset)]
+            for conversion in range(BALANCE_CONVERSIONS):
+                start = conversion * period
+                final = level
+                points += [(start + BALANCE_SETTLE, reset), (start + BALANCE_SETTLE + 1e-9, level)]
+                if node == "bot0p" and start == last:
+                    final = VREF - level
+                    points += [(start + BALANCE_PROBE, level), (start + BALANCE_PROBE + 1e-9, final)]
+                points += [(start + BALANCE_RELEASE, final), (start + BALANCE_RELEASE + 1e-9, reset)]
+            lines.append(f"v{node} {node} 0 pwl(" + " ".join(f"{t:.4e} {v:g}" for t, v in points) + ")")
+        pins = " ".join(f"{name}{side}" for name in BOTTOMS)
+        lines.append(f"xdac{side} top{side} {pins} 0 cdac")
+
+    read, probe = last + BALANCE_READ, last + BALANCE_PROBE_READ
+    lines += [".control", "set num_threads=1", "save topp topn",
+              f"tran 0.1n {last + BALANCE_RELEASE:.4e} 0 2n",
+              "let vdiff = v(topp) - v(topn)",
+              "let residue = 99", "let probed = 99",
+              f"meas tran residue find vdiff at={read:.4e}",
+              f"meas tran probed find vdiff at={probe:.4e}",
+              "if residue = 99 | probed = 99", '  echo "balance_failures = 1"', "else",
+              '  echo "balance_failures = 0"', "end",
+              'echo "balance_residue_v = $&residue"', 'echo "balance_probed_v = $&probed"',
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def balance_point(log, converter, code):
+    """Held sample at balance for one deck: the steps of code plus the residue,
+    the residue scaled to the asleep array by the probe step."""
+    found = figures(log, ("balance_failures", "balance_residue_v", "balance_probed_v"))
+    if found["balance_failures"] != 0:
+        raise BenchError("a balance run has a failed measure")
+    down, up = converter.steps()
+    applied = 0.0
+    for index, bit in enumerate(range(model.BITS - 1, 0, -1)):
+        applied += down[index] if (code >> bit) & 1 else -up[index]
+    level = plate_levels(code)["bot0p"]
+    expected = (VREF - 2.0 * level) * converter.transfer()[0, 16]
+    awake = (found["balance_probed_v"] - found["balance_residue_v"]) / expected
+    if not 0.5 < awake < 1.2:
+        raise BenchError(f"the probe step reads {awake:.3f} of the asleep step")
+    return applied + found["balance_residue_v"] / awake, awake
+
+
+def balance_fit(volts, held):
+    """Coefficients of 1, v, v^2 and v^3 fitted to the held samples at balance."""
+    volts = np.asarray(volts, dtype=float)
+    held = np.asarray(held, dtype=float)
+    if volts.size < 6 or volts.shape != held.shape or not np.all(np.isfinite(held)):
+        raise BenchError(f"{held.size} held samples at balance for {volts.size} inputs")
+    coefficients = np.polynomial.polynomial.polyfit(volts, held, 3)
+    if not 0.9 < coefficients[1] < 1.1:
+        raise BenchError(f"the held sample at balance has a gain of {coefficients[1]:.4f}")
+    return tuple(float(value) for value in coefficients)
+
+
+# ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
 def simulate(root):
-    """Every block simulation of the corner, three at a time."""
+    """Every block simulation of the corner."""
     decks = {"array": array_deck(root, False, 1)}
+    decks["sampler"] = "\n".join(("fogsar held samples at the corner", header(), cells(root),
+                                  bench_body(os.path.join(root, "benches", "sampler.sp"), root))) + "\n"
     for seed in MISMATCH_SEEDS:
         decks[f"mismatch_{seed}"] = array_deck(root, True, seed)
     decks["offset"] = "\n".join(("fogsar comparator offset and noise at the corner", header(), cells(root),
                                  bench_body(os.path.join(root, "benches", "offset.sp"), root))) + "\n"
-    decks["sampler"] = "\n".join(("fogsar held samples at the corner", header(), cells(root),
-                                  bench_body(os.path.join(root, "benches", "sampler.sp"), root))) + "\n"
+    return run_all(root, decks)
 
-    order = ["sampler"] + [name for name in decks if name != "sampler"]
+
+def run_all(root, decks):
+    """Run the decks in order three at a time, the array's first.
+
+    The balance decks need the array's steps to pick their codes, so they
+    are queued once the array run is back.
+    """
     with ThreadPoolExecutor(WORKERS) as pool:
-        futures = {name: pool.submit(run, name, decks[name]) for name in order}
+        futures = {name: pool.submit(run, name, text) for name, text in decks.items()}
+        codes = balance_codes(futures["array"].result())
+        for index, (volts, code) in enumerate(zip(BALANCE_INPUTS, codes)):
+            futures[f"balance_{index}"] = pool.submit(run, f"balance_{index}", balance_deck(root, volts, code))
         return {name: future.result() for name, future in futures.items()}
+
+
+def balance_codes(array_log):
+    """Codes of the balance inputs through the linear array, near balance."""
+    capacitors, parasitic = array_nominal(array_log)
+    return model.Converter(np.tile(capacitors, (2, 1)), parasitic, vref=VREF).convert_dc(BALANCE_INPUTS)
 
 
 def build(logs, temperature):
     capacitors, parasitic = array_nominal(logs["array"])
     sigmas = array_sigmas([logs[f"mismatch_{seed}"] for seed in MISMATCH_SEEDS])
-    comparator = figures(logs["offset"], ("offset_mv", "noise_uv"))
+    measured = figures(logs["offset"], ("offset_mv", "noise_uv"))
     failures = figures(logs["sampler"], ("measure_failures",))["measure_failures"]
     if failures != 0:
         raise BenchError(f"the sampler run has {failures:g} failed measures")
     held = held_samples(os.path.join(os.environ["SIGNOFF_DIR"], "held.txt"))
     converter = model.Converter(np.tile(capacitors, (2, 1)), parasitic, vref=VREF,
-                                offset_v=1e-3 * comparator["offset_mv"], noise_v=1e-6 * comparator["noise_uv"],
+                                offset_v=1e-3 * measured["offset_mv"], noise_v=1e-6 * measured["noise_uv"],
                                 temperature_c=temperature, harmonics=harmonics(held))
-    return converter, sigmas, comparator
+    converter, miss = with_balance(converter, logs)
+    measured["balance_fit_error_lsb"] = miss
+    return converter, sigmas, measured
 
 
-def report(converter, sigmas, comparator):
+def with_balance(converter, logs):
+    """The converter with its held sample at balance fitted to the balance runs,
+    and the fit's largest miss in LSB."""
+    codes = balance_codes(logs["array"])
+    held = np.array([balance_point(logs[f"balance_{index}"], converter, code)[0] for index, code in enumerate(codes)])
+    fitted = replace(converter, balance=balance_fit(BALANCE_INPUTS, held))
+    miss = np.max(np.abs(fitted.balanced(np.array(BALANCE_INPUTS)) - held)) / fitted.lsb_v()
+    return fitted, float(miss)
+
+
+def balance_line_error(converter, span=max(BALANCE_INPUTS)):
+    """Largest distance in LSB of the held sample at balance from its best-fit line."""
+    volts = np.linspace(-span, span, 201)
+    held = converter.balanced(volts)
+    line = np.polynomial.polynomial.polyval(volts, np.polynomial.polynomial.polyfit(volts, held, 1))
+    return float(np.max(np.abs(held - line)) / converter.lsb_v())
+
+
+def write_record(converter, folder):
+    """The model's parameters, and its -1 dBFS record for the datasheet's spectrum."""
+    with open(os.path.join(folder, "model.json"), "w") as handle:
+        json.dump(converter.parameters(), handle, indent=1)
+    held, codes = converter.record_codes(seed=1)
+    with open(os.path.join(folder, "model_codes.txt"), "w") as handle:
+        handle.write(f"* index held_v code, {model.RECORD_CYCLES} cycles in {model.RECORD_POINTS} points\n")
+        for index, (volts, code) in enumerate(zip(held, codes)):
+            handle.write(f"{index} {volts:.9f} {code}\n")
+
+
+def report(converter, sigmas, measured):
     lines = []
     ctot = converter.capacitors.sum(axis=-1).mean()
     lines.append(f"array_gain = {converter.gain():.5f}")
     lines.append(f"ctot_pf = {1e12 * ctot:.4f}")
     lines.append(f"cp_ff = {1e15 * converter.parasitic:.2f}")
+    for power, value in enumerate(converter.balance):
+        lines.append(f"balance_h{power} = {value:.6g}")
+    lines.append(f"balance_fit_error_lsb = {measured['balance_fit_error_lsb']:.4f}")
+    lines.append(f"balance_line_error_lsb = {balance_line_error(converter):.4f}")
     for name, sigma in zip(model.GROUPS[:-1], sigmas):
         lines.append(f"sigma_{name}_pct = {100 * sigma:.4f}")
-    lines.append(f"offset_mv = {comparator['offset_mv']:.3f}")
-    lines.append(f"noise_uv = {comparator['noise_uv']:.2f}")
+    lines.append(f"offset_mv = {measured['offset_mv']:.3f}")
+    lines.append(f"noise_uv = {measured['noise_uv']:.2f}")
     lines.append(f"ktc_uv = {1e6 * converter.kt_c_v():.2f}")
     for order, ratio, phase in converter.harmonics:
         lines.append(f"harmonic_{order}_dbc = {20 * np.log10(max(ratio, 1e-12)):.2f}")
@@ -349,8 +518,9 @@ def main():
         with open(os.path.join(folder, ".spiceinit"), "w") as handle:
             handle.write(SPICEINIT + f"setcs sourcepath = ( $sourcepath '{root}' )\n")
         logs = simulate(root)
-        converter, sigmas, comparator = build(logs, float(os.environ["SIGNOFF_TEMP"]))
-        for line in report(converter, sigmas, comparator):
+        converter, sigmas, measured = build(logs, float(os.environ["SIGNOFF_TEMP"]))
+        write_record(converter, folder)
+        for line in report(converter, sigmas, measured):
             print(line, flush=True)
     except (BenchError, ValueError, OSError) as error:
         print(f"model bench: {error}", file=sys.stderr)

@@ -2,12 +2,13 @@
 # residue.py   residues and overrange codes of the residue run
 # ----------------------------------------------------------------------------
 import glob
+import json
 import os
 import sys
 
 import numpy as np
 
-from fogsar import measure
+from fogsar import measure, model
 from fogsar.post import _table
 
 BLOCKS = 3
@@ -128,9 +129,47 @@ def overrange(folder, gain, offset):
     return wraps
 
 
+# ----------------------------------------------------------------------------
+# Residue run through the model
+# ----------------------------------------------------------------------------
+def load_model(folder):
+    """The converter that a model bench run wrote, from its model.json."""
+    paths = sorted(glob.glob(os.path.join(folder, "spec", "model", "*", "model.json")))
+    if len(paths) != 1:
+        raise SystemExit(f"residue: {folder} holds {len(paths)} model runs, not 1")
+    try:
+        with open(paths[0]) as handle:
+            return model.Converter.from_parameters(json.load(handle))
+    except (ValueError, TypeError, KeyError) as error:
+        raise SystemExit(f"residue: {paths[0]}: {error}") from None
+
+
+def against_model(folder, model_folder):
+    """Codes of the residue inputs on transistors and through the model, no noise."""
+    rows, _ = collect(folder)
+    inputs, codes = rows[:, 1], rows[:, 2].astype(int)
+    converter = load_model(model_folder)
+    estimates = converter.convert_dc(inputs)
+    difference = estimates - codes
+    print("* input_v code model_code difference")
+    for volts, code, estimate, step in zip(inputs, codes, estimates, difference):
+        print(f"{volts:+.3f} {code:4d} {estimate:4d} {step:+d}")
+    model_residual, model_gain, model_offset = measure.line_residues(inputs, estimates)
+    print(f"model_code_error_max_lsb = {np.max(np.abs(difference))}")
+    print(f"model_code_error_mean_lsb = {np.mean(difference):.3f}")
+    print(f"model_residue_max_lsb = {np.max(np.abs(model_residual)):.4f}")
+    print(f"model_gain_codes_per_v = {model_gain:.3f}")
+    print(f"model_offset_codes = {model_offset:.3f}")
+    return difference
+
+
 def main(argv):
+    if len(argv) == 3 and argv[0] == "--model":
+        against_model(argv[1], argv[2])
+        return
     if len(argv) not in (1, 2):
-        raise SystemExit("usage: python3 -m fogsar.residue RESIDUE_FOLDER [OVERRANGE_FOLDER]")
+        raise SystemExit("usage: python3 -m fogsar.residue RESIDUE_FOLDER [OVERRANGE_FOLDER]\n"
+                         "       python3 -m fogsar.residue --model RESIDUE_FOLDER MODEL_FOLDER")
     gain, offset = report(argv[0])
     if len(argv) == 2 and overrange(argv[1], gain, offset):
         raise SystemExit("residue: an input beyond full scale did not give 0 or 1023")

@@ -54,6 +54,29 @@ def test_gain_and_dc_codes():
     assert list(shifted.convert_dc([0.1, -0.1])) == [581, 446]
 
 
+def test_balance_sets_the_held_input():
+    # 0.7 V is 470.4 LSB, 0.5% less is 468.1, so the codes move in by 2
+    plain = model.ideal(parasitic=0.05 * 512 * UNIT, kt_c=False)
+    lower = model.ideal(parasitic=0.05 * 512 * UNIT, kt_c=False, balance=(0.0, 0.995, 0.0, 0.0))
+    assert list(plain.convert_dc([0.7, -0.7])) == [982, 41]
+    assert list(lower.convert_dc([0.7, -0.7])) == [980, 43]
+    assert lower.full_scale_v() == pytest.approx(plain.full_scale_v() / 0.995, rel=1e-12)
+
+    # a cubic that takes 1% off at 0.7 V leaves 0.1 V nearly where it was
+    cubic = model.ideal(parasitic=0.05 * 512 * UNIT, kt_c=False, balance=(0.0, 1.0, 0.0, -0.01 / 0.49))
+    assert list(cubic.convert_dc([0.7, 0.1, -0.1, -0.7])) == [977, 579, 444, 46]
+    for bad in ((0.0, 0.0, 0.0, 0.0), (0.0, 1.0, 0.0), (0.0, 1.0, np.nan, 0.0)):
+        with pytest.raises(ValueError):
+            model.ideal(balance=bad)
+
+
+def test_cubic_balance_gives_its_third_harmonic():
+    # h3 A^3 / 4 against A at A = 0.5 V is -1e-3 of the tone
+    converter = model.ideal(kt_c=False, balance=(0.0, 1.0, 0.0, -4e-3 / 0.25))
+    assert converter.harmonic_rms_v(0.5) == pytest.approx(0.5e-3 / np.sqrt(2), rel=1e-9)
+    assert model.ideal().harmonic_rms_v(0.5) == pytest.approx(0.0, abs=1e-15)
+
+
 def test_dc_inputs_must_be_finite():
     with pytest.raises(ValueError):
         model.ideal().convert_dc([0.1, np.nan])
@@ -218,3 +241,62 @@ def test_bench_outside_signoff_fails(monkeypatch):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP"):
         monkeypatch.delenv(name, raising=False)
     assert model_bench.main() == 1
+
+
+# ----------------------------------------------------------------------------
+# Held sample at balance
+# ----------------------------------------------------------------------------
+def test_plate_levels_of_the_end_codes():
+    top = model_bench.plate_levels(1023)
+    bottom = model_bench.plate_levels(0)
+    for group in range(1, 9):
+        assert (top[f"bot{group}ap"], top[f"bot{group}bp"], top[f"bot{group}an"], top[f"bot{group}bn"]) == (0, 0, 0.8, 0.8)
+        assert (bottom[f"bot{group}ap"], bottom[f"bot{group}bp"], bottom[f"bot{group}an"], bottom[f"bot{group}bn"]) == (0.8, 0.8, 0, 0)
+    assert (top["bot0p"], top["bot0n"]) == (0, 0.8)
+    assert (bottom["bot0p"], bottom["bot0n"]) == (0.8, 0)
+    assert model_bench.plate_levels(986) == model_bench.plate_levels(987)
+
+
+@pytest.mark.parametrize("code", [986, 37])
+def test_balance_point_scales_the_residue_by_the_probe(code):
+    converter = model.ideal(parasitic=0.05 * 512 * UNIT, kt_c=False)
+    lsb = converter.lsb_v()
+    steps = (2 * (code >> 1) - 511) * lsb
+    sign = 1.0 if model_bench.plate_levels(code)["bot0p"] == 0.0 else -1.0
+    residue, awake = 0.3 * lsb, 0.9
+    log = (f"balance_failures = 0\nbalance_residue_v = {awake * residue:e}\n"
+           f"balance_probed_v = {awake * (residue + sign * lsb):e}\n")
+    held, found = model_bench.balance_point(log, converter, code)
+    assert held == pytest.approx(steps + residue, rel=1e-6)
+    assert found == pytest.approx(awake, rel=1e-5)
+
+    # a probe that reads the wrong way fails
+    with pytest.raises(model_bench.BenchError):
+        model_bench.balance_point(log.replace(f"{awake * (residue + sign * lsb):e}", f"{awake * (residue - sign * lsb):e}"),
+                                  converter, code)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.balance_point(log.replace("balance_failures = 0", "balance_failures = 1"), converter, code)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.balance_point("balance_failures = 0\n", converter, code)
+
+
+def test_balance_fit_of_a_known_cubic():
+    volts = np.array(model_bench.BALANCE_INPUTS)
+    held = 1e-4 + 1.002 * volts + 3e-4 * volts ** 2 - 0.006 * volts ** 3
+    assert model_bench.balance_fit(volts, held) == pytest.approx((1e-4, 1.002, 3e-4, -0.006), abs=1e-9)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.balance_fit(volts, 2.0 * held)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.balance_fit(volts, held[:-1])
+    with pytest.raises(model_bench.BenchError):
+        model_bench.balance_fit(volts, np.where(volts > 0.5, np.nan, held))
+
+
+def test_balance_line_error_of_a_cubic():
+    # h3 v^3 against its best-fit line on +-0.72 V peaks at the ends
+    converter = model.ideal(parasitic=0.05 * 512 * UNIT, kt_c=False, balance=(0.0, 1.0, 0.0, -0.006))
+    volts = np.linspace(-0.72, 0.72, 201)
+    slope = np.polyfit(volts, volts ** 3, 1)[0]
+    expected = 0.006 * abs(0.72 ** 3 - slope * 0.72) / converter.lsb_v()
+    assert model_bench.balance_line_error(converter) == pytest.approx(expected, rel=1e-6)
+    assert model_bench.balance_line_error(model.ideal()) == pytest.approx(0.0, abs=1e-9)

@@ -76,6 +76,37 @@ def unitcap_run(folder, line="sigma_1p5_pct = 0.281015"):
 # ----------------------------------------------------------------------------
 # Good runs
 # ----------------------------------------------------------------------------
+def model_run(folder, printed=None, garble=False):
+    corner = folder / "spec" / "model" / "ff_hot"
+    corner.mkdir(parents=True)
+    index = np.arange(16384)
+    held = 0.891 * 512 * np.cos(2 * np.pi * 7937 * index / 16384 + 0.2)
+    codes = np.clip(np.floor(held + 512), 0, 1023)
+    if printed is None:
+        power = np.abs(np.fft.rfft(codes - codes.mean())) ** 2
+        power[-1] *= 0.5
+        sndr = 10 * np.log10(power[7937] / (power[1:].sum() - power[7937]))
+        printed = (sndr - 1.76) / 6.02
+    lines = ["* index held_v code"] + [f"{i} {h:.6f} {c:.0f}" for i, h, c in zip(index, held, codes)]
+    if garble:
+        lines[100] = "99 0.1 1.5"
+    (corner / "model_codes.txt").write_text("\n".join(lines) + "\n")
+    (corner / "command.log").write_text(f"array_gain = 0.94\nenob_bits = {printed:.4f}\n")
+    return folder
+
+
+def test_model_spectrum_writes_its_png(tmp_path):
+    result = plot("plot_model_spectrum.py", model_run(tmp_path / "run"), out=tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert (tmp_path / "model_spectrum.png").stat().st_size < 100_000
+
+
+@pytest.mark.parametrize("options", [{"printed": 9.5}, {"garble": True}])
+def test_model_spectrum_refuses_a_record_unlike_the_bench(tmp_path, options):
+    assert plot("plot_model_spectrum.py", model_run(tmp_path / "run", **options), out=tmp_path).returncode != 0
+    assert not list(tmp_path.glob("*.png"))
+
+
 def test_spectrum_writes_its_png(tmp_path):
     result = plot("plot_spectrum.py", sampler_run(tmp_path / "run"), out=tmp_path)
     assert result.returncode == 0, result.stderr
@@ -103,7 +134,7 @@ def test_yield_writes_its_png(tmp_path):
 # ----------------------------------------------------------------------------
 # Missing or garbled runs
 # ----------------------------------------------------------------------------
-@pytest.mark.parametrize("script", ["plot_spectrum.py", "plot_codes.py", "plot_residue.py"])
+@pytest.mark.parametrize("script", ["plot_spectrum.py", "plot_codes.py", "plot_residue.py", "plot_model_spectrum.py"])
 def test_missing_folder_fails(tmp_path, script):
     result = plot(script, tmp_path / "absent", out=tmp_path)
     assert result.returncode != 0

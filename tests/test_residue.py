@@ -1,10 +1,12 @@
 # ----------------------------------------------------------------------------
 # test_residue.py   residue and overrange figures from written run folders
 # ----------------------------------------------------------------------------
+import json
+
 import numpy as np
 import pytest
 
-from fogsar import residue
+from fogsar import model, residue
 
 GAIN = 668.0
 OFFSET = 511.3
@@ -163,3 +165,43 @@ def test_wrapped_code_is_counted(tmp_path, volts, code):
 def test_missing_overrange_block_fails(tmp_path):
     with pytest.raises(SystemExit, match="0 blocks, not 1"):
         residue.overrange(str(tmp_path), GAIN, OFFSET)
+
+
+# ----------------------------------------------------------------------------
+# Residue run through the model
+# ----------------------------------------------------------------------------
+def write_model(folder, converter):
+    run = folder / "spec" / "model" / "tt"
+    run.mkdir(parents=True)
+    (run / "model.json").write_text(json.dumps(converter.parameters()))
+
+
+@pytest.mark.parametrize("low, high", [(-3, 2), (2, -3), (3, -2)])
+def test_model_code_error_in_either_order(tmp_path, capsys, low, high):
+    converter = model.ideal(parasitic=0.05 * 512 * 5.45e-15, kt_c=False, balance=(0.0, 0.998, 0.0, -0.006))
+    codes = {round(float(v), 3): float(c) for v, c in zip(INPUTS, converter.convert_dc(INPUTS))}
+    codes[-0.1] += low
+    codes[0.14] += high
+    write_blocks(tmp_path / "residue", codes=codes)
+    write_model(tmp_path / "model", converter)
+    difference = residue.against_model(tmp_path / "residue", tmp_path / "model")
+    found = figures(capsys.readouterr().out)
+    assert found["model_code_error_max_lsb"] == max(abs(low), abs(high))
+    assert list(np.nonzero(difference)[0]) == [5, 17]
+    assert found["model_code_error_mean_lsb"] == pytest.approx(-(low + high) / 21, abs=1e-3)
+
+
+def test_garbled_or_missing_model_fails(tmp_path):
+    write_blocks(tmp_path / "residue")
+    with pytest.raises(SystemExit):
+        residue.against_model(tmp_path / "residue", tmp_path / "model")
+    write_model(tmp_path / "model", model.ideal())
+    path = tmp_path / "model" / "spec" / "model" / "tt" / "model.json"
+    values = json.loads(path.read_text())
+    del values["balance"]
+    path.write_text(json.dumps(values))
+    with pytest.raises(SystemExit):
+        residue.against_model(tmp_path / "residue", tmp_path / "model")
+    path.write_text("{not json")
+    with pytest.raises(SystemExit):
+        residue.against_model(tmp_path / "residue", tmp_path / "model")
