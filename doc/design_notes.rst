@@ -352,13 +352,47 @@ which must stay within 5% of Ctot (2.79 pF a side).
    17 fF a side and gives 0.9545, and the code error is 1 LSB.
 
 2.5.6 Model gain below the transistors' at ff_hot
-   At ff_hot the agreement bench reads 2 LSB at -0.7 V and 0.7 V
-   (build/agreement_ff_hot), because the model's array gain of 0.941 is 0.4%
-   below the gain of the transistor codes. The model takes Cp with the
-   comparator disabled at a 0.9 V common mode and the switches in hold, and
-   leaves out the preamplifier's input charge between sampling and balance,
-   which is a likely source of the difference. The cause is not yet
-   established, and model_agreement stays unmet at ff_hot.
+   At ff_hot the agreement bench read 2 LSB at -0.7 V and 0.7 V, because the
+   model's array gain of 0.941 gave 680.1 codes/V against 678.2 from the
+   transistor codes. Three steps were taken.
+
+   Hold leakage was ruled out first. The sampler, both arrays and the
+   comparator were simulated with a DC input of 0.7 V, and the bottom plates
+   were driven to code 986 after the sampling edge, so that the top plates
+   sat near balance while the inputs stayed 0.35 V away. The top-plate
+   difference moved by under 1 uV in 600 ns at ff_hot. It had fallen by
+   1.7 mV (0.24%) within 11 ns of the sampling edge, however, against 1.1 mV
+   at tt. That is the charge that the switches inject as they open.
+
+   The model then took a sampler gain from the tone of the sampler deck's
+   held samples (0.9973 at ff_hot, 0.9982 at tt). The agreement bench read
+   1 LSB at ff_hot (build/runs/agreement_ff_hot).
+
+   The same simulation at twelve inputs showed that the held sample at
+   balance is not linear in the input (section 2.5.7). The model now takes
+   the held sample at balance from twelve balance runs at the corner, each
+   reading the top-plate residue with the comparator awake and scaling it by
+   the step of one LSB unit moved late in the conversion. A cubic in the
+   input replaces the sampler gain. The agreement bench reads 0 LSB at tt,
+   ss_hot and ss_cold and 1 LSB at ff_hot (build/runs/agreement_b_CORNER),
+   and the row is met at every corner.
+
+2.5.7 Input charge between sampling and balance
+   The balance runs at tt give a held sample of 1.0026 times the input at
+   ±50 mV, 1.0009 at ±0.2 V and 0.9991 at ±0.72 V. The fitted cubic lies
+   0.23 LSB from its best-fit line over ±0.72 V at tt and 0.32 LSB at ff_hot,
+   against the 0.1 LSB that the architecture budgets for the input charge,
+   and its fit misses the twelve points by up to 0.10 LSB at tt and 0.13 LSB
+   at ff_hot. The likely source is the disabled preamplifier. With its tail
+   open, the source node follows the higher gate, so the gate charge taken at
+   the sampling edge changes with the sign and size of the input, and it is
+   not returned when the pair wakes at balance. In the model's -1 dBFS
+   record the cubic gives a third harmonic at -70.4 dBc at tt and -68.3 dBc
+   at ff_hot (build/runs/model_tt, build/sheet/model_ff_hot). It moves the
+   model's ENOB at tt from 9.789 to 9.727 bits and its SNDR at ff_hot to
+   59.86 dB, under the 60 dB stretch row. The ENOB, yield and DC linearity
+   rows are still met, so the preamplifier is left as it is, and the budget
+   miss stands open in the design review.
 
 In an ngspice control block, ``meas ... find v(a,b)`` fails, so differences
 are formed as vectors with ``let`` first. A variable followed by a dot, as in

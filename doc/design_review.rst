@@ -37,8 +37,10 @@ that covers it.
      - convert at every corner (±0.1 V are among the inputs);
        ``make residue``, 21 inputs of ±0.2 V at tt, within 0.062 LSB of the
        line once refined by the last remainder; model_agreement at every
-       corner (1 LSB at tt, ss_hot and ss_cold, 2 LSB at ff_hot, open).
-       The residue run through the model is not built yet
+       corner (0 LSB at tt, ss_hot and ss_cold, 1 LSB at ff_hot, met);
+       ``make residue-model``, the 21 residue inputs through the model at
+       tt, at most 1 LSB from the transistor codes (2 of 21 differ). The
+       remaining input charge is open, section 3
    * - DR2
      - The booster is pumped only by sample and cannot settle within one
        16-cycle conversion, so the first sample is taken with an empty
@@ -234,3 +236,17 @@ that covers it.
        harmonics lie 30 to 45 dB below the budget, so the harmonic taken as
        a power hardly moves the bound; the pytest case with the budgeted
        harmonic stays a listed miss
+
+3 Open after the first cut
+--------------------------
+
+The architecture budgets 0.1 LSB of input-charge non-linearity from sampling
+to balance. The model bench's balance runs put the held sample at balance
+0.23 LSB from its best-fit line at tt and 0.32 LSB at ff_hot over ±0.72 V,
+with the held sample 0.26% above the input at ±50 mV and 0.09% below it at
+±0.72 V. The disabled preamplifier's gate charge at the sampling edge is the
+likely source. Every row that it reaches is still met (dc_linearity,
+model_enob, model_yield), except the stretch row model_sndr at ff_hot
+(59.86 dB against 60 dB). The finding is recorded in the design notes,
+section 2.5.7, and the budget miss is open. It is printed by the model bench
+as balance_line_error_lsb at every corner.
