@@ -3,31 +3,11 @@
 # ----------------------------------------------------------------------------
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from fogsar import model, model_bench
+from fogsar import model, model_bench, post
 from fogsar.model_bench import BenchError
-
-CONVERSIONS = 9
-
-
-def transistor_codes(path):
-    """Inputs in volts and codes of the convert bench, every conversion valid."""
-    if not os.path.isfile(path):
-        raise BenchError(f"{path} is missing")
-    with open(path) as handle:
-        text = "\n".join(f"row {line}" for line in handle if line.strip() and not line.startswith("*"))
-    rows = model_bench.table(text, "row", 4)
-    if len(rows) != CONVERSIONS:
-        raise BenchError(f"{path} holds {len(rows)} conversions, not {CONVERSIONS}")
-    if not np.all(rows[:, 3] == 1):
-        raise BenchError("valid was low at a conversion")
-    codes = rows[:, 2]
-    if np.any(codes != np.round(codes)) or np.any((codes < 0) | (codes > 1023)):
-        raise BenchError("a transistor code is not a whole number from 0 to 1023")
-    return rows[:, 1], codes.astype(int)
 
 
 def code_error(model_codes, codes):
@@ -62,7 +42,7 @@ def main():
         failures = model_bench.figures(logs["convert"], ("measure_failures",))["measure_failures"]
         if failures != 0:
             raise BenchError(f"the convert run has {failures:g} failed measures")
-        inputs, codes = transistor_codes(os.path.join(folder, "codes.txt"))
+        inputs, codes = post.convert_codes(os.path.join(folder, "codes.txt"))
 
         capacitors, parasitic = model_bench.array_nominal(logs["array"])
         comparator = model_bench.figures(logs["offset"], ("offset_mv",))

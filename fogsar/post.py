@@ -46,14 +46,29 @@ def sampler():
 CONVERSIONS = 9
 
 
-def convert():
-    table = _table(_run_file("codes.txt"), 4)
+def convert_codes(path):
+    """Inputs in volts and whole codes of the convert deck's codes.txt, every conversion valid."""
+    if not os.path.isfile(path):
+        raise ValueError(f"{path} is missing")
+    try:
+        table = _table(path, 4)
+    except SystemExit as error:
+        raise ValueError(str(error).removeprefix("post: ")) from None
     if len(table) != CONVERSIONS:
-        raise SystemExit(f"post: codes.txt has {len(table)} conversions, not {CONVERSIONS}")
+        raise ValueError(f"{path} has {len(table)} conversions, not {CONVERSIONS}")
     if not np.all(table[:, 3] == 1):
-        raise SystemExit("post: valid was low at a conversion")
-    inputs = table[:, 1]
+        raise ValueError(f"{path}: valid was low at a conversion")
     codes = table[:, 2]
+    if np.any(codes != np.round(codes)) or np.any((codes < 0) | (codes > 1023)):
+        raise ValueError(f"{path}: a code is not a whole number from 0 to 1023")
+    return table[:, 1], codes.astype(int)
+
+
+def convert():
+    try:
+        inputs, codes = convert_codes(_run_file("codes.txt"))
+    except ValueError as error:
+        raise SystemExit(f"post: {error}") from None
     fit = measure.line_fit(inputs, codes)
     print(f"inl_lsb = {abs(fit.inl_lsb):.4f}")
     print(f"worst_code_error_lsb = {fit.inl_lsb:.4f}")

@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 import pytest
 
-from fogsar import agreement_bench
+from fogsar import agreement_bench, post
 from fogsar.model_bench import BenchError
 
 INPUTS = (-0.7, -0.7, -0.5, -0.3, -0.1, 0.1, 0.3, 0.5, 0.7)
@@ -17,23 +17,23 @@ def _codes(tmp_path, rows):
 
 def test_codes_are_read(tmp_path):
     rows = [f"{index} {volts} {512 + int(volts / 0.0016)} 1" for index, volts in enumerate(INPUTS)]
-    inputs, codes = agreement_bench.transistor_codes(_codes(tmp_path, rows))
+    inputs, codes = post.convert_codes(_codes(tmp_path, rows))
     assert list(inputs) == list(INPUTS)
     assert codes[0] == 75 and codes[-1] == 949
 
 
 def test_bad_codes_fail(tmp_path):
     rows = [f"{index} {volts} 500 1" for index, volts in enumerate(INPUTS)]
-    with pytest.raises(BenchError):
-        agreement_bench.transistor_codes(str(tmp_path / "missing.txt"))
-    with pytest.raises(BenchError):
-        agreement_bench.transistor_codes(_codes(tmp_path, rows[:-1]))
-    with pytest.raises(BenchError):
-        agreement_bench.transistor_codes(_codes(tmp_path, rows[:-1] + ["8 0.7 500 0"]))
-    with pytest.raises(BenchError):
-        agreement_bench.transistor_codes(_codes(tmp_path, rows[:-1] + ["8 0.7 500.5 1"]))
-    with pytest.raises(BenchError):
-        agreement_bench.transistor_codes(_codes(tmp_path, rows[:-1] + ["8 0.7 x 1"]))
+    with pytest.raises(ValueError):
+        post.convert_codes(str(tmp_path / "missing.txt"))
+    with pytest.raises(ValueError):
+        post.convert_codes(_codes(tmp_path, rows[:-1]))
+    with pytest.raises(ValueError):
+        post.convert_codes(_codes(tmp_path, rows[:-1] + ["8 0.7 500 0"]))
+    with pytest.raises(ValueError):
+        post.convert_codes(_codes(tmp_path, rows[:-1] + ["8 0.7 500.5 1"]))
+    with pytest.raises(ValueError):
+        post.convert_codes(_codes(tmp_path, rows[:-1] + ["8 0.7 x 1"]))
 
 
 def test_code_error_is_the_largest_distance():
