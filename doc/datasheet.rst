@@ -540,8 +540,13 @@ The behavioural model (fogsar/model.py) takes every parameter from block
 simulations that its bench makes at the corner: the array's gain and group
 capacitances with the extracted pair and the comparator in place, each half
 group's sigma from eight seeds of sixteen cdac copies, the comparator's offset
-and its .noise estimate, and the held-sample harmonics of the sampler deck.
-The model figures below come from ``signoff sim signoff/fogsar.toml model
+and its .noise estimate, the held-sample harmonics of the sampler deck, and
+the held sample at balance. Twelve balance runs sample a DC input from
+-0.72 V to +0.72 V with the sampler, both arrays and the waking comparator,
+drive the bottom plates to the code next to balance, and read the top-plate
+residue. A cubic fitted to them carries the charge injected at the sampling
+edge and the preamplifier's input charge between sampling and balance. The
+model figures below come from ``signoff sim signoff/fogsar.toml model
 --corner C`` at each corner, and the agreement figures from the same command
 on the agreement bench. Both benches are part of the sign-off run.
 
