@@ -302,10 +302,12 @@ the row stands as unmet on the pending list with that figure. The design
 notes, section 2.1.5, hold the attempts.
 
 The power row covers the analog transistors, the kit-cell buffers and the
-reference and bias currents. The controller runs in d_cosim, so its own power
-is not on transistors and is not included. It will be added once the
-controller has been through the flow and a power bench runs it on kit-cell
-transistors.
+reference and bias currents. The controller runs in d_cosim in that bench, so
+its power is not inside the row. The routed controller on kit-cell
+transistors draws 73.8 uW at tt over one conversion in its own bench
+(controller_power, section 8), which brings the total at tt to about
+152.6 uW against 360 uW. The row stands on the pending list until the
+controller's power is inside the figure that it reads.
 
 4.2 Converter figures
 ~~~~~~~~~~~~~~~~~~~~~
@@ -397,6 +399,14 @@ given, from which the plots of section 5 are drawn.
    * - build/sheet/yield
      - ``python3 doc/plots/yield_curve.py build/sheet/yield``
      - analytic split-array yield and 1000-instance counts, Table 11
+   * - build/sheet/model_ff_hot
+     - ``signoff sim signoff/fogsar.toml model --corner ff_hot -j 1 --out build/sheet/model_ff_hot``
+     - ENOB 9.651 bits, SNDR 59.86 dB, yield 100%, the model's -1 dBFS
+       record for Figure 6
+   * - build/runs/model_tt
+     - ``make residue-model``
+     - the 21 residue inputs through the model at tt, at most 1 LSB from the
+       transistor codes (design notes, section 3.4)
 
 These figures agree with the sign-off run's at the same corners, and the
 residue run's with the earlier one in the design notes, section 3.4. The
@@ -546,9 +556,9 @@ the held sample at balance. Twelve balance runs sample a DC input from
 drive the bottom plates to the code next to balance, and read the top-plate
 residue. A cubic fitted to them carries the charge injected at the sampling
 edge and the preamplifier's input charge between sampling and balance. The
-model figures below come from ``signoff sim signoff/fogsar.toml model
---corner C`` at each corner, and the agreement figures from the same command
-on the agreement bench. Both benches are part of the sign-off run.
+model and agreement figures below come from the model and agreement benches
+of the sign-off run in the clean-clone CI run (``bash .ci/run``, its
+build/signoff/fogsar), which runs both at every corner.
 
 .. list-table:: Table 12. Model and agreement, at each corner
    :header-rows: 1
@@ -561,16 +571,16 @@ on the agreement bench. Both benches are part of the sign-off run.
      - ff_hot
    * - ENOB at 484.4 kHz, -1 dBFS (bits)
      - at least 9.2
-     - 9.789
-     - 9.781
-     - 9.808
-     - 9.750
+     - 9.727
+     - 9.725
+     - 9.753
+     - 9.651
    * - SNDR at 484.4 kHz, -1 dBFS (dB, stretch)
      - at least 60, printed only
-     - 60.69
-     - 60.64
-     - 60.80
-     - 60.45
+     - 60.31
+     - 60.30
+     - 60.47
+     - 59.86 (missed)
    * - Yield, 1000 instances at 9.0 bits (%)
      - at least 99
      - 100
@@ -585,27 +595,50 @@ on the agreement bench. Both benches are part of the sign-off run.
      - 0
    * - Same, group sigmas scaled to 99% analytic (pp)
      - at most 1 (project row)
+     - 0.5
      - 0.2
-     - 0.2
-     - 0.2
-     - 0.2
+     - 0.1
+     - 0.6
    * - Model codes against transistor codes (LSB)
      - at most 1
+     - 0
+     - 0
+     - 0
      - 1
-     - 1
-     - 1
-     - 2 (unmet)
+   * - Held sample at balance, linear gain
+     - reported
+     - 1.0002
+     - 0.9995
+     - 1.0004
+     - 0.9979
+   * - Same, cubic's largest distance from a line over ±0.72 V (LSB)
+     - 0.1 budgeted
+     - 0.23
+     - 0.21
+     - 0.18
+     - 0.32
 
-The stretch SNDR row is met in the model, although the ENOB budget of
-Table 10 put it out of reach. The simulated sampler harmonics lie 30 to 45 dB
-below the budgeted -66 dBc, and the comparator noise of Table 8 is the larger
-error term. The model agreement misses by one code at ff_hot, at ±0.7 V,
-where the model's gain is about 0.4% below the transistors'. That row stands
-on the pending list.
+The model agrees with the transistor codes at every corner. At ff_hot its
+code at -0.1 V is one above the transistors'. The held sample at balance is
+not linear in the input. It stands 0.26% above the input at ±50 mV and 0.09%
+below it at ±0.72 V at tt, which the design notes, section 2.5.7, trace to
+the disabled preamplifier's gate charge at the sampling edge. Its cubic
+lies 0.18 to 0.32 LSB from a line against the 0.1 LSB of the input-charge
+budget, and gives the third harmonic of Figure 6, -68.4 dBc at ff_hot.
+It takes the stretch SNDR row to 59.86 dB at ff_hot, while the ENOB, yield
+and DC linearity rows are met. The sampler's own harmonics lie 29 to 46 dB
+below the budgeted -66 dBc.
+
+.. figure:: model_spectrum.png
+   :width: 100%
+
+   Figure 6. Model output spectrum at ff_hot, the corner with the lowest
+   ENOB, from build/sheet/model_ff_hot by ``make plots``
 
 The controller's figures come from its Icarus testbench and reset test and
 from the stock OpenROAD flow on sky130_fd_sc_hd at 16 MHz with a 5% derate
-(``signoff sim signoff/fogsar.toml logic flow --corner tt``).
+(``signoff sim signoff/fogsar.toml logic flow --corner tt``), and from the
+controller_power bench of the same CI run.
 
 .. list-table:: Table 13. Controller
    :header-rows: 1
@@ -628,14 +661,21 @@ from the stock OpenROAD flow on sky130_fd_sc_hd at 16 MHz with a 5% derate
    * - Hold slack, slow and fast (ns)
      - at least 0
      - 0.79 and 0.20
-   * - Power on kit-cell transistors
+   * - Power on kit-cell transistors, one conversion at tt (uW)
      - inside the 360 uW power row
-     - not measured
+     - 73.8, in its own bench
+   * - Wrong output bits in the power bench
+     - none
+     - 0
 
-The controller's power is not yet part of the power row. Its routed netlist
-is written as a kit-cell subcircuit, but a transient of it did not advance
-in ngspice, so the power row of Table 4 holds the analog transistors, the kit
-buffers, the reference and the bias alone.
+The controller's power comes from the controller_power bench, which runs the
+routed netlist (333 kit cells, 4323 transistors) alone at tt with the clock
+and reset buffered as in the convert deck. q and qb spell code 682, so q
+toggles at every decision, and each output carries the input capacitance of
+the kit cell that it drives in the converter. The figure is 1.8 times the
+flow's estimate of about 40 uW. The power row reads the convert bench alone,
+where the routed netlist would take about 2.3 h a corner, so the controller's
+power is not yet inside that row.
 
 9 What was run
 --------------
@@ -649,6 +689,8 @@ not rerun. The sampler and startup runs at ss_hot, tt and ff_hot, the offset
 runs, the crossings and the mismatch runs of the convert bench were not
 repeated. The plots are made by ``make plots`` from the run folders of
 Table 9, which the target takes as SAMPLER_RUN, CONVERT_RUN, UNITCAP_RUN,
-YIELD_RUN and RESIDUE_RUN. Each plot fails on a missing or garbled folder,
+YIELD_RUN, RESIDUE_RUN and MODEL_SHEET. Only Figure 6 was remade with the
+present model, from build/sheet/model_ff_hot. The other plots were not
+remade, because their runs do not use the model. Each plot fails on a missing or garbled folder,
 except that the residue plot is left out with a message when no residue run
 exists.

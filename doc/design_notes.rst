@@ -386,9 +386,10 @@ which must stay within 5% of Ctot (2.79 pF a side).
    at ff_hot. The likely source is the disabled preamplifier. With its tail
    open, the source node follows the higher gate, so the gate charge taken at
    the sampling edge changes with the sign and size of the input, and it is
-   not returned when the pair wakes at balance. In the model's -1 dBFS
-   record the cubic gives a third harmonic at -70.4 dBc at tt and -68.3 dBc
-   at ff_hot (build/runs/model_tt, build/sheet/model_ff_hot). It moves the
+   not returned when the pair wakes at balance. At -1 dBFS the cubic gives
+   harmonics of -71.1 dBc at tt and -68.4 dBc at ff_hot, and the model's
+   record an SFDR of 70.4 dB and 68.3 dB (build/runs/model_tt,
+   build/sheet/model_ff_hot). It moves the
    model's ENOB at tt from 9.789 to 9.727 bits and its SNDR at ff_hot to
    59.86 dB, under the 60 dB stretch row. The ENOB, yield and DC linearity
    rows are still met, so the preamplifier is left as it is, and the budget
@@ -744,6 +745,12 @@ converts the sample taken with the preamplifier disabled. Full scale is
 ±0.761 V, 4.8% short of 1.6 Vpp, and inputs beyond it give 0 or 1023 with
 no wrap.
 
+The same 21 inputs were converted through the model built from the model
+bench at tt (``make residue-model``, build/runs/model_tt, 74 s). The model's
+codes differ from the transistor codes at -0.14 V (by +1) and at +0.14 V (by
+-1), and match at the other 19 inputs. The model's line has 670.97 codes/V
+against 671.88 on transistors, with the same offset of 511.48.
+
 3.5 Zero-crossing run
 ~~~~~~~~~~~~~~~~~~~~~
 
@@ -906,7 +913,9 @@ wrong plates of cycle 12 as well as the wrong codes. In the faults check of
 the clean-clone CI run the three faults of the converter's configuration were
 caught: the controller fault by logic_bench (12674 failures), the DAC group
 fault by model_yield at every corner (92.0 to 96.1%), and the booster fault by
-booster_startup (32 cycles at three corners).
+booster_startup (32 cycles at three corners). With the held sample at balance
+in the model, the next clean-clone CI run caught the DAC group fault at 90 to
+96%.
 
 6 Controller
 ------------

@@ -100,8 +100,8 @@ that covers it.
      - The stretch SNDR row leaves 0.144 LSB rms for all but quantisation.
      - minor
      - None, the row gates nothing.
-     - model bench prints sndr_db (60.45 to 60.80 dB, met in the model,
-       because the simulated harmonics lie far below the budget)
+     - model bench prints sndr_db (59.86 to 60.47 dB; missed at ff_hot by
+       the held sample at balance, section 3, and printed only)
    * - DR10
      - The unit sigma depends on which kit models are loaded.
      - minor
@@ -200,7 +200,7 @@ that covers it.
      - serious
      - The fault writes every group with m=k and no mult.
      - the cdac_group_mult fault, which fails model_yield at every corner
-       (92.0 to 96.1% against 99%, faults check of the clean-clone CI run)
+       (90 to 96% against 99%, faults check of the clean-clone CI run)
    * - DR20
      - The extracted pair is flat, and probes through the sampler parent
        (xs.xpair.xp.gate) are not rewritten, so the sampler and startup
@@ -231,11 +231,12 @@ that covers it.
      - serious
      - The model bench also prints the gap at the group sigmas scaled to
        99% analytic yield, held to 1 pp by a project row.
-     - model_yield_agreement_scaled at every corner (0.2 pp, met). The
-       expected 4.4 pp miss did not appear, because the simulated sampler
-       harmonics lie 30 to 45 dB below the budget, so the harmonic taken as
-       a power hardly moves the bound; the pytest case with the budgeted
-       harmonic stays a listed miss
+     - model_yield_agreement_scaled at every corner (0.1 to 0.6 pp, met).
+       The expected 4.4 pp miss did not appear, because the simulated
+       harmonics (-68.4 to -72.5 dBc, from the held sample at balance) lie
+       below the budget's -66 dBc, so the harmonic taken as a power moves
+       the bound less; the pytest case with the budgeted harmonic stays a
+       listed miss
 
 3 Open after the first cut
 --------------------------

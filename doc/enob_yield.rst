@@ -214,6 +214,11 @@ simulations at its corner through the sign-off header and netlist.
    * - sampler
      - the sampler testbench: 64 held samples with the extracted pair, from
        which harmonics 2 to 7 are read as amplitude and phase
+   * - balance_0 .. balance_11
+     - sampler, both arrays and the waking comparator with DC inputs from
+       -0.72 V to +0.72 V, the bottom plates driven to the code next to
+       balance; the top-plate residue, scaled by a late one-unit step, gives
+       the held sample at balance, to which a cubic is fitted
 
 The comparator is disabled in the array run. An awake preamplifier adds a
 Miller capacitance for a differential drive, but every code edge is decided
@@ -228,42 +233,48 @@ below, with the parameters it used.
      - Value
    * - array gain, Cp
      - 0.9545, 133.1 fF
+   * - held sample at balance, linear and cubic coefficients
+     - 1.0002, -0.00235 per V²
+   * - cubic's distance from a line over ±0.72 V, fit's largest miss
+     - 0.23 LSB, 0.10 LSB
    * - half-group sigma, 8a and 1a
      - 0.023%, 0.288%
    * - offset, noise (estimate), kT/C
      - -0.02 mV, 89.8 uV, 54.5 uV
-   * - largest harmonic (third)
+   * - largest sampler harmonic (third)
      - -104.2 dBc
    * - enob_bits, sndr_db
-     - 9.789, 60.69 dB
+     - 9.727, 60.31 dB
    * - yield_pct, analytic
      - 100.0%, 100.0%
    * - sigma scale, yield_scaled_pct, analytic
-     - 6.71, 99.2%, 99.0%
+     - 6.55, 98.5%, 99.0%
    * - yield_gap_scaled_pp
-     - 0.2
+     - 0.5
 
 At the other corners the array gain is 0.962 (ss_hot), 0.963 (ss_cold) and
-0.941 (ff_hot), ENOB is 9.781, 9.808 and 9.750 bits, SNDR 60.64, 60.80 and
-60.45 dB, and the scaled gap is 0.2 pp at each. The bench takes 55 to 70 s a
-corner on three cores, most of it the sampler testbench.
+0.941 (ff_hot), ENOB is 9.725, 9.753 and 9.651 bits, SNDR 60.30, 60.47 and
+59.86 dB, and the scaled gap is 0.2, 0.1 and 0.6 pp. These are the figures of
+the sign-off run in the clean-clone CI run, where the bench took 104 to 114 s
+a corner on up to three cores.
 
-The held-sample harmonics at tt are far below the budget's -66 dBc, so the
-difference between a coherent harmonic and a fixed power does not show in
-the scaled gap here. With every group written with m=k and no mult, one draw
-covers each group and the group sigmas are all near the unit's 0.28%. The
-instance yield then falls to 94.0% against 95.1% analytic at tt.
+The held sample at balance carries harmonics of -71.1 dBc at tt and
+-68.4 dBc at ff_hot, which the sampler's own harmonics (below -95 dBc) do not
+show. It is the largest distortion term of the model, and the model's
+harmonic term for the analysis is taken from the whole held transfer. With
+every group written with m=k and no mult, one draw covers each group and the
+group sigmas are all near the unit's 0.28%. The instance yield then falls to
+90 to 96% at the four corners (faults check of the clean-clone CI run).
 
 The agreement bench (``python3 -m fogsar.agreement_bench``) runs the convert
 testbench on transistors with the header and netlist of its corner, and the
-model's own array and offset runs beside it. It converts the same nine inputs
-(the eight DC inputs, the first one twice) with ``convert_dc`` and prints
-``code_error_lsb``, the largest distance between a model code and the
-transistor code. At tt it reads 1 LSB, at -0.7 V and 0.7 V, where the model's
-gain is 0.2% below the transistors'. At ff_hot it reads 2 LSB, again at the
-ends of the range, with the model's gain 0.4% below, so model_agreement is
-not met there. At ss_cold and ss_hot it reads 1 LSB. The bench takes 300 to 350 s a corner, nearly all of it the
-convert testbench.
+model's own array, offset and balance runs beside it. It converts the same
+nine inputs (the eight DC inputs, the first one twice) with ``convert_dc``
+and prints ``code_error_lsb``, the largest distance between a model code and
+the transistor code. It reads 0 LSB at tt, ss_hot and ss_cold and 1 LSB at
+ff_hot, at -0.1 V. Before the balance runs the model read 2 LSB at ff_hot at
+the ends of the range (design notes, section 2.5.6). The bench took 367 to
+440 s a corner in the CI run, nearly all of it the convert testbench.
 
 7 Tests
 -------

@@ -30,7 +30,8 @@ run column says otherwise. The switch pair is simulated from its extracted
 layout in every sampler, startup, zero-crossing and convert run, and every
 other block from its schematic. The margin is the worst corner's distance
 from the limit. Rows not yet built, and rows not met, are listed in
-signoff/pending, which CI prints.
+signoff/pending, which CI prints. The model, agreement and controller rows
+are those of the sign-off run in the clean-clone CI run described below.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_hot | Margin | Netlist, run |
 |---|---|---|---|---|---|---|---|
@@ -40,15 +41,16 @@ signoff/pending, which CI prints.
 | Comparator offset sigma, 30 mismatch samples (mV) | ≤ 2 | 1.19 | | 1.10 | 1.42 | 0.58 | schematic; ss_cold and ff_hot from `make offset-corners` |
 | Eight DC inputs, largest distance from the best-fit line (LSB) | ≤ 1 at tt, ≤ 2 | 0.58 | 0.51 | 0.51 | 0.60 | 0.42 | whole converter on transistors, cosimulated controller |
 | Same, five mismatch seeds (LSB) | ≤ 1 at tt | 0.87 | | | | 0.13 | `make convert-mismatch` |
-| Power at 1 MS/s, reference and bias included (uW) | ≤ 360 | 78.8 | 72.9 | 69.5 | 96.9 | 281 | analog blocks and kit buffers; the controller's own power is not included |
+| Power at 1 MS/s, reference and bias included (uW) | ≤ 360 | 78.8 | 72.9 | 69.5 | 96.9 | 281 | analog blocks and kit buffers; the controller is not inside this figure (next row) |
+| Routed controller on kit cells, one conversion (uW) | | 73.8 | | | | | controller_power bench; with the row above about 152.6 uW at tt, listed in signoff/pending |
 | Cycles from the release of reset until boost settles | ≤ 16 | 4 | 2 | 2 | 2 | 12 | startup |
 | Largest device voltage, sampler and startup (V) | ≤ 1.98 | 1.83 | 1.76 | 1.86 | 2.006 | -0.026 | unmet at ff_hot, listed in signoff/pending |
-| Model ENOB, 484.4 kHz at -1 dBFS (bits) | ≥ 9.2 | 9.789 | 9.781 | 9.808 | 9.750 | 0.55 | model, parameters from block simulations at the corner |
-| Model SNDR, same tone (dB, stretch) | ≥ 60 | 60.69 | 60.64 | 60.80 | 60.45 | 0.45 | model |
+| Model ENOB, 484.4 kHz at -1 dBFS (bits) | ≥ 9.2 | 9.727 | 9.725 | 9.753 | 9.651 | 0.45 | model, parameters from block simulations at the corner |
+| Model SNDR, same tone (dB, stretch) | ≥ 60 | 60.31 | 60.30 | 60.47 | 59.86 | -0.14 | model; stretch row, printed only, missed at ff_hot and listed in signoff/pending |
 | Model yield, 1000 instances at 9.0 bits (%) | ≥ 99 | 100 | 100 | 100 | 100 | 1 | model |
 | Analytic yield against the count (pp) | ≤ 1 | 0 | 0 | 0 | 0 | 1 | model |
-| Same, group sigmas scaled to 99% analytic (pp) | ≤ 1 | 0.2 | 0.2 | 0.2 | 0.2 | 0.8 | model, project row |
-| Model codes against transistor codes (LSB) | ≤ 1 | 1 | 1 | 1 | 2 | -1 | agreement; unmet at ff_hot, listed in signoff/pending |
+| Same, group sigmas scaled to 99% analytic (pp) | ≤ 1 | 0.5 | 0.2 | 0.1 | 0.6 | 0.4 | model, project row |
+| Model codes against transistor codes (LSB) | ≤ 1 | 0 | 0 | 0 | 1 | 0 | agreement |
 | Controller testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | | 0 | Icarus, logic bench |
 | Controller routing violations, setup and hold slack (ns) | 0, ≥ 0, ≥ 0 | 0, 14.22, 0.20 | | | | 0.20 | stock OpenROAD flow, sky130_fd_sc_hd, slow and fast with 5% derate |
 
@@ -65,6 +67,7 @@ The converter's own figures, printed by the same runs, follow.
 | Hold droop over 750 ns (LSB) | 0.008 | 0.009 | 0.014 | 0.019 | sampler, pair configuration |
 | Preamplifier enable after both switch gates are off (ns) | 0.59 | 0.48 | 0.59 | 0.40 | sampler |
 | Preamplifier input noise (uV rms, estimate) | 90 | 103 | 69 | 126 | .noise, `signoff sim signoff/fogsar.toml offset --corner C --samples 0` |
+| Held sample at balance, largest distance of its cubic from a line over ±0.72 V (LSB) | 0.23 | 0.21 | 0.18 | 0.32 | model bench; 0.1 LSB budgeted, listed in signoff/pending |
 
 Offset and gain are untrimmed and reported only. At tt the input range is
 ±0.761 V (`make residue`, build/runs/overrange), 4.8% short of the 1.6 Vpp
@@ -82,14 +85,25 @@ kit's KLayout deck and in Magic, matches its schematic in netgen (30 devices,
 
 Bench times were read from the run folders of the sign-off run in the
 clean-clone CI run, one core a ngspice run on the machine's 8 cores. A convert
-run took 359 to 380 s a corner and an agreement run 332 to 385 s, the two
-running side by side. A model run took 74 to 85 s on up to three cores, a
-sampler run 46 to 60 s (11 at tt and at ss_cold with the mismatch samples),
-the flow 120 s and the logic bench 1 s. The spec check of the whole sign-off
-took 613 s and the faults check 144 s. Alone, a convert run takes about 290
-to 300 s, so `make convert` takes about 6 minutes on a fresh machine, most of
-it the one convert run. `bash .ci/run`, which builds everything and runs
-`make test` with both sign-offs, took 15 min 14 s in a clean clone on 8 cores.
+run took 451 to 507 s a corner and an agreement run 367 to 440 s, the two
+running side by side. A model run took 104 to 114 s on up to three cores, a
+sampler run 61 to 67 s (about 55 to 60 s a mismatch sample), the flow 131 s
+and the logic bench 1 s. The controller_power bench took 543 s at tt and,
+started last, set the end of the spec check, which took 1222 s. The faults
+check took 124 s. Alone, a convert run takes about 290 to 300 s, so
+`make convert` takes about 6 minutes on a fresh machine, most of it the one
+convert run. `bash .ci/run`, which builds everything and runs `make test`
+with both sign-offs, took 24 min 40 s in a clean clone on 8 cores.
+
+The controller's power is measured on transistors in its own bench. The
+routed netlist (flow/sar_ctrl_gates.spice, 333 kit cells) runs alone at tt on
+its own supply, with the clock and reset buffered as in the convert deck, q
+and qb spelling code 682 so that q toggles at every decision, and each output
+loaded with the input capacitance of the kit cell that it drives in the
+converter. The bench reads the supply over one conversion and checks data and
+valid against the code. It costs about 9 minutes of one core in CI. Placed
+inside the convert deck, the same netlist projected to 2.3 h a corner, so the
+power row, which reads the convert bench, still holds the analog part alone.
 
 ## 3 Ports
 
@@ -145,6 +159,7 @@ Runs too long for CI are make targets, recorded in doc/design_notes.rst.
 | `make offset-corners` | comparator offset, 30 mismatch samples at ss_cold and ff_hot |
 | `make crossings` | each block's shortest bench where process, supply and passives cross |
 | `make zero-cross` | the zero-crossing bench at tt, ss_cold and ff_hot |
+| `make residue-model` | the model bench at tt, then the 21 residue inputs through the model against the codes of `make residue` |
 | `make picture` | the layout picture of the switch pair |
 | `make flow` | the controller through the stock OpenROAD flow, as the flow bench runs it |
 | `make flow-spice` | the routed controller written as a kit-cell subcircuit (flow/sar_ctrl_gates.spice) |
