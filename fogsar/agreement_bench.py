@@ -21,21 +21,14 @@ def code_error(model_codes, codes):
 
 def main():
     try:
-        model_bench.environment()
-        root = os.getcwd()
-        folder = os.environ["SIGNOFF_DIR"]
-        with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-            handle.write(model_bench.SPICEINIT + f"setcs sourcepath = ( $sourcepath '{root}' )\n")
+        root, folder = model_bench.prepare()
 
         # the convert bench on transistors, and the model's own block runs
         decks = {
-            "convert": "\n".join(("fogsar eight DC conversions at the corner", model_bench.header(),
-                                  model_bench.cells(root),
-                                  model_bench.bench_body(os.path.join(root, "benches", "convert.sp"), root))) + "\n",
+            "convert": model_bench.testbench_deck(root, "fogsar eight DC conversions at the corner", "convert.sp"),
             "array": model_bench.array_deck(root, False, 1),
-            "offset": "\n".join(("fogsar comparator offset and noise at the corner", model_bench.header(),
-                                 model_bench.cells(root),
-                                 model_bench.bench_body(os.path.join(root, "benches", "offset.sp"), root))) + "\n",
+            "offset": model_bench.testbench_deck(root, "fogsar comparator offset and noise at the corner",
+                                                 "offset.sp"),
         }
         logs = model_bench.run_all(root, decks)
 

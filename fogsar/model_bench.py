@@ -407,13 +407,16 @@ def balance_fit(volts, held):
 def simulate(root):
     """Every block simulation of the corner."""
     decks = {"array": array_deck(root, False, 1)}
-    decks["sampler"] = "\n".join(("fogsar held samples at the corner", header(), cells(root),
-                                  bench_body(os.path.join(root, "benches", "sampler.sp"), root))) + "\n"
+    decks["sampler"] = testbench_deck(root, "fogsar held samples at the corner", "sampler.sp")
     for seed in MISMATCH_SEEDS:
         decks[f"mismatch_{seed}"] = array_deck(root, True, seed)
-    decks["offset"] = "\n".join(("fogsar comparator offset and noise at the corner", header(), cells(root),
-                                 bench_body(os.path.join(root, "benches", "offset.sp"), root))) + "\n"
+    decks["offset"] = testbench_deck(root, "fogsar comparator offset and noise at the corner", "offset.sp")
     return run_all(root, decks)
+
+
+def testbench_deck(root, title, name):
+    """A testbench of benches/ under the corner's header and netlist."""
+    return "\n".join((title, header(), cells(root), bench_body(os.path.join(root, "benches", name), root))) + "\n"
 
 
 def run_all(root, decks):
@@ -510,13 +513,19 @@ def report(converter, sigmas, measured):
     return lines
 
 
+def prepare():
+    """The project root and the run folder, with the run folder's .spiceinit written."""
+    environment()
+    root = os.getcwd()
+    folder = os.environ["SIGNOFF_DIR"]
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(SPICEINIT + f"setcs sourcepath = ( $sourcepath '{root}' )\n")
+    return root, folder
+
+
 def main():
     try:
-        environment()
-        root = os.getcwd()
-        folder = os.environ["SIGNOFF_DIR"]
-        with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-            handle.write(SPICEINIT + f"setcs sourcepath = ( $sourcepath '{root}' )\n")
+        root, folder = prepare()
         logs = simulate(root)
         converter, sigmas, measured = build(logs, float(os.environ["SIGNOFF_TEMP"]))
         write_record(converter, folder)
