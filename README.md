@@ -93,7 +93,9 @@ started last, set the end of the spec check, which took 1222 s. The faults
 check took 124 s. Alone, a convert run takes about 290 to 300 s, so
 `make convert` takes about 6 minutes on a fresh machine, most of it the one
 convert run. `bash .ci/run`, which builds everything and runs `make test`
-with both sign-offs, took 24 min 40 s in a clean clone on 8 cores.
+with both sign-offs, took 24 min 40 s in a clean clone on 8 cores, and
+26 min 17 s in a second clean clone after the model and agreement benches
+shared their deck set-up, with the same figures (spec check 1284 s).
 
 The controller's power is measured on transistors in its own bench. The
 routed netlist (flow/sar_ctrl_gates.spice, 333 kit cells) runs alone at tt on
