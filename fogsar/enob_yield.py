@@ -33,9 +33,9 @@ from collections import namedtuple
 import numpy as np
 from scipy import optimize, special, stats
 
-from fogsar import measure, model
-from fogsar.model import (LEVEL_DBFS, RECORD_CYCLES, RECORD_POINTS, SPLIT_HALVES, SPLIT_UNITS,
-                          code_edges, convert_split, record_enob)
+from fogsar import measure, splitarray
+from fogsar.splitarray import (LEVEL_DBFS, RECORD_CYCLES, RECORD_POINTS, SPLIT_HALVES, SPLIT_UNITS,
+                               code_edges, convert_split, record_enob)
 
 ALPHA = 3.0 * (4.0 - np.pi) / np.pi     # (44)
 
@@ -192,7 +192,7 @@ def split_steps(draws, sigma_unit):
     half groups a, b of weights 256 .. 2, then the LSB unit and the dummy.
     """
     capacitors = _split_capacitors(np.asarray(draws, dtype=float), sigma_unit)
-    return model.split_steps(SPLIT_UNITS * capacitors / capacitors.sum(axis=-1, keepdims=True))
+    return splitarray.split_steps(SPLIT_UNITS * capacitors / capacitors.sum(axis=-1, keepdims=True))
 
 
 def split_thresholds(draws, sigma_unit):

@@ -6,22 +6,15 @@ from dataclasses import asdict, dataclass, field, fields, replace
 import numpy as np
 from scipy import optimize
 
-from fogsar import measure
+from fogsar import enob_yield, measure
+from fogsar.splitarray import (BITS, LEVEL_DBFS, RECORD_CYCLES, RECORD_POINTS, SPLIT_HALVES, SPLIT_UNITS,
+                               code_edges, convert_split, record_enob, split_steps)
 
-BITS = 10
 ENOB_MIN = 9.0
 INSTANCES = 1000
 YIELD_TARGET = 0.99
 BOLTZMANN = 1.380649e-23
 
-# coherent record, coprime cycles
-RECORD_POINTS = 16384
-RECORD_CYCLES = 7937
-LEVEL_DBFS = -1.0
-
-# split array, one side: half groups from weight 256 down, LSB unit, dummy
-SPLIT_HALVES = (128, 64, 32, 16, 8, 4, 2, 1)
-SPLIT_UNITS = 512
 GROUPS = ("8a", "8b", "7a", "7b", "6a", "6b", "5a", "5b", "4a", "4b",
           "3a", "3b", "2a", "2b", "1a", "1b", "0", "dummy")
 UNITS = np.concatenate((np.repeat(SPLIT_HALVES, 2), [1, 1])).astype(float)
@@ -200,48 +193,6 @@ class Converter:
         return {name: value / self.lsb_v() for name, value in terms.items()}
 
 
-def split_steps(moves):
-    """Down and up steps from each group's top-plate move, shape (..., 2, 18)."""
-    plus, minus = moves[..., 0, :], moves[..., 1, :]
-    down = np.concatenate((plus[..., 0:16:2] + minus[..., 1:16:2], plus[..., 16:17]), axis=-1)
-    up = np.concatenate((plus[..., 1:16:2] + minus[..., 0:16:2], minus[..., 16:17]), axis=-1)
-    return down, up
-
-
-def code_edges(down, up):
-    """Input at the lower edge of codes 1 .. 1023, in the unit of the steps.
-
-    The edge of a code is the threshold of its lowest set bit's decision.
-    """
-    codes = np.arange(1, 1 << BITS)
-    lowest = np.array([int(code & -code).bit_length() - 1 for code in codes])
-    edges = np.zeros(np.shape(down)[:-1] + (codes.size,))
-    for index, bit in enumerate(range(BITS - 1, 0, -1)):
-        taken = (codes >> bit) & 1
-        applied = bit > lowest
-        edges += applied * np.where(taken, down[..., index : index + 1], -up[..., index : index + 1])
-    return edges
-
-
-def convert_split(held, down, up, offset=0.0, noise=0.0, rng=None):
-    """SAR conversion of held differential samples through split-array steps.
-
-    held and the steps share one unit. Each decision compares the residue
-    plus the comparator's offset and a fresh noise draw with zero.
-    """
-    residue = np.array(held, dtype=float)
-    codes = np.zeros(residue.shape, dtype=np.int64)
-    for index, bit in enumerate(range(BITS - 1, -1, -1)):
-        decision = residue + offset
-        if noise > 0.0:
-            decision = decision + noise * rng.standard_normal(residue.shape)
-        higher = decision > 0.0
-        codes += higher.astype(np.int64) << bit
-        if bit:
-            residue -= np.where(higher, down[..., index : index + 1], -up[..., index : index + 1])
-    return codes
-
-
 # ----------------------------------------------------------------------------
 # Mismatch instances
 # ----------------------------------------------------------------------------
@@ -284,21 +235,12 @@ def edge_function(converter, sigmas):
     return edges
 
 
-def record_enob(codes):
-    """ENOB of each row of coherent codes at the record's own level."""
-    power = measure.power_spectrum(codes)
-    return (measure.sndr_of_power(power, RECORD_CYCLES) - 1.76) / 6.02
-
-
 def analytic_yield(converter, sigmas, scale=1.0, coherent_harmonic=False):
     """Yield at 9.0 bits from the split array's structure terms.
 
     By default the sampler harmonics are a fixed power, as the analysis
     adds every noise term.
     """
-    # imported here because the analysis imports the model
-    from fogsar import enob_yield
-
     edges = edge_function(converter, sigmas)
 
     def terms(sigma, level, harmonic):
