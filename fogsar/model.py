@@ -156,9 +156,11 @@ class Converter:
         return held, self.convert_held(held, rng)
 
     def figures(self, seed=1):
-        """ENOB and SNDR of one record at -1 dBFS."""
-        sndr = measure.sndr_db(self.record_codes(seed)[1], RECORD_CYCLES)
-        return {"sndr_db": sndr, "enob_bits": (sndr - 1.76) / 6.02}
+        """ENOB, SNDR and SFDR of one record at -1 dBFS."""
+        codes = self.record_codes(seed)[1]
+        sndr = measure.sndr_db(codes, RECORD_CYCLES)
+        sfdr = float(measure.sfdr_db(codes, RECORD_CYCLES))
+        return {"sndr_db": sndr, "enob_bits": (sndr - 1.76) / 6.02, "sfdr_db": sfdr}
 
     # ------------------------------------------------------------------------
     # Parameters as a file

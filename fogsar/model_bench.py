@@ -508,6 +508,7 @@ def report(converter, sigmas, measured):
     record = converter.figures(seed=1)
     lines.append(f"enob_bits = {record['enob_bits']:.4f}")
     lines.append(f"sndr_db = {record['sndr_db']:.3f}")
+    lines.append(f"sfdr_db = {record['sfdr_db']:.3f}")
     for name, value in model.yield_figures(converter, sigmas).items():
         lines.append(f"{name} = {value:.4f}")
     return lines

@@ -24,6 +24,19 @@ def test_ideal_array_is_an_ideal_quantiser():
         assert figures["sndr_db"] == pytest.approx(60.94, abs=0.12)
 
 
+def test_cubic_at_balance_sets_the_sfdr():
+    # h3 v^3 on a tone of amplitude a puts its third harmonic at h3 a^2/4 of
+    # the tone, here -70 dBc. The quantiser's own third harmonic adds to it,
+    # which reads 70.8 dB at seed 1.
+    amplitude = 10 ** (-1 / 20) * 0.8
+    cubic = 4 * 10 ** (-70 / 20) / amplitude ** 2
+    plain = model.ideal(kt_c=False).figures(1)
+    bent = model.ideal(kt_c=False, balance=(0.0, 1.0, 0.0, cubic)).figures(1)
+    assert plain["sfdr_db"] > 80.0
+    assert bent["sfdr_db"] == pytest.approx(70.0, abs=1.0)
+    assert bent["sndr_db"] < plain["sndr_db"]
+
+
 def test_charge_sets_the_steps():
     # half a of weight 256 on side P 10% large, Cp 5% of the nominal array
     capacitors = np.tile(model.UNITS * UNIT, (2, 1))
