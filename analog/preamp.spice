@@ -24,6 +24,12 @@ xmen  common enable tail   vss sky130_fd_pr__nfet_01v8 w=4   l=0.15
 * output short; disabled outputs sit at vdd, so a pfet, minimum size
 xmsh  outp   enable outn   vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15
 +     ad=0.29  as=0.29  pd=2.58  ps=2.58
+* Disabled, common is pulled to vdd so that both pair devices are off and
+* their gate charge does not follow the held input. Left floating, common
+* tracks the higher gate and that device keeps a channel.
+* minimum size, at vdd within 9 ns at ss_cold and 12 nA off at ff_hot
+xmoff common enable vdd    vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
++     ad=0.12  as=0.12  pd=1.42  ps=1.42
 
 *---- input pair ---------------------------------------------------------------
 * 29 um2 for about 1 mV of pair offset; wide and short for weak inversion, so

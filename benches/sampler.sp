@@ -54,7 +54,7 @@ cqb      qb     0      2f
 * Only its timing is read here. The comparator stays disabled, because an
 * awake preamplifier's Miller charge would move the floating top plates at
 * the 20 ns read-out without changing what is converted.
-cenable  enable 0      8f
+cenable  enable 0      9f
 
 .control
 set num_threads=1
@@ -173,6 +173,7 @@ print dall > device_v.txt
 
 let droop_lsb = droop/1.5625m
 echo "device_v_max = $&devmax"
+echo "well_forward_v = $&wellmax"
 echo "boost_high_v = $&boosthigh"
 echo "vgs_boot_min_v = $&vgsmin"
 echo "droop_lsb = $&droop_lsb"

@@ -39,7 +39,7 @@ vclk     clksrc 0      pwl(0 0 1.99995u 0 2.00005u {vdd} 2.06245u {vdd} 2.06255u
 + 5.99995u 0 6.00005u {vdd} 6.21870u {vdd} 6.21880u 0)
 rclk     clksrc clk    50
 xclk     clk    sample sample_b enable vdd 0  sampleclk
-cenable  enable 0      8f
+cenable  enable 0      9f
 
 *---- device under test ------------------------------------------------------
 * The pair and the booster sit at the deck's top level, so that probes into the
@@ -150,6 +150,7 @@ echo "cb_settle_cycles = $&cb_settle_cycles"
 echo "boost_settled_v = $&boostref"
 echo "cb_settled_v = $&capref"
 echo "device_v_max = $&devmax"
+echo "well_forward_v = $&wellmax"
 echo "measure_failures = $&failures"
 .endc
 .end
