@@ -12,24 +12,27 @@
 *------------------------------------------------------------------------------
 * switch widths follow the half-group capacitance
 *------------------------------------------------------------------------------
+* The plates held at vref are kicked above it by every top-plate step and must
+* discharge with only vdd - vref of gate drive, so the vref switch is 10 um
+* per 128 units (about 3 kohm at ss, 1.62 V and -40 C).
 *       ctl    bot    vref vdd vss  sizes (um)              units
-xb8a    ctl8a  bot8a  vref vdd vss  refsw_bit wref=4    wss=2     ; 128
-xb8b    ctl8b  bot8b  vref vdd vss  refsw_bit wref=4    wss=2     ; 128
-xb7a    ctl7a  bot7a  vref vdd vss  refsw_bit wref=2    wss=1     ; 64
-xb7b    ctl7b  bot7b  vref vdd vss  refsw_bit wref=2    wss=1     ; 64
-xb6a    ctl6a  bot6a  vref vdd vss  refsw_bit wref=1    wss=0.5   ; 32
-xb6b    ctl6b  bot6b  vref vdd vss  refsw_bit wref=1    wss=0.5   ; 32
-xb5a    ctl5a  bot5a  vref vdd vss  refsw_bit wref=0.5  wss=0.42  ; 16
-xb5b    ctl5b  bot5b  vref vdd vss  refsw_bit wref=0.5  wss=0.42  ; 16
-xb4a    ctl4a  bot4a  vref vdd vss  refsw_bit wref=0.42 wss=0.42  ; 8
-xb4b    ctl4b  bot4b  vref vdd vss  refsw_bit wref=0.42 wss=0.42  ; 8
-xb3a    ctl3a  bot3a  vref vdd vss  refsw_bit wref=0.42 wss=0.42  ; 4
-xb3b    ctl3b  bot3b  vref vdd vss  refsw_bit wref=0.42 wss=0.42  ; 4
-xb2a    ctl2a  bot2a  vref vdd vss  refsw_bit wref=0.42 wss=0.42  ; 2
-xb2b    ctl2b  bot2b  vref vdd vss  refsw_bit wref=0.42 wss=0.42  ; 2
-xb1a    ctl1a  bot1a  vref vdd vss  refsw_bit wref=0.42 wss=0.42  ; 1
-xb1b    ctl1b  bot1b  vref vdd vss  refsw_bit wref=0.42 wss=0.42  ; 1
-xb0     ctl0   bot0   vref vdd vss  refsw_bit wref=0.42 wss=0.42  ; 1
+xb8a    ctl8a  bot8a  vref vdd vss  refsw_bit wref=10   wss=2     ; 128
+xb8b    ctl8b  bot8b  vref vdd vss  refsw_bit wref=10   wss=2     ; 128
+xb7a    ctl7a  bot7a  vref vdd vss  refsw_bit wref=5    wss=1     ; 64
+xb7b    ctl7b  bot7b  vref vdd vss  refsw_bit wref=5    wss=1     ; 64
+xb6a    ctl6a  bot6a  vref vdd vss  refsw_bit wref=2.5  wss=0.5   ; 32
+xb6b    ctl6b  bot6b  vref vdd vss  refsw_bit wref=2.5  wss=0.5   ; 32
+xb5a    ctl5a  bot5a  vref vdd vss  refsw_bit wref=1.25 wss=0.42  ; 16
+xb5b    ctl5b  bot5b  vref vdd vss  refsw_bit wref=1.25 wss=0.42  ; 16
+xb4a    ctl4a  bot4a  vref vdd vss  refsw_bit wref=0.62 wss=0.42  ; 8
+xb4b    ctl4b  bot4b  vref vdd vss  refsw_bit wref=0.62 wss=0.42  ; 8
+xb3a    ctl3a  bot3a  vref vdd vss  refsw_bit wref=0.42 wss=0.42  ; 4, minimum width
+xb3b    ctl3b  bot3b  vref vdd vss  refsw_bit wref=0.42 wss=0.42  ; 4, minimum width
+xb2a    ctl2a  bot2a  vref vdd vss  refsw_bit wref=0.42 wss=0.42  ; 2, minimum width
+xb2b    ctl2b  bot2b  vref vdd vss  refsw_bit wref=0.42 wss=0.42  ; 2, minimum width
+xb1a    ctl1a  bot1a  vref vdd vss  refsw_bit wref=0.42 wss=0.42  ; 1, minimum width
+xb1b    ctl1b  bot1b  vref vdd vss  refsw_bit wref=0.42 wss=0.42  ; 1, minimum width
+xb0     ctl0   bot0   vref vdd vss  refsw_bit wref=0.42 wss=0.42  ; 1, minimum width
 
 * vref and supply wiring across 17 switches
 cwvref  vref   vss    30f
@@ -39,14 +42,15 @@ cwvref  vref   vss    30f
 * refsw_bit   one break-before-make plate switch
 *------------------------------------------------------------------------------
 .subckt refsw_bit ctl bot vref vdd vss wref=1 wss=0.5
+.param wnr = {max(0.84, 0.21*wref)}
 
 * input inverter
 xpi  ctlb ctl  vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xni  ctlb ctl  vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * vref gate driver, slow to close, fast to open
-xpr  gref ctlb vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.6  ad=0.122 as=0.122 pd=1.42 ps=1.42 ; about 1 ns rise
-xnr  gref ctlb vss  vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xpr  gref ctlb vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.6  ad=0.122 as=0.122 pd=1.42 ps=1.42 ; 1 to 2 ns rise
+xnr  gref ctlb vss  vss  sky130_fd_pr__nfet_01v8     w={wnr} l=0.15 ad={0.29*wnr} as={0.29*wnr} pd={2*(wnr+0.29)} ps={2*(wnr+0.29)} ; scaled with the switch gate
 
 * vss gate driver, slow to close, fast to open
 xps  gss  ctl  vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.6  ad=0.122 as=0.122 pd=1.42 ps=1.42 ; about 1 ns rise

@@ -1,10 +1,11 @@
-DAC settling of the largest half through its reference switch
+DAC settling of the largest half through its reference switch, both edges
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 *------------------------------------------------------------------------------
 * parameters
 *------------------------------------------------------------------------------
-.param tstep = 20n
+.param tup   = 20n
+.param tdown = 120n
 .param lsb   = {1.6/1024}
 
 *------------------------------------------------------------------------------
@@ -15,7 +16,8 @@ vrefs vrefs 0   0.8
 rref  vrefs vref 50
 vcm   cm    0   0.9
 rcm   cm    top 1g
-vstep step  0   pulse({vdd} 0 {tstep} 100p 100p 200n 400n)
+* up to vref first, the edge with the least gate drive, then back to vss
+vstep step  0   pulse(0 {vdd} {tup} 100p 100p {tdown-tup-100p} 400n)
 rstep step  stepr 50
 
 *------------------------------------------------------------------------------
@@ -30,17 +32,39 @@ xdac  top bot8a bot8b bot7a bot7b bot6a bot6b bot5a bot5b bot4a bot4b bot3a bot3
 vlo   lo 0 0
 
 .ic v(top)=0.9
-.tran 20p 100n uic
+.tran 20p 200n uic
 
 .control
 set num_threads=1
 run
+
+* Each edge is read 25 ns after it, against the level 70 to 80 ns after it.
+* A failed measure keeps its old value, so each starts from a sentinel.
+let failures = 0
+let vbefore = 99
 meas tran vbefore avg v(top) from=15n to=19n
-meas tran vfinal avg v(top) from=90n to=100n
-meas tran vat25 find v(top) at=45n
-let err_lsb = abs(vat25 - vfinal)/(1.6/1024)
-let step_mv = 1000*(vfinal - vbefore)
-echo "settle_error_lsb = $&err_lsb"
-echo "step_mv = $&step_mv"
+let vup = 99
+meas tran vup avg v(top) from=90n to=100n
+let vupat = 99
+meas tran vupat find v(top) at=45n
+let vdown = 99
+meas tran vdown avg v(top) from=190n to=200n
+let vdownat = 99
+meas tran vdownat find v(top) at=145n
+if vbefore = 99 | vup = 99 | vupat = 99 | vdown = 99 | vdownat = 99
+  let failures = failures + 1
+end
+
+let up_error_lsb = abs(vupat - vup)/(1.6/1024)
+let down_error_lsb = abs(vdownat - vdown)/(1.6/1024)
+let settle_error_lsb = max(up_error_lsb, down_error_lsb)
+let step_up_mv = 1000*(vup - vbefore)
+let step_down_mv = 1000*(vdown - vup)
+echo "up_error_lsb = $&up_error_lsb"
+echo "down_error_lsb = $&down_error_lsb"
+echo "settle_error_lsb = $&settle_error_lsb"
+echo "step_up_mv = $&step_up_mv"
+echo "step_down_mv = $&step_down_mv"
+echo "measure_failures = $&failures"
 .endc
 .end
