@@ -89,25 +89,50 @@ let cin_ff = 1e15*imag(current/v(inp))/(2*pi*1e6)
 echo "cin_ff = $&cin_ff"
 alter ven dc = $vdd_value
 
-* bisection on the differential input, 0.05 mV steps from a 40 mV span
+*---- offset search ------------------------------------------------------------
 save v(q) v(vdd)
-set low = -20
-set high = 20
-repeat 10
-  let middle = ($low + $high)/2
-  set middle = "$&middle"
-  alterparam vdmv = $middle
-  reset
-  tran 50p 50n
-  let decision = v(q)[length(time) - 1] - 0.5*v(vdd)[0]
-  if decision > 0
-    set high = $middle
-  else
-    set low = $middle
+set low = -50
+set high = 50
+
+* span ends, which must decide high and low
+alterparam vdmv = $high
+reset
+tran 50p 50n
+let decision = v(q)[length(time) - 1] - 0.5*v(vdd)[0]
+set high_decision = "$&decision"
+destroy all
+alterparam vdmv = $low
+reset
+tran 50p 50n
+let decision = v(q)[length(time) - 1] - 0.5*v(vdd)[0]
+set low_decision = "$&decision"
+destroy all
+
+* Bisect only between ends that decide opposite ways. Otherwise offset_mv is
+* left unprinted, because a latch stuck one way would read the same end value
+* in every sample and give a sigma of zero.
+if $high_decision > 0 & $low_decision < 0
+  echo "measure_failures = 0"
+
+  * 0.024 mV steps from the 100 mV span
+  repeat 12
+    let middle = ($low + $high)/2
+    set middle = "$&middle"
+    alterparam vdmv = $middle
+    reset
+    tran 50p 50n
+    let decision = v(q)[length(time) - 1] - 0.5*v(vdd)[0]
+    if decision > 0
+      set high = $middle
+    else
+      set low = $middle
+    end
+    destroy all
   end
-  destroy all
+  let offset_mv = ($low + $high)/2
+  echo "offset_mv = $&offset_mv"
+else
+  echo "measure_failures = 1"
 end
-let offset_mv = ($low + $high)/2
-echo "offset_mv = $&offset_mv"
 .endc
 .end
