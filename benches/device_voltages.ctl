@@ -3,8 +3,11 @@
 * vector over time, and the pair's inner nodes as vectors (gate_p, cbtop_p,
 * cbbot_p, csrc_p, pgate_p, gmid_p and the same with _n). devmax is the
 * largest terminal-pair magnitude of the switch, bootstrap and booster devices.
+* wellmax is the largest rise of gate or csrc above cbtop, the n-well of xtop,
+* whose junctions to those nodes must never forward-bias.
 .control
 let dall = vector(60)*0
+let wellmax = 0
 let side = 0
 while side < 2
   let base = side*24
@@ -55,6 +58,8 @@ while side < 2
   let dall[base+21] = vecmax(abs(sb - vd)*win)
   let dall[base+22] = vecmax(abs(pg - cb)*win)
   let dall[base+23] = vecmax(abs(sa - vi)*win)
+  let wellmax = max(wellmax, vecmax((g - ct)*win))
+  let wellmax = max(wellmax, vecmax((cs - ct)*win))
   let side = side + 1
 end
 let kk = v(xboost.kick)
