@@ -16,18 +16,18 @@ Residues of seven DC inputs, one block of the residue run, whole converter
 .param trel  = 265n
 .param vcm   = 0.9
 
-* Blocks 0 to 2 hold the 21 inputs from -0.2 V to +0.2 V in 20 mV steps, and
-* block 3 holds inputs beyond full scale.
+* Blocks 0 to 4 hold 35 inputs from -0.75 V to +0.75 V in equal steps, and
+* block 5 holds inputs beyond full scale.
 .param block = 0
-.param step  = 0.02
-.param first = {-0.2 + 7*step*block}
-.param in0   = {block < 3 ? first          : -0.85}
-.param in1   = {block < 3 ? first + step   : -0.80}
-.param in2   = {block < 3 ? first + 2*step : -0.78}
-.param in3   = {block < 3 ? first + 3*step :  0}
-.param in4   = {block < 3 ? first + 4*step :  0.78}
-.param in5   = {block < 3 ? first + 5*step :  0.80}
-.param in6   = {block < 3 ? first + 6*step :  0.85}
+.param step  = {1.5/34}
+.param first = {-0.75 + 7*step*block}
+.param in0   = {block < 5 ? first          : -0.85}
+.param in1   = {block < 5 ? first + step   : -0.80}
+.param in2   = {block < 5 ? first + 2*step : -0.78}
+.param in3   = {block < 5 ? first + 3*step :  0}
+.param in4   = {block < 5 ? first + 4*step :  0.78}
+.param in5   = {block < 5 ? first + 5*step :  0.80}
+.param in6   = {block < 5 ? first + 6*step :  0.85}
 
 *------------------------------------------------------------------------------
 * supplies, reference and bias

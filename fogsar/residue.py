@@ -11,10 +11,10 @@ import numpy as np
 from fogsar import measure, model
 from fogsar.post import _table
 
-BLOCKS = 3
+BLOCKS = 5
 CONVERSIONS = 8
 COLUMNS = 8
-INPUTS = 21
+INPUTS = 35
 NEAR_ZERO_V = 0.045
 FULL_CODE = 1023
 

@@ -10,7 +10,7 @@ from fogsar import model, residue
 
 GAIN = 668.0
 OFFSET = 511.3
-INPUTS = np.round(np.linspace(-0.2, 0.2, 21), 3)
+INPUTS = np.linspace(-0.75, 0.75, 35)
 OVERRANGE = [-0.85, -0.80, -0.78, 0.0, 0.78, 0.80, 0.85]
 
 
@@ -43,7 +43,7 @@ def write_block(run, volts, errors=None, wake=None, codes=None, awake=1.0, steps
     (run / "codes.txt").write_text("\n".join(lines) + "\n")
 
 
-def write_blocks(folder, blocks=3, **options):
+def write_blocks(folder, blocks=5, **options):
     for block in range(blocks):
         run = folder / "spec" / "residue" / f"tt_block_{block}.0"
         write_block(run, INPUTS[7 * block:7 * block + 7], **options)
@@ -70,7 +70,7 @@ def test_ideal_converter_has_no_remainder_residue(tmp_path, capsys):
     assert gain == pytest.approx(GAIN, rel=0.01)
     assert result["remainder_gain_codes_per_v"] == pytest.approx(GAIN, abs=0.05)
     assert result["remainder_offset_codes"] == pytest.approx(OFFSET, abs=0.01)
-    assert (tmp_path / "residues.txt").read_text().count("\n") == 22
+    assert (tmp_path / "residues.txt").read_text().count("\n") == 36
 
 
 def test_awake_remainder_is_scaled_by_the_last_step(tmp_path, capsys):
@@ -84,28 +84,29 @@ def test_awake_remainder_is_scaled_by_the_last_step(tmp_path, capsys):
     assert result["remainder_residue_max_lsb"] == pytest.approx(0.0, abs=0.005)
 
 
-@pytest.mark.parametrize("errors", [{-0.1: 0.2, 0.1: -0.6}, {-0.1: -0.6, 0.1: 0.2}])
+@pytest.mark.parametrize("errors", [{-0.309: 0.2, 0.309: -0.6}, {-0.309: -0.6, 0.309: 0.2}])
 def test_worst_remainder_residue_in_either_order(tmp_path, capsys, errors):
-    # With both errors at +-0.1 V the line moves by (a + b)/21 in offset and by
-    # 0.1 (b - a)/0.308 in gain, which leaves 0.555 LSB at the larger error.
+    # With errors a and b at -d and +d (seven steps from zero) the line moves by
+    # (a + b)/35 in offset and by (b - a) d/sum(x^2) in gain, where d^2/sum(x^2)
+    # is 49/3570, which leaves 0.5776 LSB at the larger error.
     write_blocks(tmp_path, errors=errors)
     residue.report(str(tmp_path))
     result = figures(capsys.readouterr().out)
-    assert result["remainder_residue_max_lsb"] == pytest.approx(0.555, abs=0.002)
+    assert result["remainder_residue_max_lsb"] == pytest.approx(0.5776, abs=0.002)
 
 
 def test_code_step_at_zero_shows_near_zero(tmp_path, capsys):
     write_blocks(tmp_path, errors={0.0: 2.0})
     residue.report(str(tmp_path))
     result = figures(capsys.readouterr().out)
-    assert result["remainder_residue_near_zero_max_lsb"] == pytest.approx(2.0 * 20 / 21, abs=0.01)
+    assert result["remainder_residue_near_zero_max_lsb"] == pytest.approx(2.0 * 34 / 35, abs=0.01)
     assert result["remainder_residue_max_lsb"] == result["remainder_residue_near_zero_max_lsb"]
 
 
 def test_wake_shift_slope_and_bow(tmp_path, capsys):
     # a 10% loss of the held difference plus a bow of 0.2 LSB at the ends,
-    # where x squared sits 0.02533 V^2 above its mean over the 21 inputs
-    bow = 0.2 / (GAIN * 0.025333)
+    # where x squared sits 0.36397 V^2 above its mean over the 35 inputs
+    bow = 0.2 / (GAIN * 0.36397)
     write_blocks(tmp_path, wake=lambda volts: -0.095 * volts + bow * volts ** 2)
     residue.report(str(tmp_path))
     result = figures(capsys.readouterr().out)
@@ -123,8 +124,8 @@ def test_step_that_is_not_one_lsb_fails(tmp_path, bad):
 
 
 def test_missing_block_fails(tmp_path):
-    write_blocks(tmp_path, blocks=2)
-    with pytest.raises(SystemExit, match="2 blocks, not 3"):
+    write_blocks(tmp_path, blocks=4)
+    with pytest.raises(SystemExit, match="4 blocks, not 5"):
         residue.report(str(tmp_path))
 
 
@@ -148,7 +149,7 @@ def test_short_block_fails(tmp_path):
 # Overrange
 # ----------------------------------------------------------------------------
 def test_clipped_codes_have_no_wrap(tmp_path, capsys):
-    write_block(tmp_path / "spec" / "residue" / "tt_block_3.0", np.array(OVERRANGE))
+    write_block(tmp_path / "spec" / "residue" / "tt_block_5.0", np.array(OVERRANGE))
     assert residue.overrange(str(tmp_path), GAIN, OFFSET) == 0
     result = figures(capsys.readouterr().out)
     assert result["range_low_v"] == pytest.approx(-0.7654, abs=1e-4)
@@ -157,7 +158,7 @@ def test_clipped_codes_have_no_wrap(tmp_path, capsys):
 
 @pytest.mark.parametrize("volts, code", [(-0.85, 1023), (0.85, 0), (0.80, 1000)])
 def test_wrapped_code_is_counted(tmp_path, volts, code):
-    write_block(tmp_path / "spec" / "residue" / "tt_block_3.0", np.array(OVERRANGE),
+    write_block(tmp_path / "spec" / "residue" / "tt_block_5.0", np.array(OVERRANGE),
                 codes={volts: code})
     assert residue.overrange(str(tmp_path), GAIN, OFFSET) == 1
 
@@ -180,15 +181,15 @@ def write_model(folder, converter):
 def test_model_code_error_in_either_order(tmp_path, capsys, low, high):
     converter = model.ideal(parasitic=0.05 * 512 * 5.45e-15, kt_c=False, balance=(0.0, 0.998, 0.0, -0.006))
     codes = {round(float(v), 3): float(c) for v, c in zip(INPUTS, converter.convert_dc(INPUTS))}
-    codes[-0.1] += low
-    codes[0.14] += high
+    codes[round(float(INPUTS[5]), 3)] += low
+    codes[round(float(INPUTS[20]), 3)] += high
     write_blocks(tmp_path / "residue", codes=codes)
     write_model(tmp_path / "model", converter)
     difference = residue.against_model(tmp_path / "residue", tmp_path / "model")
     found = figures(capsys.readouterr().out)
     assert found["model_code_error_max_lsb"] == max(abs(low), abs(high))
-    assert list(np.nonzero(difference)[0]) == [5, 17]
-    assert found["model_code_error_mean_lsb"] == pytest.approx(-(low + high) / 21, abs=1e-3)
+    assert list(np.nonzero(difference)[0]) == [5, 20]
+    assert found["model_code_error_mean_lsb"] == pytest.approx(-(low + high) / 35, abs=1e-3)
 
 
 def test_garbled_or_missing_model_fails(tmp_path):
