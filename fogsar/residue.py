@@ -81,7 +81,7 @@ def report(folder):
 
     lines = ["* input_v code residue_lsb remainder_code remainder_residue_lsb wake_shift_lsb"]
     for row in zip(inputs, codes, residual, fine, fine_residual, wake):
-        lines.append("{:+.3f} {:4.0f} {:+.3f} {:9.3f} {:+.3f} {:+.3f}".format(*row))
+        lines.append("{:+.5f} {:4.0f} {:+.3f} {:9.3f} {:+.3f} {:+.3f}".format(*row))
     table = "\n".join(lines) + "\n"
     with open(os.path.join(folder, "residues.txt"), "w") as handle:
         handle.write(table)

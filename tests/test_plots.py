@@ -46,15 +46,15 @@ def convert_run(folder, codes=None, valid=1):
 
 
 def residue_run(folder, shift=0.0):
-    for block in range(3):
+    for block in range(5):
         (folder / "spec" / "residue" / f"tt_block_{block}.0").mkdir(parents=True)
-    inputs = np.round(np.arange(-0.2, 0.2001, 0.02), 3)
+    inputs = np.linspace(-0.75, 0.75, 35)
     codes = np.round(511.5 + 670 * inputs)
     residual = codes - np.polyval(np.polyfit(inputs, codes, 1), inputs)
     fine = 511.5 + 670 * inputs
     lines = ["* input_v code residue_lsb remainder_code remainder_residue_lsb wake_shift_lsb"]
     for volts, code, error, refined in zip(inputs, codes, residual + shift, fine):
-        lines.append(f"{volts:+.3f} {code:4.0f} {error:+.3f} {refined:9.3f} +0.000 +0.000")
+        lines.append(f"{volts:+.5f} {code:4.0f} {error:+.3f} {refined:9.3f} +0.000 +0.000")
     (folder / "residues.txt").write_text("\n".join(lines) + "\n")
     return folder
 

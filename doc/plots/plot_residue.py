@@ -6,7 +6,7 @@ import numpy as np
 import rundata
 from fogsar import measure
 
-INPUTS = 21
+INPUTS = 35
 
 run, = rundata.arguments(["residue_run"])
 corners = {path.name.split("_block")[0] for path in (run / "spec" / "residue").glob("*_block_*")}
@@ -31,7 +31,7 @@ for printed, column in ((rows[:, 2], residual), (rows[:, 4], fine_residual)):
 # plot
 fig = rundata.new_figure()
 left = fig.add_subplot(1, 2, 1)
-span = np.array([-0.22, 0.22])
+span = np.array([-0.8, 0.8])
 left.plot(span, gain * span + offset, color="0.5", linewidth=1, label="best-fit line")
 left.plot(inputs, codes, "o", color="tab:blue", markersize=3, label="code")
 left.set_xlabel("Differential input (V)")
@@ -54,6 +54,6 @@ right.set_ylim(-1.0, 1.0)
 right.legend(fontsize=7, loc="lower right")
 right.grid(alpha=0.3)
 
-fig.suptitle(f"Residue run, {INPUTS} inputs in 20 mV steps, {corner}, whole converter on transistors", fontsize=9)
+fig.suptitle(f"Residue run, {INPUTS} inputs over ±0.75 V, {corner}, whole converter on transistors", fontsize=9)
 fig.tight_layout()
 rundata.save(fig, "residue_codes.png", [run])
