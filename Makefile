@@ -14,7 +14,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all venv cosim layout picture convert residue residue-model zero-cross convert-mismatch test signoff unitcap \
-        offset-corners crossings plots flow flow-spice clean
+        offset-corners crossings record plots flow flow-spice clean
 
 all: venv cosim
 
@@ -77,10 +77,10 @@ crossings: venv cosim layout
 	  --out build/crossings/ff_hot_1v62 || status=1; \
 	exit $$status
 
-# Residue run of 21 inputs in three blocks, then the overrange block
+# Residue run of 35 inputs over +-0.75 V in five blocks, then the overrange block
 residue: venv cosim layout
-	signoff sim $(RUNS) residue --corner tt --at block=0,1,2 -j $(JOBS) --out build/runs/residue
-	signoff sim $(RUNS) residue --corner tt --at block=3 --out build/runs/overrange
+	signoff sim $(RUNS) residue --corner tt --at block=0,1,2,3,4 -j $(JOBS) --out build/runs/residue
+	signoff sim $(RUNS) residue --corner tt --at block=5 --out build/runs/overrange
 	python3 -m fogsar.residue build/runs/residue build/runs/overrange
 
 # Ramp through zero at the sampling edge, at the three corners
@@ -101,6 +101,23 @@ MODEL_RUN ?= build/runs/model_tt
 residue-model: venv layout
 	signoff sim $(CONFIG) model --corner tt --out $(MODEL_RUN)
 	python3 -m fogsar.residue --model build/runs/residue $(MODEL_RUN)
+
+# Record of 64 points at -1 dBFS in eight segments, compared code by code with
+# the model of the same corner. Every corner is run even when one fails, and
+# the target fails at the end.
+RECORD_CORNERS  ?= tt ff_hot
+RECORD_SEGMENTS := 0,1,2,3,4,5,6,7
+
+record: venv cosim layout
+	status=0; \
+	for corner in $(RECORD_CORNERS); do \
+	  out=build/runs/record/$$corner; \
+	  signoff sim $(CONFIG) model --corner $$corner --out $$out/model || status=1; \
+	  signoff sim $(RUNS) record --corner $$corner --at segment=$(RECORD_SEGMENTS) -j $(JOBS) \
+	    --out $$out/segments || status=1; \
+	  python3 -m fogsar.record $$out/segments $$out/model || status=1; \
+	done; \
+	exit $$status
 
 # Datasheet plots from recorded run folders. The residue plot is made only
 # when a residue run exists, because that run takes 15 to 30 minutes.
