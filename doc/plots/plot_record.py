@@ -10,10 +10,7 @@ POINTS = 64
 CYCLES = 31
 
 run, = rundata.arguments(["record_run"])
-corners = {path.name.split("_segment")[0] for path in (run / "spec" / "record").glob("*_segment_*")}
-if len(corners) != 1:
-    rundata.fail(f"{run} holds segments of {len(corners)} corners, not 1")
-corner, = corners
+corner = rundata.one_corner(run, "record", "segment")
 rows = rundata.table(run / "record.txt", 5, POINTS)
 index, codes, estimates, step = rows[:, 0], rows[:, 2], rows[:, 3], rows[:, 4]
 if not np.array_equal(index, np.arange(POINTS)) or not np.array_equal(step, codes - estimates):

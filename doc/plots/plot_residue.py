@@ -9,10 +9,7 @@ from fogsar import measure
 INPUTS = 35
 
 run, = rundata.arguments(["residue_run"])
-corners = {path.name.split("_block")[0] for path in (run / "spec" / "residue").glob("*_block_*")}
-if len(corners) != 1:
-    rundata.fail(f"{run} holds blocks of {len(corners)} corners, not 1")
-corner, = corners
+corner = rundata.one_corner(run, "residue", "block")
 rows = rundata.table(run / "residues.txt", 6, INPUTS)
 inputs, codes, fine = rows[:, 0], rows[:, 1], rows[:, 3]
 if np.any(np.diff(inputs) <= 0):

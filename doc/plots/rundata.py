@@ -44,6 +44,14 @@ def one_file(folder, pattern):
     return pathlib.Path(paths[0])
 
 
+def one_corner(run, bench, part):
+    """The one corner of a split run, whose folders are named CORNER_PART_N."""
+    corners = {path.name.split(f"_{part}")[0] for path in (run / "spec" / bench).glob(f"*_{part}_*")}
+    if len(corners) != 1:
+        fail(f"{run} holds {part}s of {len(corners)} corners, not 1")
+    return corners.pop()
+
+
 def table(path, columns, rows=None):
     """Numeric rows of a whitespace table, comment lines starting with '*'."""
     path = pathlib.Path(path)
