@@ -119,13 +119,14 @@ record: venv cosim layout
 	done; \
 	exit $$status
 
-# Datasheet plots from recorded run folders. The residue plot is made only
-# when a residue run exists, because that run takes 15 to 30 minutes.
+# Datasheet plots from recorded run folders. The residue and record plots are
+# made only when their runs exist, because those take 9 to 30 minutes.
 SAMPLER_RUN ?= build/sheet/sampler_ss_cold
 CONVERT_RUN ?= build/sheet/convert_tt
 UNITCAP_RUN ?= build/sheet/unitcap_tt
 YIELD_RUN   ?= build/sheet/yield
 RESIDUE_RUN ?= build/runs/residue
+RECORD_RUN  ?= build/runs/record/tt/segments
 MODEL_SHEET ?= build/sheet/model_ff_hot
 
 plots: venv
@@ -138,6 +139,11 @@ plots: venv
 	  python3 doc/plots/plot_residue.py $(RESIDUE_RUN); \
 	else \
 	  echo "plots: no residue run in $(RESIDUE_RUN), doc/residue_codes.png not made"; \
+	fi
+	if [ -d $(RECORD_RUN) ]; then \
+	  python3 doc/plots/plot_record.py $(RECORD_RUN); \
+	else \
+	  echo "plots: no record run in $(RECORD_RUN), doc/record_tt.png not made"; \
 	fi
 
 # Controller through the stock flow on sky130hd

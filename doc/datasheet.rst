@@ -15,9 +15,11 @@ the raw sample, and the nine that follow switch bottom plates between the
 0.8 V reference and ground with split-capacitor, constant-common-mode
 switching, so the comparator input stays at the sampled common mode. A
 resistively loaded preamplifier drives a StrongARM latch. The preamplifier is
-disabled while the input is tracked, so its input-dependent gate charge is
-not converted. A synchronous SystemVerilog controller, clocked at 16 MHz,
-runs 16 cycles per conversion.
+disabled while the input is tracked, with its source node held at VDD, so
+that both input devices are off and their gate charge does not follow the
+input. The held sample at balance then lies within 0.017 LSB of a line at
+every corner (section 8). A synchronous SystemVerilog controller, clocked at
+16 MHz, runs 16 cycles per conversion.
 
 The unit capacitor (1.5 um by 1.5 um cap_mim_m3_1, about 5.4 fF) was chosen
 with the Fredenburg-Flynn ENOB-yield analysis, extended to the split array,
@@ -213,13 +215,12 @@ runs.
 ~~~~~~~~~~~~~~~~~~~~~~
 
 The rows of the specification that have been run are given below. Each limit
-is the specification's. The figures come from the recorded sign-off run
-``signoff run signoff/fogsar.toml -j 6`` (build/signoff/fogsar) as recorded in
-the README, section 2 (Results), unless the last column names another run.
-They were read for this datasheet and not rerun, apart from the runs of
-section 4.3, which repeat some of them. The switch pair is its extracted
-layout in every sampler, startup and convert run, and every other analog
-block is its schematic.
+is the specification's. The figures come from the sign-off run of the
+clean-clone CI run recorded in the README, section 2 (Results), unless the
+last column names another run. They were read for this datasheet and not
+rerun, apart from the runs of section 4.3, which repeat some of them. The
+switch pair is its extracted layout in every sampler, startup and convert
+run, and every other analog block is its schematic.
 
 .. list-table:: Table 7. Specification rows on transistors
    :header-rows: 1
@@ -233,42 +234,42 @@ block is its schematic.
      - View, run
    * - Held-sample SFDR, 484.4 kHz at -1 dBFS (dB)
      - at least 66
-     - 104.2
-     - 111.7
-     - 95.1
-     - 95.6
+     - 103.1
+     - 115.7
+     - 94.8
+     - 96.2
      - extracted pair
    * - Same, the pair's own configuration (dB)
      - at least 66
-     - 104.0
-     - 111.4
-     - 95.0
-     - 95.4
-     - extracted pair, ``signoff run signoff/bootswitch_pair.toml -j 3``
+     - 102.9
+     - 115.4
+     - 94.7
+     - 95.8
+     - extracted pair, ``signoff run signoff/bootswitch_pair.toml``
    * - Held-sample SFDR, 10 mismatch samples, worst (dB)
      - at least 66
-     - 99.7
+     - 99.2
      -
-     - 93.1
+     - 92.9
      -
      - extracted pair
    * - Comparator offset sigma, 30 mismatch samples (mV)
      - at most 2
-     - 1.19
+     - 1.14
      -
-     - 1.10
-     - 1.42
+     - 1.07
+     - 1.34
      - schematic, ss_cold and ff_hot from ``make offset-corners``
    * - Eight DC inputs, largest distance from the best-fit line (LSB)
      - at most 1 at tt, 2 at every corner
-     - 0.58
-     - 0.51
-     - 0.51
-     - 0.60
+     - 0.42
+     - 0.43
+     - 0.43
+     - 0.43
      - whole converter, extracted pair, controller cosimulated
    * - Same, five mismatch seeds, worst (LSB)
      - at most 1 at tt
-     - 0.87
+     - 0.51
      -
      -
      -
@@ -278,8 +279,16 @@ block is its schematic.
      - 78.8
      - 72.9
      - 69.5
-     - 96.9
-     - analog blocks and kit buffers, controller not included
+     - 97.0
+     - analog blocks and kit buffers
+   * - Same with the routed controller (uW)
+     - at most 360 at tt
+     - 152.6
+     -
+     -
+     -
+     - goal power_with_controller_uw, the row above and the controller_power
+       bench's 73.8 uW
    * - Cycles from the release of reset until boost settles
      - at most 16
      - 4
@@ -295,19 +304,19 @@ block is its schematic.
      - 2.006
      - extracted pair, unmet at ff_hot
 
-The device voltage is unmet at ff_hot by 26 mV. The supply there equals the
-device limit, so any node at VDD that a clock edge couples upward exceeds it.
-Three recorded attempts on the clock lines brought it to 1.994 V at best, and
-the row stands as unmet on the pending list with that figure. The design
-notes, section 2.1.5, hold the attempts.
+The device voltage is unmet at ff_hot by 26 mV in the sampler bench and by
+22 mV in the startup bench. The supply there equals the device limit, so any
+node at VDD that a clock edge couples upward exceeds it. Three recorded
+attempts on the clock lines brought it to 1.994 V at best, and the row stands
+as unmet on the pending list with that figure. The design notes, section
+2.1.5, hold the attempts.
 
 The power row covers the analog transistors, the kit-cell buffers and the
 reference and bias currents. The controller runs in d_cosim in that bench, so
-its power is not inside the row. The routed controller on kit-cell
-transistors draws 73.8 uW at tt over one conversion in its own bench
-(controller_power, section 8), which brings the total at tt to about
-152.6 uW against 360 uW. The row stands on the pending list until the
-controller's power is inside the figure that it reads.
+its power is measured apart. The routed controller on kit-cell transistors
+draws 73.8 uW at tt over one conversion in its own bench (controller_power,
+section 8), held by a project row, and a goal holds the sum of the two rows,
+152.6 uW at tt, to the 360 uW of the power row.
 
 4.2 Converter figures
 ~~~~~~~~~~~~~~~~~~~~~
@@ -325,41 +334,53 @@ without a limit. Offset and gain are untrimmed.
      - ff_hot
      - View, run
    * - Gain (codes per volt)
-     - 669.9
-     - 664.0
-     - 664.0
-     - 678.2
+     - 669.1
+     - 663.6
+     - 663.6
+     - 676.4
      - convert
    * - Offset (code at 0 V)
-     - 511.55
-     - 511.54
-     - 511.54
-     - 511.41
+     - 511.49
+     - 511.50
+     - 511.50
+     - 511.50
      - convert
    * - Hold droop over 750 ns (LSB)
-     - 0.008
-     - 0.009
-     - 0.014
-     - 0.019
+     - 0.0019
+     - 0.0017
+     - 0.0016
+     - 0.0026
      - sampler, extracted pair, the pair's own configuration
    * - Preamplifier enable after both switch gates are off (ns)
-     - 0.59
-     - 0.48
-     - 0.59
-     - 0.40
+     - 0.60
+     - 0.50
+     - 0.62
+     - 0.41
      - sampler
    * - Preamplifier input noise (uV rms, estimate from .noise)
      - 90
      - 103
      - 69
      - 126
-     - schematic, ``signoff sim signoff/fogsar.toml offset --corner C --samples 0``
+     - schematic, offset bench
+   * - Largest half settled 25 ns after either edge (LSB)
+     - 0.0045
+     - 0.0032
+     - 0.036
+     - 0.0051
+     - dac, project row at most 0.25
+   * - Largest rise of gate or csrc above the well of xtop (V)
+     - 0.186
+     - 0.144
+     - 0.264
+     - 0.030
+     - sampler, extracted pair, project row at most 0.3
 
 The comparator noise is an estimate. ngspice has no periodic noise analysis
 and its devices are silent in transient, so the figure is the preamplifier's
 input-referred noise from .noise in its enabled state.
 
-At tt the input range is -0.761 V to +0.761 V, 4.8% short of the 1.6 Vpp
+At tt the input range is -0.764 V to +0.765 V, 4.4% short of the 1.6 Vpp
 full scale, because the top-plate parasitic and the enabled preamplifier's
 input capacitance shrink the DAC steps against the sampled charge. The range
 comes from the line of the residue run (section 4.3), and inputs of ±0.78,
@@ -368,9 +389,9 @@ comes from the line of the residue run (section 4.3), and inputs of ±0.78,
 4.3 Runs made for this datasheet
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The following runs were made for this datasheet on one core each, with the
-extracted switch pair where the bench uses it. Each wrote the run folder
-given, from which the plots of section 5 are drawn.
+The following runs were made for this datasheet, with the extracted switch
+pair where the bench uses it. Each wrote the run folder given, from which
+the plots of sections 5 and 8 are drawn.
 
 .. list-table:: Table 9. Datasheet runs
    :header-rows: 1
@@ -380,39 +401,43 @@ given, from which the plots of section 5 are drawn.
      - Figures printed
    * - build/sheet/sampler_ss_cold
      - ``signoff sim signoff/fogsar.toml sampler --corner ss_cold --samples 0 -j 1 --out build/sheet/sampler_ss_cold``
-     - SFDR 95.07 dB, device voltage 1.858 V, hold droop 0.014 LSB, enable
-       lag 0.59 ns, boosted Vgs at least 1.420 V, every row met
+     - SFDR 94.82 dB, device voltage 1.861 V, well rise 0.264 V, hold droop
+       0.0016 LSB, enable lag 0.62 ns, boosted Vgs at least 1.420 V, every
+       row met
    * - build/sheet/convert_tt
      - ``signoff sim signoff/fogsar.toml convert --corner tt -j 1 --out build/sheet/convert_tt``
-     - largest distance from the line 0.578 LSB, gain 669.95 codes/V, offset
-       511.55, power 78.75 uW, no measure failure
+     - largest distance from the line 0.424 LSB, gain 669.10 codes/V, offset
+       511.49, power 78.79 uW, no measure failure
    * - build/sheet/unitcap_tt
      - ``signoff sim signoff/fogsar.toml unitcap --corner tt -j 1 --out build/sheet/unitcap_tt``
      - unit sigma 0.436%, 0.281% and 0.216% at 1.0, 1.5 and 2.0 um, 100
-       instances a size
+       instances a size (an earlier run, not repeated, since no block that
+       it simulates has changed)
    * - build/runs/residue, build/runs/overrange
-     - ``make residue JOBS=1``
-     - 21 inputs from -0.2 V to +0.2 V in 20 mV steps at tt, codes within
-       0.476 LSB of their line, 0.062 LSB once refined by the last
-       remainder, gain 671.88 codes/V, offset 511.48, range ±0.7613 V, no
-       wrap beyond full scale, no measure failure
+     - ``make residue JOBS=5``
+     - 35 inputs from -0.75 V to +0.75 V at tt, codes within 0.486 LSB of
+       their line, 0.017 LSB once refined by the last remainder, gain
+       669.12 codes/V, offset 511.49, range -0.7644 V to +0.7645 V, no wrap
+       beyond full scale, no measure failure
    * - build/sheet/yield
      - ``python3 doc/plots/yield_curve.py build/sheet/yield``
-     - analytic split-array yield and 1000-instance counts, Table 11
-   * - build/sheet/model_ff_hot
-     - ``signoff sim signoff/fogsar.toml model --corner ff_hot -j 1 --out build/sheet/model_ff_hot``
-     - ENOB 9.651 bits, SNDR 59.86 dB, yield 100%, the model's -1 dBFS
-       record for Figure 6
-   * - build/runs/model_tt
-     - ``make residue-model``
-     - the 21 residue inputs through the model at tt, at most 1 LSB from the
-       transistor codes (design notes, section 3.4)
+     - analytic split-array yield and 1000-instance counts, Table 11 (an
+       earlier run, not repeated, since the analysis did not change)
+   * - build/lead/model_C, C each corner
+     - ``signoff sim signoff/fogsar.toml model --corner C -j 2 --out build/lead/model_C``
+     - the figures of Table 12, equal to the sign-off run's, and the
+       model's -1 dBFS record at ff_hot for Figure 6
+   * - build/lead/model_tt with build/runs/residue
+     - ``python3 -m fogsar.residue --model build/runs/residue build/lead/model_tt``
+     - the 35 residue inputs through the model at tt, every code equal to
+       the transistor code
+   * - build/runs/record/tt, build/runs/record/ff_hot
+     - ``make record RECORD_CORNERS=C``
+     - the 64-point record on transistors against the model, Table 13
 
-These figures agree with the sign-off run's at the same corners, and the
-residue run's with the earlier one in the design notes, section 3.4. The
-sampler run left out its 10 mismatch samples (``--samples 0``). The residue
-run took about 27 minutes on one core, beside other simulations on the same
-machine.
+The residue run took 8 min 39 s on five cores, beside other simulations on
+the same machine. The sampler run left out its 10 mismatch samples
+(``--samples 0``).
 
 5 Characteristics
 -----------------
@@ -421,7 +446,7 @@ The held-sample spectrum at ss_cold, the corner with the lowest SFDR, is
 shown in Figure 1. The 64 held differential samples of a 484.4 kHz tone at
 -1 dBFS were taken 20 ns after each sampling edge, with the cdac and the
 disabled comparator as load. The largest spur is the third harmonic, aliased
-to 453 kHz and 95.1 dB below the carrier. The other bins lie near the
+to 453 kHz and 94.8 dB below the carrier. The other bins lie near the
 simulator's tolerance and are not a noise measurement.
 
 .. figure:: held_spectrum.png
@@ -440,13 +465,13 @@ best-fit line in Figure 2. The first conversion after reset repeats the
    Figure 2. Eight DC inputs at tt, whole converter on transistors, from
    build/sheet/convert_tt by ``make plots``
 
-The residue run converts 21 inputs across the MSB transition at zero, and is
+The residue run converts 35 inputs over the whole range of ±0.75 V, and is
 shown in Figure 3. Each deck also reads the top-plate remainder left for the
 last decision, which refines the code to a fraction of an LSB. The refined
-codes follow the line within 0.062 LSB, so the 0.48 LSB of the plain codes is
-their quantisation, not a transition error. Waking the
-preamplifier moves the held difference by up to 8.07 LSB in this run, and the
-refined codes show that this charge is returned at balance.
+codes follow the line within 0.017 LSB, so the 0.49 LSB of the plain codes
+is their quantisation, not a transition error or a bend of the held sample.
+Waking the preamplifier moves the held difference by up to 14.2 LSB in this
+run, and the refined codes show that this charge is returned at balance.
 
 .. figure:: residue_codes.png
    :width: 100%
@@ -571,16 +596,22 @@ build/signoff/fogsar), which runs both at every corner.
      - ff_hot
    * - ENOB at 484.4 kHz, -1 dBFS (bits)
      - at least 9.2
-     - 9.727
-     - 9.725
-     - 9.753
-     - 9.651
+     - 9.791
+     - 9.782
+     - 9.809
+     - 9.755
    * - SNDR at 484.4 kHz, -1 dBFS (dB, stretch)
-     - at least 60, printed only
-     - 60.31
-     - 60.30
-     - 60.47
-     - 59.86 (missed)
+     - at least 60
+     - 60.70
+     - 60.65
+     - 60.81
+     - 60.48
+   * - SFDR of the converted sample, same tone (dB)
+     - at least 66, 80 stretch (project rows)
+     - 83.27
+     - 84.18
+     - 83.24
+     - 84.09
    * - Yield, 1000 instances at 9.0 bits (%)
      - at least 99
      - 100
@@ -595,52 +626,104 @@ build/signoff/fogsar), which runs both at every corner.
      - 0
    * - Same, group sigmas scaled to 99% analytic (pp)
      - at most 1 (project row)
-     - 0.5
-     - 0.2
      - 0.1
-     - 0.6
+     - 0
+     - 0.2
+     - 0.2
    * - Model codes against transistor codes (LSB)
      - at most 1
      - 0
      - 0
      - 0
-     - 1
-   * - Held sample at balance, linear gain
-     - reported
-     - 1.0002
-     - 0.9995
-     - 1.0004
-     - 0.9979
-   * - Same, cubic's largest distance from a line over ±0.72 V (LSB)
-     - 0.1 budgeted
-     - 0.23
-     - 0.21
-     - 0.18
-     - 0.32
+     - 0
+   * - Held sample at balance, cubic's largest distance from a line over
+       ±0.72 V (LSB)
+     - at most 0.1 (project row)
+     - 0.0148
+     - 0.0163
+     - 0.0049
+     - 0.0133
+   * - Balance runs against their own cubic (LSB)
+     - at most 0.03 (project row)
+     - 0.0020
+     - 0.0008
+     - 0.0019
+     - 0.0017
 
-The model agrees with the transistor codes at every corner. At ff_hot its
-code at -0.1 V is one above the transistors'. The held sample at balance is
-not linear in the input. It stands 0.26% above the input at ±50 mV and 0.09%
-below it at ±0.72 V at tt, which the design notes, section 2.5.7, trace to
-the disabled preamplifier's gate charge at the sampling edge. Its cubic
-lies 0.18 to 0.32 LSB from a line against the 0.1 LSB of the input-charge
-budget, and gives the third harmonic of Figure 6, -68.4 dBc at ff_hot.
-It takes the stretch SNDR row to 59.86 dB at ff_hot, while the ENOB, yield
-and DC linearity rows are met. The sampler's own harmonics lie 29 to 46 dB
-below the budgeted -66 dBc.
+The model agrees with the transistor codes of the eight DC inputs at every
+corner. With the disabled preamplifier's source node held at VDD, the held
+sample at balance lies within 0.017 LSB of a line, and the cubic fitted to
+the twelve balance runs misses them by at most 0.002 LSB. The SFDR of the
+converted sample is then set by the quantiser. An ideal 10-bit quantiser
+reads 82.3 to 82.6 dB on the same 16384-point record, and the sampler's own
+harmonics lie 29 to 50 dB below the budgeted -66 dBc. The held-sample SFDR
+of Table 7 (94.8 dB at worst) judges the sampler alone, 20 ns after the
+sampling edge, and cannot see the charge between sampling and balance, which
+this table covers.
 
 .. figure:: model_spectrum.png
    :width: 100%
 
    Figure 6. Model output spectrum at ff_hot, the corner with the lowest
-   ENOB, from build/sheet/model_ff_hot by ``make plots``
+   ENOB, from build/lead/model_ff_hot by ``make plots MODEL_SHEET=build/lead/model_ff_hot``
+
+A record on transistors checks the model code by code. ``make record``
+converts 64 coherent points of a 484.375 kHz sine at -1 dBFS on the whole
+converter (extracted pair, cosimulated controller, 50 ohm sources) in eight
+segments that run side by side. Each wakes the converter and drops two
+conversions before its own eight points. The model of the same corner
+converts the same points with its noise off. SFDR is not read from 64
+points, where an ideal quantiser alone reads 62.5 to 69.3 dB depending on
+phase. The comparison is given below and shown in Figure 7.
+
+.. list-table:: Table 13. Record of 64 points on transistors against the model
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ff_hot
+   * - SNDR on transistors (dB)
+     - 61.32
+     - 60.96
+   * - ENOB on transistors (bits)
+     - 9.893
+     - 9.834
+   * - SNDR of the model without noise (dB)
+     - 61.61
+     - 61.09
+   * - ENOB of the model without noise (bits)
+     - 9.942
+     - 9.855
+   * - SNDR of an ideal 10-bit quantiser at the same points (dB)
+     - 62.35
+     - 62.35
+   * - Codes that differ by 1 LSB
+     - 18
+     - 18
+   * - Codes that differ by more than 1 LSB
+     - 0
+     - 0
+   * - Run
+     - build/runs/record/tt
+     - build/runs/record/ff_hot
+
+No code differs by more than 1 LSB. The differences of one code follow the
+slope of the input, because the transistors sample about 300 ps after the
+edge that the model takes as the sampling instant (design notes, section
+3.7). That delay shifts only the tone's phase and leaves SNDR unchanged.
+
+.. figure:: record_tt.png
+   :width: 100%
+
+   Figure 7. Record at tt, codes on transistors and the model's codes, from
+   build/runs/record/tt by ``python3 doc/plots/plot_record.py build/runs/record/tt/segments``
 
 The controller's figures come from its Icarus testbench and reset test and
 from the stock OpenROAD flow on sky130_fd_sc_hd at 16 MHz with a 5% derate
 (``signoff sim signoff/fogsar.toml logic flow --corner tt``), and from the
 controller_power bench of the same CI run.
 
-.. list-table:: Table 13. Controller
+.. list-table:: Table 14. Controller
    :header-rows: 1
 
    * - Figure
@@ -662,8 +745,8 @@ controller_power bench of the same CI run.
      - at least 0
      - 0.79 and 0.20
    * - Power on kit-cell transistors, one conversion at tt (uW)
-     - inside the 360 uW power row
-     - 73.8, in its own bench
+     - at most 360 (project row), and with the power row at most 360 (goal)
+     - 73.8, and 152.6 with the power row
    * - Wrong output bits in the power bench
      - none
      - 0
@@ -673,24 +756,24 @@ routed netlist (333 kit cells, 4323 transistors) alone at tt with the clock
 and reset buffered as in the convert deck. q and qb spell code 682, so q
 toggles at every decision, and each output carries the input capacitance of
 the kit cell that it drives in the converter. The figure is 1.8 times the
-flow's estimate of about 40 uW. The power row reads the convert bench alone,
-where the routed netlist would take about 2.3 h a corner, so the controller's
-power is not yet inside that row.
+flow's estimate of about 40 uW. The power row reads the convert bench, where
+the routed netlist would take about 2.3 h a corner, so the controller's power
+is held by its own project row at tt, and a goal holds the sum of the two
+rows to 360 uW.
 
 9 What was run
 --------------
 
 The runs of Table 9 were made for this datasheet, and the whole unit-test
-suite (``python3 -m pytest -q tests``) was run with the plot scripts' own
-cases, which check each plot on written run folders and its failure on a
-missing or garbled one.
-Every other figure was read from the recorded runs named beside it and was
-not rerun. The sampler and startup runs at ss_hot, tt and ff_hot, the offset
-runs, the crossings and the mismatch runs of the convert bench were not
-repeated. The plots are made by ``make plots`` from the run folders of
-Table 9, which the target takes as SAMPLER_RUN, CONVERT_RUN, UNITCAP_RUN,
-YIELD_RUN, RESIDUE_RUN and MODEL_SHEET. Only Figure 6 was remade with the
-present model, from build/sheet/model_ff_hot. The other plots were not
-remade, because their runs do not use the model. Each plot fails on a missing or garbled folder,
-except that the residue plot is left out with a message when no residue run
-exists.
+suite (``python3 -m pytest -q tests``) was run in the clean-clone CI run,
+with the plot scripts' own cases, which check each plot on written run
+folders and its failure on a missing or garbled one. The specification rows,
+the model, agreement and controller figures and the pair's own configuration
+were read from the sign-off runs of that CI run. ``make offset-corners`` and
+``make convert-mismatch`` were rerun after the preamplifier and
+reference-switch changes. The unit-capacitor run and the yield curve were not
+repeated, because neither simulates a block that changed. Figures 1, 2, 3, 6
+and 7 were remade from the present circuit's runs by their plot scripts, the
+commands that ``make plots`` runs, on the run folders of Table 9. Figures 4
+and 5 were not remade. Each plot fails on a missing or garbled folder, except that the
+residue plot is left out with a message when no residue run exists.

@@ -391,9 +391,38 @@ which must stay within 5% of Ctot (2.79 pF a side).
    record an SFDR of 70.4 dB and 68.3 dB (build/runs/model_tt,
    build/sheet/model_ff_hot). It moves the
    model's ENOB at tt from 9.789 to 9.727 bits and its SNDR at ff_hot to
-   59.86 dB, under the 60 dB stretch row. The ENOB, yield and DC linearity
-   rows are still met, so the preamplifier is left as it is, and the budget
-   miss stands open in the design review.
+   59.86 dB, under the 60 dB stretch row.
+
+   Fix: a minimum pfet (xmoff, 0.42/0.15 um) pulls common to VDD while
+   enable is low. Both pair devices are then off whatever the input, and
+   only their depletion charge follows it. It draws no current, because the
+   tail switch is open at the same time, and when enabled it leaks 12 nA at
+   ff_hot, the same into both sides. Common falls back to its operating
+   level on the tail in about 3 ns, so the comparator_timing deck's wake
+   figure rose from 8.2 to 11.5 ns at tt and from 10.4 to 13.6 ns at
+   ss_cold, inside 25 ns, and the first decision 25 ns after enable was
+   unchanged. The common-mode kick onto the top plates at wake grew from
+   about -10 mV to -19 mV at tt, with its differential part unchanged. The
+   balance line fell to 0.005 to 0.016 LSB and the fit miss to 0.001 to
+   0.002 LSB at the four corners, and the model's SFDR rose to 83.2 to
+   84.2 dB (Table 9 in section 3.6). The hold droop of the pair's own
+   configuration fell from 0.008 to 0.019 LSB to 0.0016 to 0.0026 LSB,
+   likely because common no longer charges through the pair during hold.
+
+2.5.8 Offset search with a stuck latch
+   The offset bench bisected over ±20 mV and never checked its ends. A latch
+   stuck one way drove every search to the same end, every mismatch sample
+   read the same offset, and the sigma row read zero and passed. The bench
+   now first simulates both ends of a ±50 mV span. Only where they decide
+   opposite ways does it bisect (12 steps, 0.024 mV) and print offset_mv.
+   Otherwise it prints a measure failure and no offset, so that the sigma
+   row is not measured and fails. The planted fault latch_stuck wires the
+   qb half of the set-reset stage to sp and is caught this way. Three reset
+   devices wired wrong in a copy (xr1 with its source on VSS, xr2 with its
+   gate on VSS, xr1 with its drain on xp) did not stick the latch but gave
+   systematic offsets of -42, -8.6 and -4.5 mV at tt, two mismatch samples
+   each, which a sigma over samples does not bound. No row bounds the
+   comparator's offset without mismatch yet.
 
 In an ngspice control block, ``meas ... find v(a,b)`` fails, so differences
 are formed as vectors with ``let`` first. A variable followed by a dot, as in
@@ -509,7 +538,24 @@ resistor adds its own capacitance).
    2.047 V. With the 30 kohm clock lines of 2.1.5 it was 1.993 V at ff_hot,
    set by the rise of sample_b through xgoff and xgpre (build/signoff-pair).
    With the clock lines of 2.1.6 the largest device voltage of the pair's
-   runs is 2.006 V at ff_hot (Table 10).
+   runs is 2.006 V at ff_hot (Table 12).
+
+2.7 Reference switches
+~~~~~~~~~~~~~~~~~~~~~~
+
+2.7.1 Kicked plates at ss_cold
+   The DAC bench, once it stepped both edges of the largest half, read
+   3.49 LSB 25 ns after the rising edge at ss_cold, approaching from above,
+   and 0.075 LSB after the falling edge. The stepped plate itself never rose
+   above VREF. Its step kicks every plate already on VREF about 0.2 V above
+   it (bot7a peaked at 1.000 V), and those plates drain back through their
+   low-threshold switches with VREF as the source, so with only
+   1.62 - 0.8 V of gate drive. The 4 um switch of the largest half measured
+   about 7.5 kohm there, over the 5 kohm budget. Every VREF switch was made
+   2.5 times wider (10 um for 128 units, 0.42 um minimum at 4 units and
+   below), and its gate pull-down grows with it, so that it still opens
+   before the VSS switch closes. The rising edge now settles to 0.036 LSB at
+   ss_cold, and the largest overlap of the two gates is 0.22 V at ff_hot.
 
 3 Corner, mismatch and crossing records
 ---------------------------------------
@@ -518,8 +564,9 @@ resistor adds its own capacitance).
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The comparator offset was run with 30 fixed-seed mismatch samples at the
-cold and hot extremes by ``make offset-corners`` (build/offset-corners/C).
-Every figure meets the 2 mV row.
+cold and hot extremes by ``make offset-corners JOBS=2``
+(build/offset-corners/C, 2 min 18 s), with the preamplifier of section 2.5.7
+and the offset search of section 2.5.8. Every figure meets the 2 mV row.
 
 .. list-table:: Table 4. Comparator offset, 30 mismatch samples
    :header-rows: 1
@@ -530,19 +577,22 @@ Every figure meets the 2 mV row.
      - Preamplifier gain
      - Noise (uV rms, estimate)
    * - ss_cold
-     - 1.10
-     - -1.62 to 2.87
-     - 15.9 to 16.8
+     - 1.07
+     - -2.48 to 1.53
+     - 15.9 to 16.9
      - 68 to 70
    * - ff_hot
-     - 1.42
-     - -1.86 to 3.54
+     - 1.34
+     - -3.26 to 1.84
      - 10.1 to 10.6
      - 125 to 128
 
-At tt the sign-off run gives 1.19 mV over the same 30 seeds. The wider
-spread at ff_hot follows the lower gain, which lets more of the latch offset
-through. Both runs took 5 min 10 s together on one core.
+At tt the sign-off run of the clean-clone CI run gives 1.14 mV over the same
+30 seeds. The wider spread at ff_hot follows the lower gain, which lets more
+of the latch offset through. Before the preamplifier's common node was held
+at VDD the same seeds gave 1.10 mV (ss_cold), 1.42 mV (ff_hot) and 1.19 mV
+(tt). The ranges changed sign, likely because the added device takes its
+own mismatch draw and so moves each seed's draws of the other devices.
 
 3.2 Crossings
 ~~~~~~~~~~~~~
@@ -656,12 +706,13 @@ run (build/signoff/fogsar).
 3.3 Mismatch of the sampler and the converter
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The sampler row on 10 fixed-seed mismatch samples at tt read 99.7 to
-108.5 dB in the sign-off run (build/signoff/fogsar), against 66 dB. The
+The sampler row on 10 fixed-seed mismatch samples at tt read 99.2 to
+107.6 dB in the sign-off run of the clean-clone CI run, against 66 dB. The
 convert bench was run with mismatch of the arrays, switches and comparator
 for five fixed seeds at tt by ``make convert-mismatch JOBS=5``
-(build/runs/convert_mismatch, about 5 min on five cores). No measure failed,
-and the figures are given below.
+(build/runs/convert_mismatch, 14 min 13 s beside other runs), with the
+preamplifier and reference switches of sections 2.5.7 and 2.7.1. No measure
+failed, and the figures are given below.
 
 .. list-table:: Table 7. Convert bench with mismatch, tt
    :header-rows: 1
@@ -672,84 +723,88 @@ and the figures are given below.
      - Offset (code)
      - Power (uW)
    * - nominal
-     - 0.58
-     - 669.95
-     - 511.55
+     - 0.42
+     - 669.10
+     - 511.49
      - 78.8
    * - seed 1
-     - 0.00
-     - 670.00
-     - 512.00
-     - 77.9
+     - 0.42
+     - 669.10
+     - 510.49
+     - 78.6
    * - seed 2
-     - 0.00
-     - 670.00
-     - 511.00
-     - 76.9
+     - 0.42
+     - 669.10
+     - 511.49
+     - 77.9
    * - seed 3
-     - 0.87
-     - 670.11
-     - 511.90
-     - 77.6
+     - 0.42
+     - 669.10
+     - 511.49
+     - 79.5
    * - seed 4
-     - 0.00
-     - 670.00
-     - 511.00
-     - 79.0
+     - 0.51
+     - 669.21
+     - 512.27
+     - 78.8
    * - seed 5
-     - 0.00
-     - 670.00
-     - 512.00
-     - 78.1
+     - 0.46
+     - 669.11
+     - 512.38
+     - 78.8
 
-Four seeds put the eight codes exactly on a line of 134 codes per 0.2 V
-step, so their distance reads zero. The worst seed is 0.87 LSB from its line
-against the 1 LSB typical row. Gain spreads by 0.11 codes/V and offset by
-one code.
+The worst seed is 0.51 LSB from its line against the 1 LSB typical row.
+Three seeds give the nominal codes or the same codes shifted by one, so
+their distance is the nominal 0.42 LSB. Gain spreads by 0.11 codes/V and
+offset by two codes. Before those changes the same seeds gave 0 to 0.87 LSB.
 
 3.4 Residue run
 ~~~~~~~~~~~~~~~
 
-The residue run converts 21 inputs from -0.2 V to +0.2 V in 20 mV steps on
-the whole converter at tt, in three decks of seven, and a fourth deck of
-seven inputs beyond full scale (``make residue JOBS=3``, build/runs/residue
-and build/runs/overrange, about 5 min). Each deck reads the code, the
-top-plate remainder left for the last decision, and the held difference
-just before and after the preamplifier wakes. The figures are given below.
+The residue run converts 35 inputs from -0.75 V to +0.75 V in equal steps of
+44.1 mV on the whole converter at tt, in five decks of seven, and a sixth
+deck of seven inputs beyond full scale (``make residue JOBS=5``,
+build/runs/residue and build/runs/overrange, 8 min 39 s wall and 27 CPU
+minutes with the record runs beside it). Each deck reads the code, the
+top-plate remainder left for the last decision, and the held difference just
+before and after the preamplifier wakes. It was run with the preamplifier of
+section 2.5.7, common held at VDD while disabled. The figures are given
+below.
 
-.. list-table:: Table 8. Residue run, tt
+.. list-table:: Table 8. Residue run over ±0.75 V, tt
    :header-rows: 1
 
    * - Figure
      - Value
    * - Codes, largest distance from their line
-     - 0.48 LSB
+     - 0.49 LSB
    * - Codes refined by the last remainder, largest distance
-     - 0.062 LSB (0.038 LSB within ±45 mV)
+     - 0.017 LSB (0.002 LSB within ±45 mV)
    * - Gain and offset of the line
-     - 671.9 codes/V, 511.48
+     - 669.1 codes/V, 511.49
    * - Held-difference shift as the preamplifier wakes
-     - up to 8.07 LSB, -46.3 LSB/V, 1.18 LSB off its line
+     - up to 14.2 LSB, -22.5 LSB/V, 3.97 LSB off its line
    * - Input range from the line
-     - -0.761 V to +0.761 V
+     - -0.764 V to +0.765 V
    * - Codes at -0.85, -0.80 and -0.78 V
      - 0, 0, 0
    * - Codes at +0.78, +0.80 and +0.85 V
      - 1023, 1023, 1023
 
-The refined codes follow the input within 0.062 LSB, although waking the
-preamplifier moves the held difference by up to 8 LSB and by 1.18 LSB off a
-line. The awake preamplifier's charge is therefore returned at balance, as
-the architecture intends, and the converter with its real enable path
-converts the sample taken with the preamplifier disabled. Full scale is
-±0.761 V, 4.8% short of 1.6 Vpp, and inputs beyond it give 0 or 1023 with
-no wrap.
+The refined codes follow the input within 0.017 LSB over the whole range,
+largest at the ends (-0.015 LSB at -0.75 V, +0.017 LSB at +0.75 V), although
+waking the preamplifier moves the held difference by up to 14 LSB and by
+4 LSB off a line. The awake preamplifier's charge is therefore returned at
+balance, and the disabled pair's charge no longer bends the held sample. The
+earlier run over ±0.2 V, with the floating common node, left 0.062 LSB there.
+Inputs beyond full scale give 0 or 1023 with no wrap.
 
-The same 21 inputs were converted through the model built from the model
-bench at tt (``make residue-model``, build/runs/model_tt, 74 s). The model's
-codes differ from the transistor codes at -0.14 V (by +1) and at +0.14 V (by
--1), and match at the other 19 inputs. The model's line has 670.97 codes/V
-against 671.88 on transistors, with the same offset of 511.48.
+The same 35 inputs were converted through the model built from the model
+bench at tt (``signoff sim signoff/fogsar.toml model --corner tt``, the
+first step of ``make residue-model``, run folder build/lead/model_tt, then
+``python3 -m fogsar.residue --model build/runs/residue build/lead/model_tt``).
+The model's codes equal the transistor codes at all 35 inputs, and its line
+has the same gain and offset, 669.12 codes/V and 511.49.
 
 3.5 Zero-crossing run
 ~~~~~~~~~~~~~~~~~~~~~
@@ -761,6 +816,114 @@ The sign-off run (build/signoff/fogsar) found no MSB error at any corner,
 with 10 held samples within 0.78 mV of zero at each, and no wrong decision
 among those either. The awake preamplifier shifted the held difference by at
 most 0.57 mV before the first strobe.
+
+3.6 Converted sample after the preamplifier fix
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model bench was run at each corner with the preamplifier of section
+2.5.7 (``signoff sim signoff/fogsar.toml model --corner C -j 2``, run folders
+build/lead/model_C). Its figures are given below, with the limits of the
+project rows.
+
+.. list-table:: Table 9. Model bench after the preamplifier fix
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+   * - Held sample at balance, distance of its cubic from a line (LSB)
+     - at most 0.1
+     - 0.0148
+     - 0.0163
+     - 0.0049
+     - 0.0133
+   * - Balance runs against their own cubic (LSB)
+     - at most 0.03
+     - 0.0020
+     - 0.0008
+     - 0.0019
+     - 0.0017
+   * - SFDR of the converted sample (dB)
+     - at least 66, 80 stretch
+     - 83.27
+     - 84.18
+     - 83.24
+     - 84.09
+   * - SNDR (dB)
+     - at least 60, stretch
+     - 60.70
+     - 60.65
+     - 60.81
+     - 60.48
+   * - ENOB (bits)
+     - at least 9.2
+     - 9.791
+     - 9.782
+     - 9.809
+     - 9.755
+
+Before the fix the balance line read 0.23 LSB at tt and 0.32 LSB at ff_hot,
+the fit miss 0.10 and 0.13 LSB, and the SFDR 70.4 and 68.3 dB. The stretch
+SNDR row, 59.86 dB at ff_hot before, is now met at every corner, with
+0.48 dB to spare at ff_hot. The balance decks kept their reltol of 1e-4,
+because the fit miss is under a tenth of its 0.03 LSB row.
+
+3.7 Transistor record
+~~~~~~~~~~~~~~~~~~~~~
+
+``make record`` converts 64 coherent points of a 484.375 kHz sine (31/64 of
+1 MS/s) at -1 dBFS of the 1.6 Vpp full scale on the whole converter, with
+the extracted pair, the cosimulated controller and 50 ohm sources. It runs
+eight segments side by side. Each wakes the converter, drops two conversions
+and converts eight points, each segment's sine phased so that its points
+fall on the record's time base. The model built by the model bench at the
+same corner converts the same points with its noise off, and the codes are
+compared one by one. The record was run at tt (``make record
+RECORD_CORNERS=tt JOBS=3``, three segments at a time, 217 to 347 s a
+segment, 15.1 min in all) and at ff_hot (``make record
+RECORD_CORNERS=ff_hot JOBS=8``, 8 min 9 s wall, 57 CPU minutes), run
+folders build/runs/record/C. Its figures are given below. SFDR is not read
+from 64 points, where an ideal quantiser alone reads 62.5 to 69.3 dB
+depending on phase.
+
+.. list-table:: Table 10. Record of 64 points on transistors against the model
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ff_hot
+   * - SNDR on transistors (dB), ENOB (bits)
+     - 61.32, 9.893
+     - 60.96, 9.834
+   * - SNDR of the model without noise (dB), ENOB (bits)
+     - 61.61, 9.942
+     - 61.09, 9.855
+   * - SNDR of an ideal 10-bit quantiser at the same points (dB)
+     - 62.35
+     - 62.35
+   * - Codes that differ, by 1 LSB
+     - 18
+     - 18
+   * - Codes that differ by more than 1 LSB
+     - 0
+     - 0
+   * - Delay of the transistor codes' tone behind the input (ps)
+     - 310
+     - 261
+
+Every difference is one code, and at both corners its sign follows the
+slope of the input at the point. The transistors sample later than the
+falling edge of sample_in that the model takes as the instant, because the
+switches open only after sample_b rises (658 ps after that edge at tt, 577 ps
+at ff_hot). A sine fitted to the transistor codes lags the input by 310 ps at
+tt, and one fitted to the model's codes by 0 ps. With 300 ps of delay added
+to the model's sampling instant in a side check at tt, only 2 codes still
+differed. The model has no term for this delay. For one tone it shifts only
+the phase, so it leaves SNDR unchanged, and the model's SNDR still stands
+for the converter's.
 
 4 Switch pair layout
 --------------------
@@ -785,7 +948,7 @@ the other half's vinx track, vinp on metal3 and vinn on metal1.
 
 The ports are labelled in the top cell as listed below.
 
-.. list-table:: Table 9. Layout ports
+.. list-table:: Table 11. Layout ports
    :header-rows: 1
 
    * - Port
@@ -812,7 +975,7 @@ or Magic's rules, matched 30 devices and 9 ports in netgen, and gave
 Its sampler runs on the extracted pair, with the clock lines of 2.1.6, gave
 the figures below.
 
-.. list-table:: Table 10. Sampler on the extracted pair, build/signoff/bootswitch_pair
+.. list-table:: Table 12. Sampler on the extracted pair, build/signoff/bootswitch_pair
    :header-rows: 1
 
    * - Corner
@@ -863,7 +1026,7 @@ following table (``signoff sim signoff/fogsar.toml startup`` on a patched
 copy, build/fault-startup), against 2 to 4 cycles at every corner without
 the patch.
 
-.. list-table:: Table 11. Startup bench with the boost restore fault
+.. list-table:: Table 13. Startup bench with the boost restore fault
    :header-rows: 1
 
    * - Corner
@@ -940,7 +1103,7 @@ reset in cycle 9. The results are given below
 (``signoff sim signoff/fogsar.toml logic flow --corner tt``, folder
 build/signoff/fogsar.sim.logic+flow, under 2 s for the logic bench).
 
-.. list-table:: Table 12. Controller testbench and reset test, Icarus
+.. list-table:: Table 14. Controller testbench and reset test, Icarus
    :header-rows: 1
 
    * - Figure
@@ -975,7 +1138,7 @@ its slack with extracted parasitics is given below.
 The flow took 2 min 11 s and 2 min 27 s in two runs on two cores, and gave
 the same netlist both times.
 
-.. list-table:: Table 13. Routed controller
+.. list-table:: Table 15. Routed controller
    :header-rows: 1
 
    * - Figure
@@ -1026,6 +1189,8 @@ transistors.
    checks data and valid against the code. It gave 73.8 uW with no wrong bit
    (626 s on one core), 1.8 times the flow's estimate of about 40 uW. Added
    to the convert bench's 78.8 uW that makes about 152.6 uW at tt against the
-   360 uW row. The power row reads convert.power_uw alone, so the controller
-   is not inside that figure, and the item stays on the pending list.
+   360 uW row. The power row reads convert.power_uw alone, so the
+   controller's power is held by its own project row at tt, and a goal holds
+   the sum of the two rows to 360 uW (152.6 uW in the sign-off run of the
+   clean-clone CI run).
 

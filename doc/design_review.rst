@@ -9,7 +9,9 @@ and worked only from the requirements and the plan. They worked concrete cases
 through it by hand and reported each fault with its failing case. A second
 reading of the plan and the specification added the cases R1 and R2. The plan
 was then fixed, and no limit was eased. Findings held by arithmetic until the
-run named beside each confirms or refutes them.
+run named beside each confirms or refutes them. The converter as built, with
+every row of the specification, and the plan for the work past the
+specification were reviewed in the same way, which gave DR24 to DR36.
 
 2 Findings
 ----------
@@ -237,17 +239,119 @@ that covers it.
        below the budget's -66 dBc, so the harmonic taken as a power moves
        the bound less; the pytest case with the budgeted harmonic stays a
        listed miss
+   * - DR24
+     - With enable low the tail is open and common floats, so the pair
+       device with the higher gate keeps a channel and the charge that the
+       top plates trap depends on the input. The held sample at balance lay
+       0.23 LSB (tt) and 0.32 LSB (ff_hot) from its line, and the model's
+       SFDR of the converted sample was 68.3 dB at ff_hot.
+     - serious
+     - A minimum pfet pulls common to VDD while enable is low, so both
+       devices are off (design notes, section 2.5.7).
+     - balance_line, model_sfdr and model_sfdr_stretch at every corner
+       (0.005 to 0.016 LSB, SFDR 83.2 to 84.2 dB, sign-off run of the
+       clean-clone CI run); the residue run over ±0.75 V (design notes,
+       section 3.4)
+   * - DR25
+     - The sampler row reads the held sample with the comparator disabled,
+       so it never sees the converted-sample error, and the documents said
+       that the preamplifier's charge is not converted.
+     - serious
+     - The README and datasheet give the model's SFDR of the converted
+       sample beside the held-sample SFDR, each with what limits it.
+     - reading of the README and the datasheet against the sign-off run
+   * - DR26
+     - The offset bench never checked the ends of its ±20 mV search, so a
+       latch stuck one way read the same offset in every sample and a sigma
+       of zero.
+     - serious
+     - Both ends of a ±50 mV span must decide opposite ways before the
+       search, or the bench prints a measure failure and no offset.
+     - the latch_stuck fault, caught by comparator_offset in the faults
+       check; offset_measure_failures at every corner
+   * - DR27
+     - The controller's power was printed by its own bench but bounded by
+       no row or goal.
+     - serious
+     - Row controller_power_uw at tt and the goal power_with_controller_uw,
+       the sum of the two power rows, at most 360 uW.
+     - controller_power_uw and the goal in the sign-off run (73.8 uW, sum
+       152.6 uW at tt)
+   * - DR28
+     - The DAC bench stepped only the falling edge of the largest half, and
+       no row read its error. Stepped both ways, the rising edge read
+       3.49 LSB at ss_cold, because plates already on VREF are kicked above
+       it and drain back with only VDD - VREF of gate drive.
+     - serious
+     - The bench steps both edges and prints the worse. The VREF switches
+       are 2.5 times wider (design notes, section 2.7.1).
+     - dac_settling at every corner (0.036 LSB at worst, ss_cold)
+   * - DR29
+     - xtop's n-well rides on cbtop, and the magnitude-only device-voltage
+       measure would not flag gate or csrc rising above it.
+     - to be confirmed by a run; the run shows a rise of up to 0.264 V at
+       ss_cold, under the 0.3 V bound and far from junction conduction
+     - device_voltages.ctl prints the largest rise of gate and csrc above
+       cbtop.
+     - sampler_well_forward and startup_well_forward at every corner on the
+       extracted pair (0.264 V at worst, ss_cold, met)
+   * - DR30
+     - The sampler and startup benches read 2.006 V at ff_hot against
+       1.98 V after three attempts on the clock lines.
+     - serious
+     - A fourth attempt that changes the circuit where the voltage appears.
+     - open: sampler_device_voltage and startup_device_voltage stand on the
+       pending list
+   * - DR31
+     - The residue run covered only ±0.2 V, where the cubic of DR24 is
+       smallest.
+     - minor
+     - The residue run sweeps ±0.75 V in 35 inputs.
+     - ``make residue`` and ``make residue-model`` at tt (design notes,
+       section 3.4)
+   * - DR32
+     - A configuration of the drawn array alone cannot run the model bench,
+       whose decks need the undrawn blocks.
+     - serious
+     - The model bench includes the schematic of every subcircuit missing
+       from the sign-off netlist.
+     - open until the array is drawn (cdac_drawn on the pending list)
+   * - DR33
+     - A fault planted in a schematic reaches no simulation once its block
+       is extracted (the cdac_group_mult fault once the array is drawn, the
+       latch_stuck fault once the comparator is).
+     - serious
+     - Faults move to the layout script or to a source that the extracted
+       view still reads when the block gets its layout key.
+     - open until the array and the comparator are drawn
+   * - DR34
+     - The balance runs' cubic missed its own twelve points by 0.10 LSB (tt)
+       and 0.13 LSB (ff_hot), so a 0.1 LSB line figure could not be
+       resolved.
+     - serious
+     - A row holds the fit's own miss to 0.03 LSB. With DR24 fixed it is
+       0.001 to 0.002 LSB at reltol 1e-4, so the decks kept their tolerance.
+     - balance_fit at every corner (0.002 LSB at worst)
+   * - DR35
+     - A 64-point record cannot judge SFDR (an ideal quantiser reads 62.5 to
+       69.3 dB there), 64 conversions in one run take 34 to 36 minutes, and
+       CI with three configurations in a row would take 32 to 37 minutes.
+     - serious
+     - The transistor record is compared code by code with the model and
+       only its SNDR is quoted, and it runs in segments side by side.
+     - ``make record`` at tt and ff_hot (datasheet, section 8, no code
+       more than 1 LSB from the model); the CI part stays open until the
+       drawn blocks bring their configurations
+   * - DR36
+     - The device-voltage measure takes node pairs against one bound, so a
+       thick-oxide device on the stressed pair cannot be credited.
+     - serious
+     - The measure takes each device's terminals against its own rating.
+     - open, with DR30
 
-3 Open after the first cut
---------------------------
+3 Open items
+------------
 
-The architecture budgets 0.1 LSB of input-charge non-linearity from sampling
-to balance. The model bench's balance runs put the held sample at balance
-0.23 LSB from its best-fit line at tt and 0.32 LSB at ff_hot over ±0.72 V,
-with the held sample 0.26% above the input at ±50 mV and 0.09% below it at
-±0.72 V. The disabled preamplifier's gate charge at the sampling edge is the
-likely source. Every row that it reaches is still met (dc_linearity,
-model_enob, model_yield), except the stretch row model_sndr at ff_hot
-(59.86 dB against 60 dB). The finding is recorded in the design notes,
-section 2.5.7, and the budget miss is open. It is printed by the model bench
-as balance_line_error_lsb at every corner.
+DR30, DR32, DR33, DR36 and the CI part of DR35 are open. They are built with
+the drawn capacitor array and the drawn comparator, and the device-voltage
+rows stand on the pending list with their best figure until then.

@@ -232,36 +232,38 @@ below, with the parameters it used.
    * - Figure
      - Value
    * - array gain, Cp
-     - 0.9545, 133.1 fF
+     - 0.9549, 131.8 fF
    * - held sample at balance, linear and cubic coefficients
-     - 1.0002, -0.00235 per V²
+     - 0.9985, 0.00015 per V³
    * - cubic's distance from a line over ±0.72 V, fit's largest miss
-     - 0.23 LSB, 0.10 LSB
+     - 0.015 LSB, 0.002 LSB
    * - half-group sigma, 8a and 1a
      - 0.023%, 0.288%
    * - offset, noise (estimate), kT/C
-     - -0.02 mV, 89.8 uV, 54.5 uV
+     - -0.01 mV, 89.8 uV, 54.5 uV
    * - largest sampler harmonic (third)
-     - -104.2 dBc
-   * - enob_bits, sndr_db
-     - 9.727, 60.31 dB
+     - -103.1 dBc
+   * - enob_bits, sndr_db, sfdr_db
+     - 9.791, 60.70 dB, 83.27 dB
    * - yield_pct, analytic
      - 100.0%, 100.0%
    * - sigma scale, yield_scaled_pct, analytic
-     - 6.55, 98.5%, 99.0%
+     - 6.71, 99.1%, 99.0%
    * - yield_gap_scaled_pp
-     - 0.5
+     - 0.1
 
-At the other corners the array gain is 0.962 (ss_hot), 0.963 (ss_cold) and
-0.941 (ff_hot), ENOB is 9.725, 9.753 and 9.651 bits, SNDR 60.30, 60.47 and
-59.86 dB, and the scaled gap is 0.2, 0.1 and 0.6 pp. These are the figures of
-the sign-off run in the clean-clone CI run, where the bench took 104 to 114 s
-a corner on up to three cores.
+At the other corners the array gain is 0.964 (ss_hot), 0.963 (ss_cold) and
+0.944 (ff_hot), ENOB is 9.782, 9.809 and 9.755 bits, SNDR 60.65, 60.81 and
+60.48 dB, SFDR 84.18, 83.24 and 84.09 dB, and the scaled gap is 0, 0.2 and
+0.2 pp. These are the figures of the sign-off run in the clean-clone CI run
+recorded in the README, section 2.
 
-The held sample at balance carries harmonics of -71.1 dBc at tt and
--68.4 dBc at ff_hot, which the sampler's own harmonics (below -95 dBc) do not
-show. It is the largest distortion term of the model, and the model's
-harmonic term for the analysis is taken from the whole held transfer. With
+Before the disabled preamplifier's source node was held at VDD, the held
+sample at balance carried harmonics of -71.1 dBc at tt and -68.4 dBc at
+ff_hot, the largest distortion term of the model. With it held, the cubic
+lies within 0.017 LSB of a line at every corner, and the model's harmonic
+term for the analysis, taken from the whole held transfer, is far below the
+budgeted -66 dBc. With
 every group written with m=k and no mult, one draw covers each group and the
 group sigmas are all near the unit's 0.28%. The instance yield then falls to
 90 to 96% at the four corners (faults check of the clean-clone CI run).

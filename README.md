@@ -25,32 +25,43 @@ capacitors, and the controller runs beside them through d_cosim and Verilator.
 ## 2 Results
 
 The table below holds every figure of the specification that has been run,
-from `signoff run signoff/fogsar.toml -j 6` (build/signoff/fogsar) unless the
-run column says otherwise. The switch pair is simulated from its extracted
-layout in every sampler, startup, zero-crossing and convert run, and every
-other block from its schematic. The margin is the worst corner's distance
-from the limit. Rows not yet built, and rows not met, are listed in
-signoff/pending, which CI prints. The model, agreement and controller rows
-are those of the sign-off run in the clean-clone CI run described below.
+from the sign-off run of the clean-clone CI run described below (`bash
+.ci/run`, its build/signoff/fogsar and build/signoff/bootswitch_pair) unless
+the run column says otherwise. The switch pair is simulated from its
+extracted layout in every sampler, startup, zero-crossing and convert run,
+and every other block from its schematic. The margin is the worst corner's
+distance from the limit. Rows not yet built, and rows not met, are listed in
+signoff/pending, which CI prints.
+
+Two SFDR figures are given. The held-sample SFDR reads the charge on the top
+plates 20 ns after the sampling edge with the comparator disabled, so it
+judges the sampler alone. The model's SFDR of the converted sample takes the
+held sample at balance from the model bench's balance runs, which include
+the preamplifier's input charge between sampling and balance, and converts a
+16384-point record through the array. Since the disabled preamplifier holds
+its source node at VDD, the held sample at balance lies within 0.017 LSB of
+a line at every corner, and the converted-sample SFDR is set by quantisation.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_hot | Margin | Netlist, run |
 |---|---|---|---|---|---|---|---|
-| Held-sample SFDR, 484.4 kHz at -1 dBFS (dB) | ≥ 66 | 104.2 | 111.7 | 95.1 | 95.6 | 29.1 | extracted pair |
-| Same, the pair's own configuration (dB) | ≥ 66 | 104.0 | 111.4 | 95.0 | 95.4 | 29.0 | extracted pair, `signoff run signoff/bootswitch_pair.toml -j 3` |
-| Held-sample SFDR, 10 mismatch samples (dB) | ≥ 66 | 99.7 | | 93.1 | | 27.1 | extracted pair |
-| Comparator offset sigma, 30 mismatch samples (mV) | ≤ 2 | 1.19 | | 1.10 | 1.42 | 0.58 | schematic; ss_cold and ff_hot from `make offset-corners` |
-| Eight DC inputs, largest distance from the best-fit line (LSB) | ≤ 1 at tt, ≤ 2 | 0.58 | 0.51 | 0.51 | 0.60 | 0.42 | whole converter on transistors, cosimulated controller |
-| Same, five mismatch seeds (LSB) | ≤ 1 at tt | 0.87 | | | | 0.13 | `make convert-mismatch` |
-| Power at 1 MS/s, reference and bias included (uW) | ≤ 360 | 78.8 | 72.9 | 69.5 | 96.9 | 281 | analog blocks and kit buffers; the controller is not inside this figure (next row) |
-| Routed controller on kit cells, one conversion (uW) | | 73.8 | | | | | controller_power bench; with the row above about 152.6 uW at tt, listed in signoff/pending |
+| Held-sample SFDR, 484.4 kHz at -1 dBFS (dB) | ≥ 66 | 103.1 | 115.7 | 94.8 | 96.2 | 28.8 | extracted pair; the sampled charge 20 ns after the sampling edge, limited by the switch |
+| Model SFDR of the converted sample, same tone (dB) | ≥ 66, ≥ 80 stretch | 83.3 | 84.2 | 83.2 | 84.1 | 17.2 | model, project rows; the charge at balance, limited by the quantiser's own spurs (an ideal 10-bit quantiser reads 82.3 to 82.6 dB on the same record) |
+| Same, the pair's own configuration (dB) | ≥ 66 | 102.9 | 115.4 | 94.7 | 95.8 | 28.7 | extracted pair, `signoff run signoff/bootswitch_pair.toml` |
+| Held-sample SFDR, 10 mismatch samples (dB) | ≥ 66 | 99.2 | | 92.9 | | 26.9 | extracted pair |
+| Comparator offset sigma, 30 mismatch samples (mV) | ≤ 2 | 1.14 | | 1.07 | 1.34 | 0.66 | schematic; ss_cold and ff_hot from `make offset-corners` |
+| Eight DC inputs, largest distance from the best-fit line (LSB) | ≤ 1 at tt, ≤ 2 | 0.42 | 0.43 | 0.43 | 0.43 | 0.58 | whole converter on transistors, cosimulated controller |
+| Same, five mismatch seeds (LSB) | ≤ 1 at tt | 0.51 | | | | 0.49 | `make convert-mismatch` |
+| Power at 1 MS/s, reference and bias included (uW) | ≤ 360 | 78.8 | 72.9 | 69.5 | 97.0 | 281 | analog blocks and kit buffers; the controller is in the next row |
+| Routed controller on kit cells, one conversion (uW) | | 73.8 | | | | | controller_power bench, project row at tt |
+| Power with the controller (uW) | ≤ 360 | 152.6 | | | | 207 | goal, the sum of the two rows above at tt |
 | Cycles from the release of reset until boost settles | ≤ 16 | 4 | 2 | 2 | 2 | 12 | startup |
 | Largest device voltage, sampler and startup (V) | ≤ 1.98 | 1.83 | 1.76 | 1.86 | 2.006 | -0.026 | unmet at ff_hot, listed in signoff/pending |
-| Model ENOB, 484.4 kHz at -1 dBFS (bits) | ≥ 9.2 | 9.727 | 9.725 | 9.753 | 9.651 | 0.45 | model, parameters from block simulations at the corner |
-| Model SNDR, same tone (dB, stretch) | ≥ 60 | 60.31 | 60.30 | 60.47 | 59.86 | -0.14 | model; stretch row, printed only, missed at ff_hot and listed in signoff/pending |
+| Model ENOB, 484.4 kHz at -1 dBFS (bits) | ≥ 9.2 | 9.791 | 9.782 | 9.809 | 9.755 | 0.55 | model, parameters from block simulations at the corner |
+| Model SNDR, same tone (dB, stretch) | ≥ 60 | 60.70 | 60.65 | 60.81 | 60.48 | 0.48 | model; stretch row, met at every corner |
 | Model yield, 1000 instances at 9.0 bits (%) | ≥ 99 | 100 | 100 | 100 | 100 | 1 | model |
 | Analytic yield against the count (pp) | ≤ 1 | 0 | 0 | 0 | 0 | 1 | model |
-| Same, group sigmas scaled to 99% analytic (pp) | ≤ 1 | 0.5 | 0.2 | 0.1 | 0.6 | 0.4 | model, project row |
-| Model codes against transistor codes (LSB) | ≤ 1 | 0 | 0 | 0 | 1 | 0 | agreement |
+| Same, group sigmas scaled to 99% analytic (pp) | ≤ 1 | 0.1 | 0 | 0.2 | 0.2 | 0.8 | model, project row |
+| Model codes against transistor codes (LSB) | ≤ 1 | 0 | 0 | 0 | 0 | 1 | agreement |
 | Controller testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | | 0 | Icarus, logic bench |
 | Controller routing violations, setup and hold slack (ns) | 0, ≥ 0, ≥ 0 | 0, 14.22, 0.20 | | | | 0.20 | stock OpenROAD flow, sky130_fd_sc_hd, slow and fast with 5% derate |
 
@@ -61,21 +72,33 @@ The converter's own figures, printed by the same runs, follow.
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
-| Codes of -0.7, -0.7, -0.5, -0.3, -0.1, 0.1, 0.3, 0.5, 0.7 V | 43 43 176 310 444 579 713 847 980 | 47 47 179 312 445 578 711 844 976 | 47 47 179 312 445 578 711 844 976 | 37 37 172 308 443 579 715 851 986 | convert; the first code after reset repeats -0.7 V |
-| Gain (codes per volt) | 669.9 | 664.0 | 664.0 | 678.2 | convert |
-| Offset (code at 0 V) | 511.55 | 511.54 | 511.54 | 511.41 | convert |
-| Hold droop over 750 ns (LSB) | 0.008 | 0.009 | 0.014 | 0.019 | sampler, pair configuration |
-| Preamplifier enable after both switch gates are off (ns) | 0.59 | 0.48 | 0.59 | 0.40 | sampler |
-| Preamplifier input noise (uV rms, estimate) | 90 | 103 | 69 | 126 | .noise, `signoff sim signoff/fogsar.toml offset --corner C --samples 0` |
-| Held sample at balance, largest distance of its cubic from a line over ±0.72 V (LSB) | 0.23 | 0.21 | 0.18 | 0.32 | model bench; 0.1 LSB budgeted, listed in signoff/pending |
+| Codes of -0.7, -0.7, -0.5, -0.3, -0.1, 0.1, 0.3, 0.5, 0.7 V | 43 43 177 311 445 578 712 846 980 | 47 47 180 312 445 578 711 843 976 | 47 47 180 312 445 578 711 843 976 | 38 38 173 309 444 579 714 850 985 | convert; the first code after reset repeats -0.7 V |
+| Gain (codes per volt) | 669.1 | 663.6 | 663.6 | 676.4 | convert |
+| Offset (code at 0 V) | 511.49 | 511.50 | 511.50 | 511.50 | convert |
+| Hold droop over 750 ns (LSB) | 0.0019 | 0.0017 | 0.0016 | 0.0026 | sampler, pair configuration |
+| Preamplifier enable after both switch gates are off (ns) | 0.60 | 0.50 | 0.62 | 0.41 | sampler |
+| Preamplifier input noise (uV rms, estimate) | 90 | 103 | 69 | 126 | .noise in the offset bench |
+| Held sample at balance, largest distance of its cubic from a line over ±0.72 V (LSB) | 0.0148 | 0.0163 | 0.0049 | 0.0133 | model bench, project row at most 0.1 |
+| Balance runs against their own cubic (LSB) | 0.0020 | 0.0008 | 0.0019 | 0.0017 | model bench, project row at most 0.03 |
+| Largest half settled 25 ns after either edge (LSB) | 0.0045 | 0.0032 | 0.036 | 0.0051 | dac bench, project row at most 0.25 |
+| Largest rise of gate or csrc above the well of xtop (V) | 0.186 | 0.144 | 0.264 | 0.030 | sampler, project row at most 0.3; the startup bench reads 0.187, 0.144, 0.264 and 0.136 V |
 
 Offset and gain are untrimmed and reported only. At tt the input range is
-±0.761 V (`make residue`, build/runs/overrange), 4.8% short of the 1.6 Vpp
+±0.764 V (`make residue`, build/runs/overrange), 4.4% short of the 1.6 Vpp
 full scale, because the top-plate parasitic and the awake preamplifier's
 input shrink the DAC steps against the sampled charge. Inputs of ±0.78, ±0.80
 and ±0.85 V gave codes 0 and 1023 with no wrap. Comparator noise comes from
 .noise and is an estimate. The crossings of process, supply and passives,
 the residue run and the mismatch runs are recorded in doc/design_notes.rst.
+
+A 64-point record of a 484.4 kHz sine at -1 dBFS on the whole converter
+(`make record`, build/runs/record/C) was compared code by code with the
+model of the same corner. No code differs by more than 1 LSB at tt or at
+ff_hot, and 18 of the 64 differ by one, following the slope of the input,
+because the transistors sample about 300 ps after the edge that the model
+takes. SNDR on transistors is 61.3 dB at tt and 61.0 dB at ff_hot, against
+61.6 and 61.1 dB for the model without noise and 62.3 dB for an ideal
+quantiser at the same points. SFDR is not read from 64 points.
 
 The switch pair's layout (below, made by `make picture`) is DRC clean in the
 kit's KLayout deck and in Magic, matches its schematic in netgen (30 devices,
@@ -85,17 +108,21 @@ kit's KLayout deck and in Magic, matches its schematic in netgen (30 devices,
 
 Bench times were read from the run folders of the sign-off run in the
 clean-clone CI run, one core a ngspice run on the machine's 8 cores. A convert
-run took 451 to 507 s a corner and an agreement run 367 to 440 s, the two
-running side by side. A model run took 104 to 114 s on up to three cores, a
-sampler run 61 to 67 s (about 55 to 60 s a mismatch sample), the flow 131 s
-and the logic bench 1 s. The controller_power bench took 543 s at tt and,
-started last, set the end of the spec check, which took 1222 s. The faults
-check took 124 s. Alone, a convert run takes about 290 to 300 s, so
-`make convert` takes about 6 minutes on a fresh machine, most of it the one
-convert run. `bash .ci/run`, which builds everything and runs `make test`
-with both sign-offs, took 24 min 40 s in a clean clone on 8 cores, and
-26 min 17 s in a second clean clone after the model and agreement benches
-shared their deck set-up, with the same figures (spec check 1284 s).
+run took 411 to 453 s a corner and an agreement run 363 to 403 s, the two
+running side by side. A model run took 70 to 77 s on up to three cores, a
+sampler run 43 to 47 s at each corner plus its mismatch samples, the flow
+104 s and the logic bench under 1 s. The controller_power bench took 534 s at
+tt and, started last, set the end of the spec check, which took 1116 s. The
+faults check, four planted faults, took 119 s. Alone, a convert run takes
+about 290 to 300 s, so `make convert` takes about 6 minutes on a fresh
+machine, most of it the one convert run.
+
+`bash .ci/run`, which builds everything and runs `make test` with both
+sign-offs, took 22 min 30 s of wall time and 100.5 CPU minutes (5937 s user
+and 92 s system, by /usr/bin/time) in a clean clone with an empty HOME on
+8 cores. On a 2-core machine the same CPU time would take about 50 to 60
+minutes, an estimate from the CPU time that was not run, because the convert,
+agreement and controller power runs then queue behind one another.
 
 The controller's power is measured on transistors in its own bench. The
 routed netlist (flow/sar_ctrl_gates.spice, 333 kit cells) runs alone at tt on
@@ -156,18 +183,19 @@ Runs too long for CI are make targets, recorded in doc/design_notes.rst.
 
 | Target | Run |
 |---|---|
-| `make residue` | 21 inputs of ±0.2 V in 20 mV steps and seven inputs beyond full scale, tt |
+| `make residue` | 35 inputs over ±0.75 V and seven inputs beyond full scale, tt |
+| `make record` | a 64-point sine at -1 dBFS on the whole converter in eight segments side by side, compared code by code with the model, at tt and ff_hot (`RECORD_CORNERS`) |
 | `make convert-mismatch` | convert bench with mismatch, five fixed seeds, tt |
 | `make offset-corners` | comparator offset, 30 mismatch samples at ss_cold and ff_hot |
 | `make crossings` | each block's shortest bench where process, supply and passives cross |
 | `make zero-cross` | the zero-crossing bench at tt, ss_cold and ff_hot |
-| `make residue-model` | the model bench at tt, then the 21 residue inputs through the model against the codes of `make residue` |
+| `make residue-model` | the model bench at tt, then the 35 residue inputs through the model against the codes of `make residue` |
 | `make picture` | the layout picture of the switch pair |
 | `make flow` | the controller through the stock OpenROAD flow, as the flow bench runs it |
 | `make flow-spice` | the routed controller written as a kit-cell subcircuit (flow/sar_ctrl_gates.spice) |
 | `make plots` | the datasheet's plots from recorded run folders |
 
-`JOBS=N` sets the cores of the first four.
+`JOBS=N` sets the cores of the first five.
 
 ## 5 Layout of the repository
 
@@ -178,7 +206,7 @@ Runs too long for CI are make targets, recorded in doc/design_notes.rst.
 | layout/ | the klayout.db script that draws the switch pair, and the script of its picture |
 | rtl/ | the controller and its d_cosim wrapper |
 | flow/ | the controller's stock-flow configuration, constraints, run and report scripts, and its generated kit-cell subcircuit |
-| fogsar/ | ENOB-yield analysis, behavioural converter model, model and agreement benches, spectrum and line-fit measurements, bench post scripts |
+| fogsar/ | ENOB-yield analysis, split-array conversion shared by the analysis and the model, behavioural converter model, model and agreement benches, record and residue comparisons, spectrum and line-fit measurements, bench post scripts |
 | tests/ | pytest cases of the analysis and the measurements; planted faults in tests/faults/ |
-| signoff/ | the sign-off configurations of the converter and the switch pair, the locked limits and the pending list |
+| signoff/ | the sign-off configurations of the converter and the switch pair, the locked limits (those of the drawn array and the drawn comparator included, whose configurations come with their layouts) and the pending list |
 | doc/ | datasheet and its plots (doc/plots/), design review, design notes and the ENOB-yield analysis |
