@@ -769,9 +769,10 @@ suite (``python3 -m pytest -q tests``) was run in the clean-clone CI run,
 with the plot scripts' own cases, which check each plot on written run
 folders and its failure on a missing or garbled one. The specification rows,
 the model, agreement and controller figures and the pair's own configuration
-were read from the sign-off runs of that CI run. ``make offset-corners`` and
-``make convert-mismatch`` were rerun after the preamplifier and
-reference-switch changes. The unit-capacitor run and the yield curve were not
+were read from the sign-off runs of that CI run. ``make offset-corners``,
+``make convert-mismatch`` and ``make crossings`` were rerun after the
+preamplifier and reference-switch changes (design notes, sections 3.1 to
+3.3). The unit-capacitor run and the yield curve were not
 repeated, because neither simulates a block that changed. Figures 1, 2, 3, 6
 and 7 were remade from the present circuit's runs by their plot scripts, the
 commands that ``make plots`` runs, on the run folders of Table 9. Figures 4

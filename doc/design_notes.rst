@@ -598,14 +598,14 @@ own mismatch draw and so moves each seed's draws of the other devices.
 ~~~~~~~~~~~~~
 
 Each block's shortest bench was run once where process, supply and passives
-cross, by ``make crossings`` (configuration benches/crossings.toml, run
-folders build/crossings/C). The corners are ss at 1.62 V and -40 C with low
-resistors and capacitors (ss_cold_lowrc), ss at 1.62 V and 125 C with low
-passives (ss_hot_lowrc), ff at 1.98 V and 125 C with high passives
-(ff_hot_highrc), and ff_hot with the supply at 1.62 V (ff_hot_1v62). The
-comparator and DAC benches gave the figures below
-(``make crossings CROSSING="offset comparator_timing dac"``, 11 min on one
-core).
+cross, by ``make crossings JOBS=7`` (configuration benches/crossings.toml,
+run folders build/crossings/C, 6 min 45 s wall and 37 CPU minutes), with the
+preamplifier and reference switches of sections 2.5.7 and 2.7.1. The corners
+are ss at 1.62 V and -40 C with low resistors and capacitors
+(ss_cold_lowrc), ss at 1.62 V and 125 C with low passives (ss_hot_lowrc), ff
+at 1.98 V and 125 C with high passives (ff_hot_highrc), and ff_hot with the
+supply at 1.62 V (ff_hot_1v62). The comparator and DAC benches gave the
+figures below.
 
 .. list-table:: Table 5. Comparator and DAC at the crossings
    :header-rows: 1
@@ -616,50 +616,50 @@ core).
      - Noise (uV rms)
      - Decision (ns)
      - Wake-up (ns)
-     - DAC settling error (LSB)
+     - DAC settling error, worse edge (LSB)
    * - ss_cold_lowrc
-     - 1.19
-     - 12.5 to 13.3
+     - 1.14
+     - 12.5 to 13.4
      - 80 to 82
      - 0.50
-     - 6.7
-     - 0.012
+     - 10.1
+     - 0.006
    * - ss_hot_lowrc
-     - 1.33
-     - 9.72 to 10.17
+     - 1.25
+     - 9.72 to 10.19
      - 122 to 125
      - 0.54
-     - 6.2
-     - 0.003
+     - 9.5
+     - 0.006
    * - ff_hot_highrc
-     - 1.20
+     - 1.14
      - 12.9 to 13.5
      - 103 to 105
      - 0.29
-     - 9.3
-     - 0.002
+     - 13.1
+     - 0.004
    * - ff_hot_1v62
-     - 1.32
-     - 9.95 to 10.42
+     - 1.23
+     - 9.96 to 10.44
      - 125 to 128
-     - 0.39
-     - 5.3
-     - 0.003
+     - 0.38
+     - 8.0
+     - 0.006
 
 The offset row (2 mV), the decision budget (0.78 mV within 15 ns), the
-wake-up budget (25 ns) and the DAC budget (0.25 LSB in 25 ns) hold at every
-crossing. The preamplifier gain misses its budget of 10 in some samples at
-ss_hot_lowrc (lowest 9.72) and ff_hot_1v62 (lowest 9.95), because the low
-poly resistance and the low supply both cut the load drop. The gain budget
-exists to divide the latch offset, and the offset sigma there is 1.33 mV
-against the 1.6 mV budget, so no change was made. Noise stays within the
-150 uV estimate budget.
+wake-up budget (25 ns) and the DAC budget (0.25 LSB in 25 ns, both edges)
+hold at every crossing. Wake-up is 3 to 4 ns longer than before the
+preamplifier's common node was held at VDD, the time that the tail takes to
+pull common down from VDD. The preamplifier gain misses its budget of 10 in
+some samples at ss_hot_lowrc (lowest 9.72) and ff_hot_1v62 (lowest 9.96),
+because the low poly resistance and the low supply both cut the load drop.
+The gain budget exists to divide the latch offset, and the offset sigma
+there is 1.25 mV against the 1.6 mV budget, so no change was made. Noise
+stays within the 150 uV estimate budget.
 
-The startup and sampler benches were run at the same crossings on the final
-clock lines of 2.1.6, with the extracted pair and 10 mismatch samples of the
-sampler at each (``make crossings CROSSING="startup sampler" JOBS=6``,
-6 min 17 s on six cores, folders build/crossings/C). They gave the figures
-below.
+The startup and sampler benches, with the extracted pair and 10 mismatch
+samples of the sampler at each crossing, gave the figures below. Every
+figure but the mismatch SFDR is that of the run without mismatch.
 
 .. list-table:: Table 6. Sampler and start-up at the crossings
    :header-rows: 1
@@ -669,30 +669,35 @@ below.
      - Mismatch SFDR (dB)
      - Enable lag (ns)
      - Device voltage, sampler / startup (V)
+     - Well rise, sampler / startup (V)
      - Settle cycles, boost / Cb
    * - ss_cold_lowrc
-     - 95.8
-     - 91.5 to 100.8
-     - 0.64
-     - 1.826 / 1.806
+     - 95.1
+     - 92.3 to 99.1
+     - 0.67
+     - 1.826 / 1.794
+     - 0.231 / 0.234
      - 2 / 2
    * - ss_hot_lowrc
-     - 103.8
-     - 92.6 to 108.0
-     - 0.54
-     - 1.716 / 1.688
+     - 106.9
+     - 95.7 to 107.1
+     - 0.56
+     - 1.717 / 1.696
+     - 0.127 / 0.129
      - 2 / 2
    * - ff_hot_highrc
-     - 101.4
-     - 97.4 to 106.4
-     - 0.37
-     - 2.007 / 2.006
-     - 2 / 2
+     - 101.7
+     - 98.9 to 104.3
+     - 0.39
+     - 2.007 / 2.002
+     - 0.035 / 0.134
+     - 4 / 2
    * - ff_hot_1v62
-     - 99.8
-     - 93.3 to 110.4
-     - 0.61
+     - 100.7
+     - 95.2 to 106.9
+     - 0.62
      - 1.645 / 1.646
+     - 0.070 / 0.131
      - 2 / 2
 
 Every row holds at the crossings except the device voltage at
@@ -700,8 +705,8 @@ ff_hot_highrc, which misses 1.98 V as it does at ff_hot (2.1.5 and 2.1.6).
 An earlier run of these benches, with 30 kohm on both clock lines, found two
 unbooted switches among the mismatch samples at ss_cold_lowrc (2.1.6). That
 case is kept in CI as the project row sampler_mismatch_sfdr_cold, 10 samples
-at ss_cold, which read 93.1 to 97.5 dB on the final design in the sign-off
-run (build/signoff/fogsar).
+at ss_cold, which read 92.9 to 97.1 dB in the sign-off run of the
+clean-clone CI run.
 
 3.3 Mismatch of the sampler and the converter
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
