@@ -408,6 +408,9 @@ which must stay within 5% of Ctot (2.79 pF a side).
    84.2 dB (Table 9 in section 3.6). The hold droop of the pair's own
    configuration fell from 0.008 to 0.019 LSB to 0.0016 to 0.0026 LSB,
    likely because common no longer charges through the pair during hold.
+   While disabled, the tail switch xmen now holds VDD from drain to source,
+   1.98 V at ff_hot, at the device limit. No bench measures the
+   preamplifier's device voltages.
 
 2.5.8 Offset search with a stuck latch
    The offset bench bisected over ±20 mV and never checked its ends. A latch
