@@ -423,12 +423,12 @@ the plots of sections 5 and 8 are drawn.
      - ``python3 doc/plots/yield_curve.py build/sheet/yield``
      - analytic split-array yield and 1000-instance counts, Table 11 (an
        earlier run, not repeated, since the analysis did not change)
-   * - build/lead/model_C, C each corner
-     - ``signoff sim signoff/fogsar.toml model --corner C -j 2 --out build/lead/model_C``
+   * - build/sheet/model_C, for each corner C
+     - ``signoff sim signoff/fogsar.toml model --corner C -j 2 --out build/sheet/model_C``
      - the figures of Table 12, equal to the sign-off run's, and the
        model's -1 dBFS record at ff_hot for Figure 6
-   * - build/lead/model_tt with build/runs/residue
-     - ``python3 -m fogsar.residue --model build/runs/residue build/lead/model_tt``
+   * - build/sheet/model_tt with build/runs/residue
+     - ``python3 -m fogsar.residue --model build/runs/residue build/sheet/model_tt``
      - the 35 residue inputs through the model at tt, every code equal to
        the transistor code
    * - build/runs/record/tt, build/runs/record/ff_hot
@@ -665,7 +665,7 @@ this table covers.
    :width: 100%
 
    Figure 6. Model output spectrum at ff_hot, the corner with the lowest
-   ENOB, from build/lead/model_ff_hot by ``make plots MODEL_SHEET=build/lead/model_ff_hot``
+   ENOB, from build/sheet/model_ff_hot by ``make plots``
 
 A record on transistors checks the model code by code. ``make record``
 converts 64 coherent points of a 484.375 kHz sine at -1 dBFS on the whole

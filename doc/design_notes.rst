@@ -388,10 +388,10 @@ which must stay within 5% of Ctot (2.79 pF a side).
    the sampling edge changes with the sign and size of the input, and it is
    not returned when the pair wakes at balance. At -1 dBFS the cubic gives
    harmonics of -71.1 dBc at tt and -68.4 dBc at ff_hot, and the model's
-   record an SFDR of 70.4 dB and 68.3 dB (build/runs/model_tt,
-   build/sheet/model_ff_hot). It moves the
-   model's ENOB at tt from 9.789 to 9.727 bits and its SNDR at ff_hot to
-   59.86 dB, under the 60 dB stretch row.
+   record an SFDR of 70.4 dB and 68.3 dB (model bench runs at tt and
+   ff_hot before the fix). It moves the model's ENOB at tt from 9.789 to
+   9.727 bits and its SNDR at ff_hot to 59.86 dB, under the 60 dB stretch
+   row.
 
    Fix: a minimum pfet (xmoff, 0.42/0.15 um) pulls common to VDD while
    enable is low. Both pair devices are then off whatever the input, and
@@ -809,8 +809,8 @@ Inputs beyond full scale give 0 or 1023 with no wrap.
 
 The same 35 inputs were converted through the model built from the model
 bench at tt (``signoff sim signoff/fogsar.toml model --corner tt``, the
-first step of ``make residue-model``, run folder build/lead/model_tt, then
-``python3 -m fogsar.residue --model build/runs/residue build/lead/model_tt``).
+first step of ``make residue-model``, run folder build/sheet/model_tt, then
+``python3 -m fogsar.residue --model build/runs/residue build/sheet/model_tt``).
 The model's codes equal the transistor codes at all 35 inputs, and its line
 has the same gain and offset, 669.12 codes/V and 511.49.
 
@@ -830,7 +830,7 @@ most 0.57 mV before the first strobe.
 
 The model bench was run at each corner with the preamplifier of section
 2.5.7 (``signoff sim signoff/fogsar.toml model --corner C -j 2``, run folders
-build/lead/model_C). Its figures are given below, with the limits of the
+build/sheet/model_C). Its figures are given below, with the limits of the
 project rows.
 
 .. list-table:: Table 9. Model bench after the preamplifier fix
