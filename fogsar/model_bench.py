@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # model_bench.py   block simulations at the corner, then the model
 # ----------------------------------------------------------------------------
+import glob
 import json
 import os
 import re
@@ -482,6 +483,21 @@ def write_record(converter, folder):
         handle.write(f"* index held_v code, {model.RECORD_CYCLES} cycles in {model.RECORD_POINTS} points\n")
         for index, (volts, code) in enumerate(zip(held, codes)):
             handle.write(f"{index} {volts:.9f} {code}\n")
+
+
+def read_run(folder):
+    """The converter and corner that one model bench run wrote to its model.json."""
+    if not os.path.isdir(folder):
+        raise ValueError(f"model run folder {folder} is missing")
+    paths = sorted(glob.glob(os.path.join(folder, "spec", "model", "*", "model.json")))
+    if len(paths) != 1:
+        raise ValueError(f"{folder} holds {len(paths)} model runs, not 1")
+    try:
+        with open(paths[0]) as handle:
+            converter = model.Converter.from_parameters(json.load(handle))
+    except (ValueError, TypeError, KeyError) as error:
+        raise ValueError(f"{paths[0]}: {error}") from None
+    return converter, os.path.basename(os.path.dirname(paths[0]))
 
 
 def report(converter, sigmas, measured):

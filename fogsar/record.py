@@ -2,25 +2,23 @@
 # record.py   transistor record against the model, code by code
 # ----------------------------------------------------------------------------
 import glob
-import json
 import os
 import re
 import sys
 
 import numpy as np
 
+from fogsar import model_bench
 from fogsar.measure import sndr_db
-from fogsar.model import Converter
+from fogsar.splitarray import BITS, LEVEL_DBFS
 
 POINTS = 64
 CYCLES = 31
 SAMPLE_RATE = 1e6
 TONE_HZ = SAMPLE_RATE * CYCLES / POINTS
 FULL_SCALE_V = 0.8
-LEVEL_DBFS = -1.0
 AMPLITUDE_V = FULL_SCALE_V * 10.0 ** (LEVEL_DBFS / 20.0)
 PHASE = np.pi / POINTS
-BITS = 10
 LSB_V = 2.0 * FULL_SCALE_V / 2 ** BITS
 
 TAG = "record_sample"
@@ -69,30 +67,18 @@ def read_log(path):
     if failures[0] not in ("0", "0.0"):
         raise RecordError(f"{path} has measure_failures = {failures[0]}")
 
-    rows = []
-    for number, line in enumerate(text.splitlines(), 1):
-        fields = line.split()
-        if not fields or fields[0] != TAG:
-            continue
-        if len(fields) != FIELDS + 1:
-            raise RecordError(f"{path}:{number} has {len(fields) - 1} values, not {FIELDS}")
-        try:
-            row = [float(field) for field in fields[1:]]
-        except ValueError:
-            raise RecordError(f"{path}:{number} is not numeric: {line.strip()}") from None
-        if not np.all(np.isfinite(row)):
-            raise RecordError(f"{path}:{number} holds a value that is not finite")
-        index, segment, _, code, valid = row[:5]
+    try:
+        rows = model_bench.table(text, TAG, FIELDS)
+    except model_bench.BenchError as error:
+        raise RecordError(f"{path}: {error}") from None
+    for index, segment, _, code, valid, _, _ in rows:
         if any(value != round(value) for value in (index, segment, code)):
-            raise RecordError(f"{path}:{number}: index, segment and code must be whole numbers")
+            raise RecordError(f"{path}: index, segment and code must be whole numbers")
         if not 0 <= code < 2 ** BITS:
-            raise RecordError(f"{path}:{number}: code {code:g} is outside 0 to {2 ** BITS - 1}")
+            raise RecordError(f"{path}: code {code:g} is outside 0 to {2 ** BITS - 1}")
         if valid != 1:
-            raise RecordError(f"{path}:{number}: valid was low at index {index:g}")
-        rows.append(row)
-    if not rows:
-        raise RecordError(f"{path} holds no {TAG} rows")
-    return np.array(rows)
+            raise RecordError(f"{path}: valid was low at index {index:g}")
+    return rows
 
 
 def folder_segment(name):
@@ -161,21 +147,6 @@ def check_alignment(inputs, edge_lags):
 # ----------------------------------------------------------------------------
 # Model
 # ----------------------------------------------------------------------------
-def load_model(folder):
-    """The converter and corner of one model bench run."""
-    if not os.path.isdir(folder):
-        raise RecordError(f"model run folder {folder} is missing")
-    paths = sorted(glob.glob(os.path.join(folder, "spec", "model", "*", "model.json")))
-    if len(paths) != 1:
-        raise RecordError(f"{folder} holds {len(paths)} model runs, not 1")
-    try:
-        with open(paths[0]) as handle:
-            converter = Converter.from_parameters(json.load(handle))
-    except (ValueError, TypeError, KeyError) as error:
-        raise RecordError(f"{paths[0]}: {error}") from None
-    return converter, os.path.basename(os.path.dirname(paths[0]))
-
-
 def model_codes(converter, edge_lags):
     """Codes of the record's points through the model's sampler and array, no noise."""
     return converter.convert_held(converter.held(AMPLITUDE_V, angles(edge_lags)), rng=None)
@@ -205,7 +176,7 @@ def tone_lag_s(codes):
 
 def report(folder, model_folder):
     inputs, codes, edge_lags, sample_b_lags, corner = collect(folder)
-    converter, model_corner = load_model(model_folder)
+    converter, model_corner = model_bench.read_run(model_folder)
     if model_corner != corner:
         raise RecordError(f"the record is at {corner} but the model at {model_corner}")
     estimates = model_codes(converter, edge_lags)

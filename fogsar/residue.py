@@ -2,13 +2,12 @@
 # residue.py   residues and overrange codes of the residue run
 # ----------------------------------------------------------------------------
 import glob
-import json
 import os
 import sys
 
 import numpy as np
 
-from fogsar import measure, model
+from fogsar import measure, model_bench
 from fogsar.post import _table
 
 BLOCKS = 5
@@ -134,14 +133,10 @@ def overrange(folder, gain, offset):
 # ----------------------------------------------------------------------------
 def load_model(folder):
     """The converter that a model bench run wrote, from its model.json."""
-    paths = sorted(glob.glob(os.path.join(folder, "spec", "model", "*", "model.json")))
-    if len(paths) != 1:
-        raise SystemExit(f"residue: {folder} holds {len(paths)} model runs, not 1")
     try:
-        with open(paths[0]) as handle:
-            return model.Converter.from_parameters(json.load(handle))
-    except (ValueError, TypeError, KeyError) as error:
-        raise SystemExit(f"residue: {paths[0]}: {error}") from None
+        return model_bench.read_run(folder)[0]
+    except ValueError as error:
+        raise SystemExit(f"residue: {error}") from None
 
 
 def against_model(folder, model_folder):
