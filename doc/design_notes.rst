@@ -437,6 +437,24 @@ noisy in .noise. A 1 by 130 um resistor with 100 fF gave
 197 uV rms against 203 uV for an ideal resistor of the same value (the kit
 resistor adds its own capacitance).
 
+2.5.9 Residue inputs printed to a millivolt
+   Over ±0.75 V the residue inputs fall on steps of 1.5/34 V, and the
+   residue table printed them to three decimals. The residue plot, which
+   refits both lines from the table, then disagreed with the printed
+   residues by up to 0.33 LSB (half a millivolt at 669 codes/V) and refused
+   the table. The inputs are now printed to five decimals, 0.003 LSB.
+
+2.5.10 Sampling edges timed to the simulator's printed digits
+   The first trial segment of the record read each sampling edge as an
+   absolute time from a measure and passed it on with ``$&``. Both keep
+   six or seven digits, about 10 ps at 10 us, which at the sine's steepest
+   (2.2 V/us) is 22 uV, or 0.014 LSB, of input. The record deck now times
+   each edge from the clock source's own edge nearby and finds the input at
+   the edge itself with ``find ... when``. In the record runs every edge lies
+   -3.6 to +2.1 ps from its instant at tt and -23.7 to -19.7 ps at ff_hot,
+   where the controller's path is faster than the tt delay that the deck
+   adds, and each edge's measured lag is passed to the model.
+
 2.6 Switch pair layout
 ~~~~~~~~~~~~~~~~~~~~~~
 
