@@ -120,9 +120,13 @@ machine, most of it the one convert run.
 `bash .ci/run`, which builds everything and runs `make test` with both
 sign-offs, took 22 min 30 s of wall time and 100.5 CPU minutes (5937 s user
 and 92 s system, by /usr/bin/time) in a clean clone with an empty HOME on
-8 cores. On a 2-core machine the same CPU time would take about 50 to 60
-minutes, an estimate from the CPU time that was not run, because the convert,
-agreement and controller power runs then queue behind one another.
+8 cores. A second clean clone of the final commit, with the figures above
+unchanged, took 30 min 18 s and 137.3 CPU minutes (8140 s user, 98 s
+system). Its convert and agreement runs took 631 to 797 s and 835 to 923 s a
+corner, so each core did the same work more slowly than in the first run.
+On a 2-core machine the CPU time would take about 50 to 70 minutes, an
+estimate that was not run, because the convert, agreement and controller
+power runs then queue behind one another.
 
 The controller's power is measured on transistors in its own bench. The
 routed netlist (flow/sar_ctrl_gates.spice, 333 kit cells) runs alone at tt on
