@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 CONFIG  := signoff/fogsar.toml
 PAIR    := signoff/bootswitch_pair.toml
+ARRAY   := signoff/cdac.toml
 RUNS    := benches/runs.toml
 COSIM   := build/cosim/sar_ctrl_cosim.so
 RTL     := rtl/sar_ctrl_cosim.v rtl/sar_ctrl.sv
@@ -35,13 +36,16 @@ $(COSIM): $(RTL)
 	  || { cat vlnggen.log; exit 1; }
 	test -f $(COSIM) || { cat build/cosim/vlnggen.log; exit 1; }
 
-# Switch pair, drawn by its script with KLayout's Python. Always rerun, so a
-# patched copy of the script is never shadowed by an older GDS.
+# Switch pair and capacitor array, drawn by their scripts with KLayout's
+# Python. Always rerun, so a patched copy of a script is never shadowed by an
+# older GDS.
 layout:
 	$(PYTHON_EXE) layout/bootswitch_pair.py
+	$(PYTHON_EXE) layout/cdac.py
 
 picture: layout
-	$(PYTHON_EXE) layout/plot_layout.py
+	$(PYTHON_EXE) layout/plot_layout.py bootswitch_pair
+	$(PYTHON_EXE) layout/plot_layout.py cdac
 
 # Eight DC inputs at the typical corner
 convert: venv cosim layout
@@ -154,13 +158,23 @@ flow: venv
 flow-spice: flow
 	python3 flow/gen_spice.py build/flow
 
-# Unit tests, then the whole sign-off of both configurations
+# Unit tests, then the three sign-off configurations side by side. The
+# converter's benches take all cores but two, so that the array's and the
+# pair's layout checks and model runs overlap them. Every configuration runs
+# to its end, its log is printed, and the target fails if any failed.
+CORES := $(shell nproc)
+MAIN  := $(shell n=$(CORES); echo $$(( n > 3 ? n - 2 : 1 )))
+
 test: venv cosim layout
 	python3 -m pytest -q tests
+	mkdir -p build/ci
 	status=0; \
-	for config in $(CONFIG) $(PAIR); do \
-	  signoff run $$config || status=1; \
-	done; \
+	signoff run $(CONFIG) -j $(MAIN) > build/ci/fogsar.log 2>&1 & main=$$!; \
+	signoff run $(ARRAY) -j 1 > build/ci/cdac.log 2>&1 & array=$$!; \
+	signoff run $(PAIR) -j 1 > build/ci/bootswitch_pair.log 2>&1 & pair=$$!; \
+	wait $$array || status=1; cat build/ci/cdac.log; \
+	wait $$pair || status=1; cat build/ci/bootswitch_pair.log; \
+	wait $$main || status=1; cat build/ci/fogsar.log; \
 	exit $$status
 
 clean:

@@ -44,25 +44,4 @@ xc1b top bot1b sky130_fd_pr__cap_mim_m3_1 w={wu} l={lu}
 xc0  top bot0  sky130_fd_pr__cap_mim_m3_1 w={wu} l={lu}
 xcd  top vss   sky130_fd_pr__cap_mim_m3_1 w={wu} l={lu}
 
-* top-plate wiring, about 0.5 mm of metal4 across the array
-cwtop  top  vss  40f
-
-* bottom-plate wiring and metal3 plate to substrate, 0.1 fF a unit plus 2 fF
-cw8a  bot8a vss 14.8f
-cw8b  bot8b vss 14.8f
-cw7a  bot7a vss 8.4f
-cw7b  bot7b vss 8.4f
-cw6a  bot6a vss 5.2f
-cw6b  bot6b vss 5.2f
-cw5a  bot5a vss 3.6f
-cw5b  bot5b vss 3.6f
-cw4a  bot4a vss 2.8f
-cw4b  bot4b vss 2.8f
-cw3a  bot3a vss 2.4f
-cw3b  bot3b vss 2.4f
-cw2a  bot2a vss 2.2f
-cw2b  bot2b vss 2.2f
-cw1a  bot1a vss 2.1f
-cw1b  bot1b vss 2.1f
-cw0   bot0  vss 2.1f
 .ends cdac

@@ -24,8 +24,6 @@ HARMONICS = (2, 3, 4, 5, 6, 7)
 VREF = 0.8
 VCM = 0.9
 
-# cells that the netlist supplies, so the benches' own includes of them are dropped
-NETLIST_CELLS = ("bootswitch", "bootswitch_pair", "clkboost", "cdac", "refsw", "preamp", "latch")
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
@@ -63,16 +61,94 @@ def header(mismatch=False, seed=1):
     return text
 
 
-def cells(root):
-    return "\n".join((
-        f".include {os.environ['SIGNOFF_NETLIST']}",
-        f".include {os.environ.get('PDK_ROOT', '/opt/pdk')}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
-        f".include {root}/analog/comparator.spice",
-    ))
+def subcircuits(path):
+    """Names of the subcircuits that a netlist file defines, in lower case."""
+    if not os.path.isfile(path):
+        raise BenchError(f"netlist {path} is missing")
+    with open(path) as handle:
+        text = handle.read()
+    starts = re.findall(r"(?im)^[ \t]*\.subckt\b[ \t]*(\S*)", text)
+    ends = re.findall(r"(?im)^[ \t]*\.ends\b", text)
+    if not starts or "" in starts or len(starts) != len(ends):
+        raise BenchError(f"netlist {path} does not hold whole subcircuits")
+    return {name.lower() for name in starts}
+
+
+def statements(text):
+    """The lines of a deck with continuations joined, comments and control blocks left out."""
+    joined = []
+    for line in text.splitlines():
+        line = line.split(";", 1)[0].rstrip()
+        if line.lstrip().startswith("+") and joined:
+            joined[-1] += " " + line.lstrip()[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            joined.append(line)
+    result, control = [], False
+    for line in joined:
+        word = line.split()[0].lower()
+        if word == ".control":
+            control = True
+        elif word == ".endc":
+            control = False
+        elif not control:
+            result.append(line)
+    return result
+
+
+def instances(text):
+    """Subcircuit names that the x lines of a deck or cell instantiate."""
+    names = []
+    for line in statements(text):
+        if not line.lstrip().lower().startswith("x"):
+            continue
+        fields = re.split(r"(?i)\sparams:", line)[0].split()
+        positional = [field for field in fields[1:] if "=" not in field]
+        if positional and positional[-1].lower() not in names:
+            names.append(positional[-1].lower())
+    return names
+
+
+def missing_cells(netlist, used, library):
+    """Cells of the library folder (one NAME.spice each) that used reaches and
+    the netlist does not define, parents first.
+
+    A cell that the netlist defines is taken whole from it, so its children are
+    not looked for. Names found in neither (kit devices, standard cells) are
+    left to ngspice.
+    """
+    defined = subcircuits(netlist)
+    missing = []
+    queue = [name.lower() for name in used]
+    while queue:
+        name = queue.pop(0)
+        path = os.path.join(library, f"{name}.spice")
+        if name in defined or name in missing or not os.path.isfile(path):
+            continue
+        missing.append(name)
+        with open(path) as handle:
+            queue += instances(handle.read())
+    return missing
+
+
+def cells(root, body):
+    """Includes of the netlist, the kit's standard cells, and the schematic of
+    every project cell that body uses and the netlist lacks.
+
+    A configuration of kind analog puts only its drawn cells in the netlist,
+    so the undrawn ones come from analog/.
+    """
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    library = os.path.join(root, "analog")
+    kit = os.environ.get("PDK_ROOT", "/opt/pdk")
+    lines = [f".include {netlist}", f".include {kit}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"]
+    lines += [f".include {library}/{name}.spice" for name in missing_cells(netlist, instances(body), library)]
+    return "\n".join(lines)
 
 
 def bench_body(path, root):
-    """A bench deck of the project without its title and its own copies of the cells.
+    """A bench deck of the project without its title, its standard cells and
+    its includes of project cells, which cells() supplies from the netlist or
+    from analog/.
 
     The extracted pair is flat, so a probe xpair.xp.gate becomes xpair.xp_gate.
     """
@@ -80,15 +156,15 @@ def bench_body(path, root):
         lines = handle.read().splitlines()[1:]
     with open(os.environ["SIGNOFF_NETLIST"]) as handle:
         extracted = "xp_gate" in handle.read()
+    library = os.path.join(root, "analog")
     body = []
     for line in lines:
+        line = line.replace("$PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk")).replace("$ROOT", root)
         include = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
         if include:
-            name = os.path.basename(include.group(1))
-            if name.endswith(".spice") and name[:-6] in NETLIST_CELLS or "sky130_fd_sc_hd" in name \
-                    or name == "comparator.spice":
+            target = os.path.abspath(include.group(1))
+            if "sky130_fd_sc_hd" in target or os.path.dirname(target) == library and target.endswith(".spice"):
                 continue
-        line = line.replace("$PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk")).replace("$ROOT", root)
         if extracted:
             line = re.sub(r"\bxpair\.x([pn])\.", r"xpair.x\1_", line)
         body.append(line)
@@ -211,8 +287,7 @@ def array_deck(root, mismatch, seed):
     edge is decided, so it must not be counted in the gain.
     """
     copies = MISMATCH_COPIES if mismatch else 1
-    lines = [f"fogsar array at the corner, seed {seed}", header(mismatch, seed), cells(root),
-             "vdd  vdd  0  {vdd}", "ibias 0 ibias 10u", "ven  enable 0 0", "vst  strobe 0 0",
+    lines = ["vdd  vdd  0  {vdd}", "ibias 0 ibias 10u", "ven  enable 0 0", "vst  strobe 0 0",
              f"vcm  cm   0  {VCM}"]
 
     # driven bottom plates, shared by every array
@@ -248,7 +323,9 @@ def array_deck(root, mismatch, seed):
                         f'echo "capacitance {index} {copy} $&charge"']
         control += ["destroy all", f"alter @v{name}p[acmag] = 0", f"alter @v{name}n[acmag] = 0"]
     control += [".endc", ".end"]
-    return "\n".join(lines + control) + "\n"
+    body = "\n".join(lines + control)
+    title = f"fogsar array at the corner, seed {seed}"
+    return "\n".join((title, header(mismatch, seed), cells(root, body), body)) + "\n"
 
 
 def array_nominal(log):
@@ -284,6 +361,22 @@ def array_sigmas(logs):
         raise BenchError("a mismatch capacitance is not positive")
     sigmas = values.std(axis=1, ddof=1) / values.mean(axis=1)
     return np.append(sigmas, sigmas[-1])
+
+
+def group_error(groups):
+    """Largest error of a group's capacitance against its nominal share of the
+    groups' sum, as a fraction of that share, either sign.
+
+    groups holds the 17 switched groups (8a .. 1b and 0) in farads, no dummy.
+    """
+    units = model.UNITS[:-1]
+    groups = np.asarray(groups, dtype=float)
+    if groups.shape != units.shape:
+        raise BenchError(f"{groups.size} group capacitances, not {units.size}")
+    if not np.all(np.isfinite(groups)) or np.any(groups <= 0.0):
+        raise BenchError("a group capacitance is not positive and finite")
+    nominal = groups.sum() * units / units.sum()
+    return float(np.max(np.abs(groups / nominal - 1.0)))
 
 
 # ----------------------------------------------------------------------------
@@ -328,10 +421,7 @@ def balance_deck(root, volts, code):
     last conversion and its step scales the residue read before it.
     """
     period = 1e-6
-    lines = [f"fogsar held sample at balance, {volts:+.3f} V, code {code}", header(), cells(root),
-             f".include {root}/analog/sampler.spice", f".include {root}/analog/wakeup.spice",
-             f".include {root}/analog/sampleclk.spice",
-             "vdd   vdd    0  {vdd}", "ibias vdd ibias 10u", "vst   strobe 0  0",
+    lines = ["vdd   vdd    0  {vdd}", "ibias vdd ibias 10u", "vst   strobe 0  0",
              f"vinp  inp_src 0 {VCM + volts / 2:.6f}", f"vinn  inn_src 0 {VCM - volts / 2:.6f}",
              "rinp  inp_src vinp 50", "rinn  inn_src vinn 50",
              "vclk  clk_src 0  pulse(0 {vdd} 100n 100p 100p 218.65n 1u)", "rclk  clk_src clk 50",
@@ -369,7 +459,9 @@ def balance_deck(root, volts, code):
               '  echo "balance_failures = 0"', "end",
               'echo "balance_residue_v = $&residue"', 'echo "balance_probed_v = $&probed"',
               ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    body = "\n".join(lines)
+    title = f"fogsar held sample at balance, {volts:+.3f} V, code {code}"
+    return "\n".join((title, header(), cells(root, body), body)) + "\n"
 
 
 def balance_point(log, converter, code):
@@ -417,7 +509,8 @@ def simulate(root):
 
 def testbench_deck(root, title, name):
     """A testbench of benches/ under the corner's header and netlist."""
-    return "\n".join((title, header(), cells(root), bench_body(os.path.join(root, "benches", name), root))) + "\n"
+    body = bench_body(os.path.join(root, "benches", name), root)
+    return "\n".join((title, header(), cells(root, body), body)) + "\n"
 
 
 def run_all(root, decks):
@@ -506,6 +599,9 @@ def report(converter, sigmas, measured):
     lines.append(f"array_gain = {converter.gain():.5f}")
     lines.append(f"ctot_pf = {1e12 * ctot:.4f}")
     lines.append(f"cp_ff = {1e15 * converter.parasitic:.2f}")
+    lines.append(f"cp_pct = {100 * converter.parasitic / ctot:.3f}")
+    worst = max(group_error(side[:-1]) for side in converter.capacitors)
+    lines.append(f"group_error_pct = {100 * worst:.4f}")
     for power, value in enumerate(converter.balance):
         lines.append(f"balance_h{power} = {value:.6g}")
     lines.append(f"balance_fit_error_lsb = {measured['balance_fit_error_lsb']:.4f}")

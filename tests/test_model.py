@@ -221,6 +221,35 @@ def test_array_sigmas_from_the_copies():
         model_bench.array_sigmas([logs[0].rsplit("\n", 1)[0]])
 
 
+def test_ideal_groups_have_no_error():
+    assert model_bench.group_error(model.UNITS[:-1] * UNIT) == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("error", (0.002, -0.002))
+def test_group_error_of_one_unit_group(error):
+    # The nominal share follows the sum, which the error moves by 1/511 of itself
+    groups = model.UNITS[:-1] * UNIT
+    groups[15] *= 1 + error
+    assert model_bench.group_error(groups) == pytest.approx(0.002, rel=0.005)
+
+
+@pytest.mark.parametrize("first, second", ((14, 16), (16, 14), (12, 15), (15, 12)))
+@pytest.mark.parametrize("errors", ((0.001, -0.003), (-0.003, 0.001), (0.003, -0.001), (-0.001, 0.003)))
+def test_group_error_takes_the_worst_group(first, second, errors):
+    groups = model.UNITS[:-1] * UNIT
+    groups[first] *= 1 + errors[0]
+    groups[second] *= 1 + errors[1]
+    assert model_bench.group_error(groups) == pytest.approx(0.003, rel=0.01)
+
+
+def test_group_error_input_is_checked():
+    groups = model.UNITS[:-1] * UNIT
+    for bad in (model.UNITS * UNIT, groups[:-1], np.where(np.arange(17) == 3, 0.0, groups),
+                np.where(np.arange(17) == 16, -UNIT, groups), np.where(np.arange(17) == 0, np.nan, groups)):
+        with pytest.raises(model_bench.BenchError):
+            model_bench.group_error(bad)
+
+
 def test_held_samples(tmp_path):
     path = tmp_path / "held.txt"
     path.write_text("".join(f"{index} {np.cos(index):.6f}\n" for index in range(64)))
@@ -313,3 +342,35 @@ def test_balance_line_error_of_a_cubic():
     expected = 0.006 * abs(0.72 ** 3 - slope * 0.72) / converter.lsb_v()
     assert model_bench.balance_line_error(converter) == pytest.approx(expected, rel=1e-6)
     assert model_bench.balance_line_error(model.ideal()) == pytest.approx(0.0, abs=1e-9)
+
+
+# ----------------------------------------------------------------------------
+# Cells missing from the netlist
+# ----------------------------------------------------------------------------
+def test_missing_cells_from_the_netlist(tmp_path):
+    library = tmp_path / "analog"
+    library.mkdir()
+    (library / "top.spice").write_text(".subckt top a b vss\nx1 a m\n+ vss middle\nx2 m b  drawn\n"
+                                       "x3 a vss vss vss vss b sky130_fd_sc_hd__inv_1 ; one gate\n.ends\n")
+    (library / "middle.spice").write_text(".subckt middle a b vss\nxl a b leaf w=1\n.ends\n")
+    (library / "leaf.spice").write_text(".subckt leaf a b\nr1 a b 1k\n.ends\n")
+    (library / "drawn.spice").write_text(".subckt drawn a b\nxl a b leaf\n.ends\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* drawn cells\n.subckt drawn a b\nr1 a b 1k\n.ends drawn\n"
+                       ".SUBCKT other a\n.ends\n")
+    deck = "t\nxa 1 2 0 top\nxb 1 2 OTHER\n.control\nxc\n.endc\n"
+    assert model_bench.instances(deck) == ["top", "other"]
+    assert model_bench.missing_cells(str(netlist), model_bench.instances(deck), str(library)) == \
+        ["top", "middle", "leaf"]
+    assert model_bench.missing_cells(str(netlist), ["drawn", "other"], str(library)) == []
+
+
+@pytest.mark.parametrize("text", ("", "* no cells here\n", ".subckt drawn a b\nr1 a b 1k\n",
+                                  ".subckt\nr1 a b 1k\n.ends\n"))
+def test_garbled_netlist_fails(tmp_path, text):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(text)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.missing_cells(str(netlist), ["top"], str(tmp_path))
+    with pytest.raises(model_bench.BenchError):
+        model_bench.missing_cells(str(tmp_path / "missing.spice"), ["top"], str(tmp_path))
