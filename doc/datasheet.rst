@@ -390,7 +390,7 @@ comes from the line of the residue run (section 4.3), and inputs of ±0.78,
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The following runs were made for this datasheet, with the extracted switch
-pair where the bench uses it. Each wrote the run folder given, from which
+pair and capacitor array where the bench uses them. Each wrote the run folder given, from which
 the plots of sections 5 and 8 are drawn.
 
 .. list-table:: Table 9. Datasheet runs
@@ -401,13 +401,13 @@ the plots of sections 5 and 8 are drawn.
      - Figures printed
    * - build/sheet/sampler_ss_cold
      - ``signoff sim signoff/fogsar.toml sampler --corner ss_cold --samples 0 -j 1 --out build/sheet/sampler_ss_cold``
-     - SFDR 94.82 dB, device voltage 1.861 V, well rise 0.264 V, hold droop
-       0.0016 LSB, enable lag 0.62 ns, boosted Vgs at least 1.420 V, every
+     - SFDR 94.94 dB, device voltage 1.858 V, well rise 0.264 V, hold droop
+       0.0015 LSB, enable lag 0.62 ns, boosted Vgs at least 1.420 V, every
        row met
    * - build/sheet/convert_tt
      - ``signoff sim signoff/fogsar.toml convert --corner tt -j 1 --out build/sheet/convert_tt``
-     - largest distance from the line 0.424 LSB, gain 669.10 codes/V, offset
-       511.49, power 78.79 uW, no measure failure
+     - largest distance from the line 0.452 LSB, gain 678.14 codes/V, offset
+       511.52, power 80.00 uW, no measure failure
    * - build/sheet/unitcap_tt
      - ``signoff sim signoff/fogsar.toml unitcap --corner tt -j 1 --out build/sheet/unitcap_tt``
      - unit sigma 0.436%, 0.281% and 0.216% at 1.0, 1.5 and 2.0 um, 100
@@ -426,7 +426,7 @@ the plots of sections 5 and 8 are drawn.
    * - build/sheet/model_C, for each corner C
      - ``signoff sim signoff/fogsar.toml model --corner C -j 2 --out build/sheet/model_C``
      - the figures of Table 12, equal to the sign-off run's, and the
-       model's -1 dBFS record at ff_hot for Figure 6
+       model's -1 dBFS record at ff_hot for Figure 7
    * - build/sheet/model_tt with build/runs/residue
      - ``python3 -m fogsar.residue --model build/runs/residue build/sheet/model_tt``
      - the 35 residue inputs through the model at tt, every code equal to
@@ -555,18 +555,40 @@ their noise, offset and gain from block simulations at each corner.
 7 Layout
 --------
 
-Only the bootstrapped switch pair is drawn, by layout/bootswitch_pair.py with
-klayout.db, as two mirror-image switches about a common centre line. It is
-shown in Figure 5. The sign-off run of the pair's own configuration
-(build/signoff/bootswitch_pair) found no DRC error in the kit's KLayout deck
-or in Magic, and netgen matched 30 devices and 9 ports. The pair covers
-1867 um² and carries 162.6 fF of extracted wiring. These figures were read
-from that run and not rerun here.
+Two blocks are drawn by klayout.db scripts, and Magic extracts each for every
+bench that instantiates it. The bootstrapped switch pair
+(layout/bootswitch_pair.py) is two mirror-image switches about a common
+centre line, shown in Figure 5. The sign-off run of the pair's own
+configuration (build/signoff/bootswitch_pair) found no DRC error in the kit's
+KLayout deck or in Magic, and netgen matched 30 devices and 9 ports. The pair
+covers 1867 um² and carries 162.6 fF of extracted wiring.
 
 .. figure:: bootswitch_pair.png
    :width: 100%
 
    Figure 5. The switch pair, drawn from the GDS by ``make picture``
+
+The capacitor array (layout/cdac.py), shown in Figure 6, holds one 9-bit
+array of 512 units in 32 columns and 16 rows, common-centroid about the
+array centre with the halves a and b of each group interleaved, inside a
+ring of 100 dummy units at VSS. The converter instantiates it twice. The top
+plate is one metal4 net of row strips, two spines and a bar above the array,
+and the bottom-plate lines run on metal1 under a metal2 shield at VSS and
+leave at the bottom, away from the bar. The sign-off run of the array's own
+configuration (build/signoff/cdac) found no DRC error in either deck, and
+netgen matched the 513 units of the schematic with the 100 shorted dummies
+dropped. The array covers 9938 um² (115.5 um by 86.0 um, buses included) and
+carries 1732 fF of extracted wiring, most of it between bottom plates, lines
+and the shield. Every unit gains 258 aF between its plates from the wiring
+(4.7% of the unit, alike for every group), the top plate gains about 85 fF
+to VSS, and the largest group error against its nominal ratio is 0.025% to
+0.038% over the corners. The design notes, section 4.2, give the placement
+and the figures of each corner.
+
+.. figure:: cdac.png
+   :width: 100%
+
+   Figure 6. One capacitor array, drawn from the GDS by ``make picture``
 
 8 Model and controller
 ---------------------
@@ -664,7 +686,7 @@ this table covers.
 .. figure:: model_spectrum.png
    :width: 100%
 
-   Figure 6. Model output spectrum at ff_hot, the corner with the lowest
+   Figure 7. Model output spectrum at ff_hot, the corner with the lowest
    ENOB, from build/sheet/model_ff_hot by ``make plots``
 
 A record on transistors checks the model code by code. ``make record``
@@ -674,7 +696,7 @@ segments that run side by side. Each wakes the converter and drops two
 conversions before its own eight points. The model of the same corner
 converts the same points with its noise off. SFDR is not read from 64
 points, where an ideal quantiser alone reads 62.5 to 69.3 dB depending on
-phase. The comparison is given below and shown in Figure 7.
+phase. The comparison is given below and shown in Figure 8.
 
 .. list-table:: Table 13. Record of 64 points on transistors against the model
    :header-rows: 1
@@ -683,23 +705,23 @@ phase. The comparison is given below and shown in Figure 7.
      - tt
      - ff_hot
    * - SNDR on transistors (dB)
-     - 61.32
-     - 60.96
+     - 60.89
+     - 64.23
    * - ENOB on transistors (bits)
-     - 9.893
-     - 9.834
+     - 9.823
+     - 10.377
    * - SNDR of the model without noise (dB)
-     - 61.61
-     - 61.09
+     - 60.68
+     - 60.16
    * - ENOB of the model without noise (bits)
-     - 9.942
-     - 9.855
+     - 9.788
+     - 9.701
    * - SNDR of an ideal 10-bit quantiser at the same points (dB)
      - 62.35
      - 62.35
    * - Codes that differ by 1 LSB
-     - 18
-     - 18
+     - 16
+     - 21
    * - Codes that differ by more than 1 LSB
      - 0
      - 0
@@ -710,12 +732,17 @@ phase. The comparison is given below and shown in Figure 7.
 No code differs by more than 1 LSB. The differences of one code follow the
 slope of the input, because the transistors sample about 300 ps after the
 edge that the model takes as the sampling instant (design notes, section
-3.7). That delay shifts only the tone's phase and leaves SNDR unchanged.
+3.7). That delay shifts only the tone's phase. SNDR read from 64 points is
+coarse, because the points fall against the code edges differently as the
+gain moves. An ideal quantiser on the same points reads 60.6 to 63.4 dB at
+the gains of the four corners, and 1.6 dB apart for two gains 0.1% apart, so
+the transistors' 64.2 dB at ff_hot against the model's 60.2 dB says no more
+than that 21 codes differ by one (design notes, section 3.8).
 
 .. figure:: record_tt.png
    :width: 100%
 
-   Figure 7. Record at tt, codes on transistors and the model's codes, from
+   Figure 8. Record at tt, codes on transistors and the model's codes, from
    build/runs/record/tt by ``python3 doc/plots/plot_record.py build/runs/record/tt/segments``
 
 The controller's figures come from its Icarus testbench and reset test and

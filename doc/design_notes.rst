@@ -578,6 +578,72 @@ resistor adds its own capacitance).
    before the VSS switch closes. The rising edge now settles to 0.036 LSB at
    ss_cold, and the largest overlap of the two gates is 0.22 V at ff_hot.
 
+2.8 Capacitor array layout
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+2.8.1 Ideal wire loads in the array schematic
+   LVS refused the first drawn array before comparing it, because
+   analog/cdac.spice still held the estimated top-plate and bottom-plate
+   wiring as ideal capacitors (cwtop and cw8a to cw0). They were removed, and
+   every bench now takes the array's wiring from its extraction.
+
+2.8.2 Bottom-plate lines seen by the top plate
+   Magic's fringe capacitance reaches 8 um (sidehalo 8), so a metal2 line
+   under a bottom plate still took 11 aF a row from the top-plate strips
+   where it crossed the gap between two rows, and 5 aF a row with a metal2
+   shield over the row gaps only (two trial cells, build/try/exp). Against
+   5.45 fF a unit, the line of the single LSB unit, eight rows long, would
+   have carried about 1.5% of its group. The lines were moved to metal1 under
+   a metal2 sheet at VSS that covers the whole array and runs 8.5 um past the
+   lowest strip, open only under each unit's own tab. A trial line wholly
+   under the sheet took no capacitance to the top plate, and in the drawn
+   array the single-unit groups read 258.16 aF of wiring to the top plate,
+   the same per unit as the groups of 2, 4 and 8 units to the last digit
+   (``signoff extract``, build/extracted/cdac.spice).
+
+2.8.3 Rule errors of the first drawing
+   The first drawing gave four kinds of error. The li jogs of two
+   neighbouring columns that reach the outer tracks came within 0.15 um; they
+   now end at the edge of their mcon, which the kit allows. Magic measures
+   the via2 to capm spacing from the via's metal contact, so the via stack
+   moved 0.04 um further from the capm. The substrate taps' mcons had taken
+   the 0.34 um pitch of their licons, as in 2.6.2, and now use 0.36 um. The
+   dummy unit d, whose tab went straight onto the shield, left a stretch of
+   the shield wider than 3 um beside its neighbours' holes, where Magic then
+   asked 0.28 um at the holes' corners too. It now has the same pad, hole
+   and jog as every unit, and its jog drops onto the shield one track away.
+
+2.8.4 Spines beside the outer columns
+   With the spines 1.0 um from the outer columns' plates, the model's SFDR
+   at tt fell from 83.3 dB on the schematic array to 78.1 dB
+   (build/runs/drawn/model_tt), with the spur at the third harmonic. The
+   sampler's harmonics and the balance cubic were unchanged. The spines
+   added about 19 aF to each unit of the two outer columns, so 8a and 8b
+   read 0.024% high. With only 8a and 8b set back to their nominal ratio,
+   the same model read 82.9 dB, and with only 5a and 5b, 78.1 dB. The spines were moved 2 um further out, and the central
+   columns' top and bottom rows, which lack the fringe of a strip beyond
+   them, were shared between 4a, 4b, 5a and 5b instead of 5a and 5b alone.
+   The largest group error fell to 0.031% and the SFDR returned to 83.0 dB
+   (build/runs/drawn/model2_tt).
+
+2.8.5 Top-plate parasitic above 5% (open)
+   The drawn array reads a top-plate parasitic of 6.1% of Ctot at tt and
+   7.6% at ff_hot, preamplifier input and switches included, against the
+   5% of the architecture. The schematic already read 6.0% at ff_hot with
+   its 40 fF estimate. About 92 fF is the two input switches in hold and the
+   disabled preamplifier, and the strips add about 85 fF, most of it the
+   fringe of each strip where it crosses the 1.22 um gap between two units,
+   which goes to whatever lies below. Three layout attempts were recorded
+   (extractions in build/try): strips narrowed from 0.40 to 0.33 um
+   (87.2 to 86.5 fF), spines and bar narrowed from 1.0 to 0.4 um (84.5 fF),
+   and the shield opened under every strip crossing (85.9 fF, the fringe
+   then reached the substrate instead). The gap is set by the 1.34 um that
+   Magic asks between a capm and unrelated metal3, so at ff_hot, where Ctot
+   is 2.34 pF, 5% leaves 25 fF for wiring beyond the devices. The row stands
+   on the pending list with its figures. A larger unit, or a smaller input
+   pair at the cost of comparator offset, would meet it, and either changes
+   the converter beyond the array.
+
 3 Corner, mismatch and crossing records
 ---------------------------------------
 
@@ -951,8 +1017,11 @@ differed. The model has no term for this delay. For one tone it shifts only
 the phase, so it leaves SNDR unchanged, and the model's SNDR still stands
 for the converter's.
 
-4 Switch pair layout
---------------------
+4 Layout
+--------
+
+4.1 Switch pair
+~~~~~~~~~~~~~~~
 
 The pair is drawn by layout/bootswitch_pair.py (``make layout``), which
 writes build/gds/bootswitch_pair.gds with klayout.db. One switch is drawn and
@@ -1035,6 +1104,111 @@ bench gave 104.2, 111.7, 95.1 and 95.6 dB at tt, ss_hot, ss_cold and ff_hot,
 and the startup bench settled in at most 4 cycles. At ff_hot the device
 voltage reads 2.006 V in both the sampler and the startup bench.
 
+4.2 Capacitor array
+~~~~~~~~~~~~~~~~~~~
+
+One 9-bit array, cdac, is drawn by layout/cdac.py (``make layout``), which
+writes build/gds/cdac.gds with klayout.db, and the converter instantiates it
+twice. Its 512 units (1.5 um by 1.5 um capm on a metal3 bottom plate) sit in
+32 columns and 16 rows at a pitch of 3.0 um by 3.7 um, the least that keeps
+every bottom plate 1.34 um from its neighbours' capm with a 0.8 um tab below
+each capm for the bottom plate's via. A ring of 100 dummy units, each with
+its capm tied through a metal4 island to its own plate and its plate on the
+shield at VSS, surrounds the array.
+
+Each unit's image through the array centre belongs to the same group, with
+the single units paired as 1a with 1b and the LSB unit with the dummy d, so
+every group's centroid is the array centre. The 16 columns of 8a and 8b,
+the 8 of 7a and 7b and the 4 of 6a and 6b alternate outwards from the centre
+so that the three weights have the same mean distance from it, and a and b
+alternate down every column. The four central columns hold 5a down to the
+dummy, with the single units on the two middle rows.
+
+The top plate is one net on metal4. A 0.4 um strip runs over each row with a
+via on every capm, and the strips meet a spine at each side, in a 5.2 um
+gap between the outer columns and the ring, and a bar above the array,
+which carries the top label.
+Each bottom plate drops through a via stack in its tab to an li jog and a
+metal1 line, at most six lines a column, which run under the metal2 shield
+(2.8.2) and leave the array at the bottom, away from the bar, to one metal2
+bus a group. Two substrate taps run under the shield on either side.
+
+.. figure:: cdac.png
+   :width: 100%
+
+   Figure 2. One capacitor array, drawn from the GDS by ``make picture``
+
+The ports are labelled in the top cell as listed below.
+
+.. list-table:: Table 11a. Array ports
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Place
+   * - top
+     - metal4
+     - bar above the array
+   * - bot8a to bot1b, bot0
+     - metal2
+     - bus of each group below the array
+   * - vss
+     - metal2
+     - shield
+
+The array's configuration, signoff/cdac.toml, holds the locked row
+cdac_enob and the project row cdac_group_error, and lists the array and the
+pair with their layouts, so that its model bench sees both extractions and
+takes the preamplifier, latch and booster from their schematics (DR32). The
+run ``signoff run signoff/cdac.toml -j 2`` (build/signoff/cdac) found no DRC
+error in the kit's KLayout deck or Magic's rules, matched in netgen with the
+100 shorted dummies dropped, and gave 9938 um2 of area (115.5 um by
+86.0 um, buses included) and 1732 fF of extracted wiring capacitance, most of
+it between bottom plates, lines and the shield. Extraction and the netgen
+match took about 2 s. The extracted wiring adds 258 aF to every unit between
+its two plates (4.7% of the unit), which scales every group alike, and
+about 85 fF from the top plate to VSS. The model bench read the figures
+below, through the same extraction as the converter's configuration.
+
+.. list-table:: Table 11b. Model bench on the extracted array, build/signoff/cdac
+   :header-rows: 1
+
+   * - Corner
+     - ENOB (bits)
+     - SFDR (dB)
+     - Ctot (pF)
+     - Cp (fF)
+     - Cp of Ctot (%)
+     - Group error (%)
+   * - tt
+     - 9.786
+     - 83.0
+     - 2.920
+     - 178.5
+     - 6.11
+     - 0.031
+   * - ss_hot
+     - 9.777
+     - 83.2
+     - 3.609
+     - 177.4
+     - 4.92
+     - 0.025
+   * - ss_cold
+     - 9.805
+     - 82.5
+     - 3.609
+     - 178.6
+     - 4.95
+     - 0.025
+   * - ff_hot
+     - 9.744
+     - 83.1
+     - 2.336
+     - 178.3
+     - 7.63
+     - 0.038
+
 5 Planted faults
 ----------------
 
@@ -1082,15 +1256,27 @@ capacitor's top plate no longer reaches the cbtop track. The pair's
 configuration redraws the layout from the patched script and expects LVS to
 fail, which it does (build/signoff/bootswitch_pair).
 
-The model's fault, tests/faults/cdac_group_mult.patch, writes every DAC group
-of analog/cdac.spice with m=k and no mult. Copies made with m share one
-mismatch draw, so each half group varies as much as one unit does (0.26% to
-0.31% in the mismatch runs, against 0.023% for the largest half group of the
-product). The [[fault]] entry reruns the model bench and expects model_yield
-to fail. At tt 94.0% of 1000 instances reach 9.0 bits, against 95.1%
-analytic, and model_yield_agreement fails too at 1.1 pp. These figures come
-from a patched copy of the project run with
-``signoff sim signoff/fogsar.toml model --corner tt``.
+The model's fault is planted in the array's drawing script, since once the
+array is drawn every bench reads its extraction and a fault in
+analog/cdac.spice reaches only LVS (DR33). The patch
+tests/faults/cdac_bus_under_bar.patch draws the bus of the largest group,
+bot8a, along the top edge under the top-plate bar instead of below the array,
+so its lines leave the shield at the top and the bus runs beneath the bar.
+LVS still matches, and the extracted array gains about 1 fF between bot8a and
+the top plate. The [[fault]] entry in signoff/fogsar.toml redraws the layout
+and expects cdac_group_error to fail. In a faults run of the converter's
+configuration (``signoff run signoff/fogsar.toml --only faults -j 2``,
+build/runs/faults_check) the row read 0.093% to 0.144% over the corners and
+failed at two, against 0.025% to 0.038% without the patch. The earlier fault
+of this kind, every group of analog/cdac.spice written with m=k and no mult,
+was removed with the array's layout key, because LVS multiplies by m alone
+and the model no longer reads the schematic.
+
+A second slip in the same script, tests/faults/cdac_lsb_jog.patch, draws the
+LSB unit's li jog to the line of the unit above it, so that group gains a
+capacitor and bot0 keeps a line and a bus with none. The array's
+configuration redraws the layout and expects LVS to fail, which it does
+(``signoff run signoff/cdac.toml -j 2``, build/signoff/cdac).
 
 The controller's fault, tests/faults/lsb_wrong_side.patch, drops the LSB unit
 in cycle 12 on the side that compared lower. The last decision then repeats

@@ -315,7 +315,9 @@ that covers it.
      - serious
      - The model bench includes the schematic of every subcircuit missing
        from the sign-off netlist.
-     - open until the array is drawn (cdac_drawn on the pending list)
+     - ``signoff sim signoff/cdac.toml model --corner tt`` on the schematic
+       array gave array_gain 0.95486, equal to fogsar.toml's to all five
+       digits (build/runs/cfg); cdac.toml then signs off the drawn array
    * - DR33
      - A fault planted in a schematic reaches no simulation once its block
        is extracted (the cdac_group_mult fault once the array is drawn, the
@@ -323,7 +325,10 @@ that covers it.
      - serious
      - Faults move to the layout script or to a source that the extracted
        view still reads when the block gets its layout key.
-     - open until the array and the comparator are drawn
+     - the array's fault is now a slip in layout/cdac.py (the bot8a bus
+       under the top-plate bar), caught by cdac_group_error, and a second
+       slip there (the LSB unit's jog to its neighbour's line) is caught by
+       LVS; the latch fault stays open until the comparator is drawn
    * - DR34
      - The balance runs' cubic missed its own twelve points by 0.10 LSB (tt)
        and 0.13 LSB (ff_hot), so a 0.1 LSB line figure could not be
@@ -352,6 +357,9 @@ that covers it.
 3 Open items
 ------------
 
-DR30, DR32, DR33, DR36 and the CI part of DR35 are open. They are built with
-the drawn capacitor array and the drawn comparator, and the device-voltage
-rows stand on the pending list with their best figure until then.
+DR30, DR36 and the comparator's part of DR33 are open. They are built with
+the drawn comparator, and the device-voltage rows stand on the pending list
+with their best figure until then. The drawn array's own top-plate parasitic
+row stands on the pending list too (design notes, section 2.8.5), because
+the switches and the preamplifier input already take most of the 5% at
+ff_hot.

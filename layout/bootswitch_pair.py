@@ -5,34 +5,9 @@ import pathlib
 
 import klayout.db as db
 
-OUT = pathlib.Path("build/gds/bootswitch_pair.gds")
+from layers import LABELS, LAYERS
 
-# ----------------------------------------------------------------------------
-# Layers
-# ----------------------------------------------------------------------------
-LAYERS = {
-    "nwell":   (64, 20),
-    "diff":    (65, 20),
-    "tap":     (65, 44),
-    "poly":    (66, 20),
-    "polyres": (66, 13),
-    "licon":   (66, 44),
-    "li":      (67, 20),
-    "mcon":    (67, 44),
-    "met1":    (68, 20),
-    "via1":    (68, 44),
-    "met2":    (69, 20),
-    "via2":    (69, 44),
-    "met3":    (70, 20),
-    "via3":    (70, 44),
-    "met4":    (71, 20),
-    "rpm":     (86, 20),
-    "capm":    (89, 44),
-    "nsdm":    (93, 44),
-    "psdm":    (94, 20),
-    "npc":     (95, 20),
-}
-LABELS = {"met1": (68, 5), "met2": (69, 5)}
+OUT = pathlib.Path("build/gds/bootswitch_pair.gds")
 
 # ----------------------------------------------------------------------------
 # Floorplan of one half, in um

@@ -6,27 +6,9 @@ from collections import Counter
 
 import klayout.db as db
 
-OUT = pathlib.Path("build/gds/cdac.gds")
+from layers import LABELS, LAYERS
 
-# ----------------------------------------------------------------------------
-# Layers
-# ----------------------------------------------------------------------------
-LAYERS = {
-    "tap":   (65, 44),
-    "licon": (66, 44),
-    "li":    (67, 20),
-    "mcon":  (67, 44),
-    "met1":  (68, 20),
-    "via1":  (68, 44),
-    "met2":  (69, 20),
-    "via2":  (69, 44),
-    "met3":  (70, 20),
-    "via3":  (70, 44),
-    "met4":  (71, 20),
-    "capm":  (89, 44),
-    "psdm":  (94, 20),
-}
-LABELS = {"met2": (69, 5), "met4": (71, 5)}
+OUT = pathlib.Path("build/gds/cdac.gds")
 
 # ----------------------------------------------------------------------------
 # Unit cell, in um from the lower left corner of its capm

@@ -27,9 +27,9 @@ capacitors, and the controller runs beside them through d_cosim and Verilator.
 The table below holds every figure of the specification that has been run,
 from the sign-off run of the clean-clone CI run described below (`bash
 .ci/run`, its build/signoff/fogsar and build/signoff/bootswitch_pair) unless
-the run column says otherwise. The switch pair is simulated from its
-extracted layout in every sampler, startup, zero-crossing and convert run,
-and every other block from its schematic. The margin is the worst corner's
+the run column says otherwise. The switch pair and the capacitor array are
+simulated from their extracted layouts in every bench that instantiates
+them, and every other block from its schematic. The margin is the worst corner's
 distance from the limit. Rows not yet built, and rows not met, are listed in
 signoff/pending, which CI prints.
 
@@ -92,19 +92,38 @@ and ±0.85 V gave codes 0 and 1023 with no wrap. Comparator noise comes from
 the residue run and the mismatch runs are recorded in doc/design_notes.rst.
 
 A 64-point record of a 484.4 kHz sine at -1 dBFS on the whole converter
-(`make record`, build/runs/record/C) was compared code by code with the
-model of the same corner. No code differs by more than 1 LSB at tt or at
-ff_hot, and 18 of the 64 differ by one, following the slope of the input,
-because the transistors sample about 300 ps after the edge that the model
-takes. SNDR on transistors is 61.3 dB at tt and 61.0 dB at ff_hot, against
-61.6 and 61.1 dB for the model without noise and 62.3 dB for an ideal
-quantiser at the same points. SFDR is not read from 64 points.
+(`make record`, build/runs/record/C), with the extracted pair and array, was
+compared code by code with the model of the same corner. No code differs by
+more than 1 LSB at tt or at ff_hot, and 16 and 21 of the 64 differ by one,
+following the slope of the input, because the transistors sample about
+300 ps after the edge that the model takes. SNDR on transistors is 60.9 dB at
+tt and 64.2 dB at ff_hot, against 60.7 and 60.2 dB for the model without
+noise. On the same 64 points an ideal quantiser reads 60.6 to 63.4 dB at the
+gains of the four corners, and 1.6 dB apart for two gains 0.1% apart, so
+these SNDR figures are coarse, and SFDR is not read from them.
 
 The switch pair's layout (below, made by `make picture`) is DRC clean in the
 kit's KLayout deck and in Magic, matches its schematic in netgen (30 devices,
 9 ports), covers 1867 um² and carries 162.6 fF of extracted wiring.
 
 ![switch pair layout](doc/bootswitch_pair.png)
+
+The capacitor array's layout (below) holds 512 units in 32 columns and 16
+rows, common-centroid with the halves of each group interleaved, inside a
+ring of 100 dummy units at VSS. The top plate is one metal4 net of row
+strips, and the bottom-plate lines run on metal1 under a metal2 shield at VSS
+to buses below the array. It is DRC clean in both decks, matches its
+schematic in netgen with the shorted dummies dropped, covers 9938 um²
+(115.5 um by 86.0 um) and carries 1732 fF of extracted wiring, most of it
+between bottom plates, lines and the shield. Every unit gains 258 aF between
+its plates, alike for every group, and the largest group error against its
+nominal ratio is 0.025% to 0.038% over the corners. The top plate gains
+about 85 fF to VSS, which with the switches and the preamplifier input makes
+the top-plate parasitic 6.1% of Ctot at tt and 7.6% at ff_hot. Its row
+allows 5%, so it stands unmet on the pending list (design notes, section
+2.8.5).
+
+![capacitor array layout](doc/cdac.png)
 
 Bench times were read from the run folders of the sign-off run in the
 clean-clone CI run, one core a ngspice run on the machine's 8 cores. A convert
@@ -177,7 +196,7 @@ specification), ngspice 45 with its `vlnggen` script and Verilator, Magic and
 netgen for the layout checks, Icarus Verilog for the controller's testbench,
 Yosys, OpenROAD and the stock OpenROAD flow under `$FLOW_HOME` for the
 controller's place and route, a Python at `$PYTHON_EXE` with the klayout
-module to draw the switch pair, the SKY130 kit under `$PDK_ROOT`, GNU make
+module to draw the switch pair and the capacitor array, the SKY130 kit under `$PDK_ROOT`, GNU make
 and Python 3 with venv. Python packages
 (numpy, scipy, matplotlib, pytest) are installed into build/venv from PyPI.
 Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that
@@ -194,7 +213,7 @@ Runs too long for CI are make targets, recorded in doc/design_notes.rst.
 | `make crossings` | each block's shortest bench where process, supply and passives cross |
 | `make zero-cross` | the zero-crossing bench at tt, ss_cold and ff_hot |
 | `make residue-model` | the model bench at tt, then the 35 residue inputs through the model against the codes of `make residue` |
-| `make picture` | the layout picture of the switch pair |
+| `make picture` | the layout pictures of the switch pair and the capacitor array |
 | `make flow` | the controller through the stock OpenROAD flow, as the flow bench runs it |
 | `make flow-spice` | the routed controller written as a kit-cell subcircuit (flow/sar_ctrl_gates.spice) |
 | `make plots` | the datasheet's plots from recorded run folders |
@@ -207,10 +226,10 @@ Runs too long for CI are make targets, recorded in doc/design_notes.rst.
 |---|---|
 | analog/ | one subcircuit a file; sampler, comparator, wakeup, sampleclk and fogsar are parents included by the decks |
 | benches/ | ngspice decks of the benches; the controller's Icarus testbench and reset test in benches/logic/; unitcap.sp is written by gen_unitcap.py; runs.toml and crossings.toml configure the recorded runs |
-| layout/ | the klayout.db script that draws the switch pair, and the script of its picture |
+| layout/ | the klayout.db scripts that draw the switch pair and the capacitor array, and the script of their pictures |
 | rtl/ | the controller and its d_cosim wrapper |
 | flow/ | the controller's stock-flow configuration, constraints, run and report scripts, and its generated kit-cell subcircuit |
 | fogsar/ | ENOB-yield analysis, split-array conversion shared by the analysis and the model, behavioural converter model, model and agreement benches, record and residue comparisons, spectrum and line-fit measurements, bench post scripts |
 | tests/ | pytest cases of the analysis and the measurements; planted faults in tests/faults/ |
-| signoff/ | the sign-off configurations of the converter and the switch pair, the locked limits (those of the drawn array and the drawn comparator included, whose configurations come with their layouts) and the pending list |
+| signoff/ | the sign-off configurations of the converter, the switch pair and the capacitor array, the locked limits (that of the drawn comparator included, whose configuration comes with its layout) and the pending list |
 | doc/ | datasheet and its plots (doc/plots/), design review, design notes and the ENOB-yield analysis |
