@@ -24,9 +24,10 @@ every corner (section 8). A synchronous SystemVerilog controller, clocked at
 The unit capacitor (1.5 um by 1.5 um cap_mim_m3_1, about 5.4 fF) was chosen
 with the Fredenburg-Flynn ENOB-yield analysis, extended to the split array,
 and is set by the top-plate parasitic rather than by matching (section 6).
-Only the switch pair is drawn. Every other analog block is a hand-written
-ngspice subcircuit on the kit's devices, and the controller runs beside them
-through d_cosim and Verilator.
+The switch pair and the capacitor array are drawn, and every bench
+simulates their extracted layouts. Every other analog block is a
+hand-written ngspice subcircuit on the kit's devices, and the controller runs
+beside them through d_cosim and Verilator.
 
 The blocks of the converter are listed below.
 
@@ -45,8 +46,8 @@ The blocks of the converter are listed below.
      - schematic
    * - cdac
      - one 9-bit split array, 256 to 2 units in halves, one LSB unit and one
-       dummy unit
-     - schematic
+       dummy unit, drawn common-centroid in a ring of dummies
+     - extracted layout
    * - refsw
      - seventeen break-before-make bottom-plate switches of one side
      - schematic
@@ -219,8 +220,8 @@ is the specification's. The figures come from the sign-off run of the
 clean-clone CI run recorded in the README, section 2 (Results), unless the
 last column names another run. They were read for this datasheet and not
 rerun, apart from the runs of section 4.3, which repeat some of them. The
-switch pair is its extracted layout in every sampler, startup and convert
-run, and every other analog block is its schematic.
+switch pair and the capacitor array are their extracted layouts in every
+run that instantiates them, and every other analog block is its schematic.
 
 .. list-table:: Table 7. Specification rows on transistors
    :header-rows: 1
@@ -234,25 +235,25 @@ run, and every other analog block is its schematic.
      - View, run
    * - Held-sample SFDR, 484.4 kHz at -1 dBFS (dB)
      - at least 66
-     - 103.1
-     - 115.7
-     - 94.8
-     - 96.2
-     - extracted pair
+     - 103.4
+     - 115.3
+     - 94.9
+     - 96.6
+     - extracted pair and array
    * - Same, the pair's own configuration (dB)
      - at least 66
-     - 102.9
-     - 115.4
-     - 94.7
-     - 95.8
+     - 103.1
+     - 115.9
+     - 94.8
+     - 96.3
      - extracted pair, ``signoff run signoff/bootswitch_pair.toml``
    * - Held-sample SFDR, 10 mismatch samples, worst (dB)
      - at least 66
-     - 99.2
+     - 99.3
      -
-     - 92.9
+     - 93.0
      -
-     - extracted pair
+     - extracted pair and array
    * - Comparator offset sigma, 30 mismatch samples (mV)
      - at most 2
      - 1.14
@@ -262,28 +263,28 @@ run, and every other analog block is its schematic.
      - schematic, ss_cold and ff_hot from ``make offset-corners``
    * - Eight DC inputs, largest distance from the best-fit line (LSB)
      - at most 1 at tt, 2 at every corner
+     - 0.45
      - 0.42
-     - 0.43
-     - 0.43
-     - 0.43
-     - whole converter, extracted pair, controller cosimulated
+     - 0.42
+     - 0.35
+     - whole converter, extracted pair and array, controller cosimulated
    * - Same, five mismatch seeds, worst (LSB)
      - at most 1 at tt
-     - 0.51
+     - 0.49
      -
      -
      -
      - ``make convert-mismatch``
    * - Power at 1 MS/s, reference and bias included (uW)
      - at most 360 at tt
-     - 78.8
-     - 72.9
-     - 69.5
-     - 97.0
+     - 80.0
+     - 74.1
+     - 70.7
+     - 98.1
      - analog blocks and kit buffers
    * - Same with the routed controller (uW)
      - at most 360 at tt
-     - 152.6
+     - 153.8
      -
      -
      -
@@ -316,7 +317,7 @@ reference and bias currents. The controller runs in d_cosim in that bench, so
 its power is measured apart. The routed controller on kit-cell transistors
 draws 73.8 uW at tt over one conversion in its own bench (controller_power,
 section 8), held by a project row, and a goal holds the sum of the two rows,
-152.6 uW at tt, to the 360 uW of the power row.
+153.8 uW at tt, to the 360 uW of the power row.
 
 4.2 Converter figures
 ~~~~~~~~~~~~~~~~~~~~~
@@ -334,23 +335,23 @@ without a limit. Offset and gain are untrimmed.
      - ff_hot
      - View, run
    * - Gain (codes per volt)
-     - 669.1
-     - 663.6
-     - 663.6
-     - 676.4
+     - 678.1
+     - 670.9
+     - 670.9
+     - 687.7
      - convert
    * - Offset (code at 0 V)
+     - 511.52
+     - 511.52
+     - 511.52
      - 511.49
-     - 511.50
-     - 511.50
-     - 511.50
      - convert
    * - Hold droop over 750 ns (LSB)
-     - 0.0019
-     - 0.0017
-     - 0.0016
-     - 0.0026
-     - sampler, extracted pair, the pair's own configuration
+     - 0.0018
+     - 0.0015
+     - 0.0015
+     - 0.0024
+     - sampler, extracted pair and array, the pair's own configuration
    * - Preamplifier enable after both switch gates are off (ns)
      - 0.60
      - 0.50
@@ -365,10 +366,10 @@ without a limit. Offset and gain are untrimmed.
      - schematic, offset bench
    * - Largest half settled 25 ns after either edge (LSB)
      - 0.0045
-     - 0.0032
-     - 0.036
+     - 0.0038
+     - 0.124
      - 0.0051
-     - dac, project row at most 0.25
+     - dac, extracted array, project row at most 0.25
    * - Largest rise of gate or csrc above the well of xtop (V)
      - 0.186
      - 0.144
@@ -380,11 +381,13 @@ The comparator noise is an estimate. ngspice has no periodic noise analysis
 and its devices are silent in transient, so the figure is the preamplifier's
 input-referred noise from .noise in its enabled state.
 
-At tt the input range is -0.764 V to +0.765 V, 4.4% short of the 1.6 Vpp
+At tt the input range is -0.754 V to +0.754 V, 5.7% short of the 1.6 Vpp
 full scale, because the top-plate parasitic and the enabled preamplifier's
 input capacitance shrink the DAC steps against the sampled charge. The range
 comes from the line of the residue run (section 4.3), and inputs of ±0.78,
-±0.80 and ±0.85 V gave codes 0 and 1023 with no wrap.
+±0.80 and ±0.85 V gave codes 0 and 1023 with no wrap. The model bench's
+array gain gives the range at the other corners: ±0.763 V at ss_hot,
+±0.762 V at ss_cold and ±0.743 V at ff_hot.
 
 4.3 Runs made for this datasheet
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -411,32 +414,33 @@ the plots of sections 5 and 8 are drawn.
    * - build/sheet/unitcap_tt
      - ``signoff sim signoff/fogsar.toml unitcap --corner tt -j 1 --out build/sheet/unitcap_tt``
      - unit sigma 0.436%, 0.281% and 0.216% at 1.0, 1.5 and 2.0 um, 100
-       instances a size (an earlier run, not repeated, since no block that
-       it simulates has changed)
+       instances a size, the same as the run before the array was drawn,
+       since the bench simulates kit instances alone
    * - build/runs/residue, build/runs/overrange
-     - ``make residue JOBS=5``
-     - 35 inputs from -0.75 V to +0.75 V at tt, codes within 0.486 LSB of
-       their line, 0.017 LSB once refined by the last remainder, gain
-       669.12 codes/V, offset 511.49, range -0.7644 V to +0.7645 V, no wrap
+     - ``make residue JOBS=3``
+     - 35 inputs from -0.75 V to +0.75 V at tt, codes within 0.533 LSB of
+       their line, 0.062 LSB once refined by the last remainder, gain
+       678.08 codes/V, offset 511.49, range -0.7543 V to +0.7544 V, no wrap
        beyond full scale, no measure failure
    * - build/sheet/yield
      - ``python3 doc/plots/yield_curve.py build/sheet/yield``
-     - analytic split-array yield and 1000-instance counts, Table 11 (an
-       earlier run, not repeated, since the analysis did not change)
+     - analytic split-array yield and 1000-instance counts, Table 11, the
+       same figures as before, since the analysis did not change
    * - build/sheet/model_C, for each corner C
      - ``signoff sim signoff/fogsar.toml model --corner C -j 2 --out build/sheet/model_C``
      - the figures of Table 12, equal to the sign-off run's, and the
        model's -1 dBFS record at ff_hot for Figure 7
    * - build/sheet/model_tt with build/runs/residue
      - ``python3 -m fogsar.residue --model build/runs/residue build/sheet/model_tt``
-     - the 35 residue inputs through the model at tt, every code equal to
-       the transistor code
+     - the 35 residue inputs through the model at tt, 33 codes equal to
+       the transistor codes and two one code apart, at ±0.529 V, where the
+       refined transistor codes lie within 0.007 LSB of a code edge
    * - build/runs/record/tt, build/runs/record/ff_hot
      - ``make record RECORD_CORNERS=C``
      - the 64-point record on transistors against the model, Table 13
 
-The residue run took 8 min 39 s on five cores, beside other simulations on
-the same machine. The sampler run left out its 10 mismatch samples
+The residue run took about 16 minutes on three cores, beside other
+simulations on the same machine. The sampler run left out its 10 mismatch samples
 (``--samples 0``).
 
 5 Characteristics
@@ -446,7 +450,7 @@ The held-sample spectrum at ss_cold, the corner with the lowest SFDR, is
 shown in Figure 1. The 64 held differential samples of a 484.4 kHz tone at
 -1 dBFS were taken 20 ns after each sampling edge, with the cdac and the
 disabled comparator as load. The largest spur is the third harmonic, aliased
-to 453 kHz and 94.8 dB below the carrier. The other bins lie near the
+to 453 kHz and 94.9 dB below the carrier. The other bins lie near the
 simulator's tolerance and are not a noise measurement.
 
 .. figure:: held_spectrum.png
@@ -468,9 +472,11 @@ best-fit line in Figure 2. The first conversion after reset repeats the
 The residue run converts 35 inputs over the whole range of ±0.75 V, and is
 shown in Figure 3. Each deck also reads the top-plate remainder left for the
 last decision, which refines the code to a fraction of an LSB. The refined
-codes follow the line within 0.017 LSB, so the 0.49 LSB of the plain codes
-is their quantisation, not a transition error or a bend of the held sample.
-Waking the preamplifier moves the held difference by up to 14.2 LSB in this
+codes follow the line within 0.062 LSB, so the 0.53 LSB of the plain codes
+is their quantisation, not a bend of the held sample. The refined codes step
+by about 0.1 LSB where the input crosses zero, the transition of the largest
+halves, from the group errors of the drawn array (0.012% high on 8a and 8b).
+Waking the preamplifier moves the held difference by up to 13.6 LSB in this
 run, and the refined codes show that this charge is returned at balance.
 
 .. figure:: residue_codes.png
@@ -582,8 +588,11 @@ carries 1732 fF of extracted wiring, most of it between bottom plates, lines
 and the shield. Every unit gains 258 aF between its plates from the wiring
 (4.7% of the unit, alike for every group), the top plate gains about 85 fF
 to VSS, and the largest group error against its nominal ratio is 0.025% to
-0.038% over the corners. The design notes, section 4.2, give the placement
-and the figures of each corner.
+0.038% over the corners. With the switches and the preamplifier input, the
+top-plate parasitic is 6.1% of Ctot at tt and 7.6% at ff_hot against the 5%
+of its project row, which stands unmet on the pending list (design notes,
+section 2.8.5). The design notes, section 4.2, give the placement and the
+figures of each corner.
 
 .. figure:: cdac.png
    :width: 100%
@@ -618,22 +627,22 @@ build/signoff/fogsar), which runs both at every corner.
      - ff_hot
    * - ENOB at 484.4 kHz, -1 dBFS (bits)
      - at least 9.2
-     - 9.791
-     - 9.782
-     - 9.809
-     - 9.755
+     - 9.786
+     - 9.777
+     - 9.805
+     - 9.744
    * - SNDR at 484.4 kHz, -1 dBFS (dB, stretch)
      - at least 60
-     - 60.70
-     - 60.65
-     - 60.81
-     - 60.48
+     - 60.67
+     - 60.62
+     - 60.78
+     - 60.42
    * - SFDR of the converted sample, same tone (dB)
      - at least 66, 80 stretch (project rows)
-     - 83.27
-     - 84.18
+     - 82.99
      - 83.24
-     - 84.09
+     - 82.47
+     - 83.11
    * - Yield, 1000 instances at 9.0 bits (%)
      - at least 99
      - 100
@@ -648,9 +657,9 @@ build/signoff/fogsar), which runs both at every corner.
      - 0
    * - Same, group sigmas scaled to 99% analytic (pp)
      - at most 1 (project row)
-     - 0.1
      - 0
-     - 0.2
+     - 0
+     - 0
      - 0.2
    * - Model codes against transistor codes (LSB)
      - at most 1
@@ -661,25 +670,39 @@ build/signoff/fogsar), which runs both at every corner.
    * - Held sample at balance, cubic's largest distance from a line over
        ±0.72 V (LSB)
      - at most 0.1 (project row)
-     - 0.0148
-     - 0.0163
-     - 0.0049
-     - 0.0133
+     - 0.0138
+     - 0.0164
+     - 0.0048
+     - 0.0144
    * - Balance runs against their own cubic (LSB)
      - at most 0.03 (project row)
-     - 0.0020
-     - 0.0008
+     - 0.0018
+     - 0.0004
      - 0.0019
-     - 0.0017
+     - 0.0020
+   * - Top-plate parasitic against Ctot, switches and preamplifier input
+       included (%)
+     - at most 5 (project row, unmet at tt and ff_hot)
+     - 6.11
+     - 4.92
+     - 4.95
+     - 7.63
+   * - Largest group error against its nominal ratio (%)
+     - at most 0.1 (project row)
+     - 0.031
+     - 0.025
+     - 0.025
+     - 0.038
 
 The model agrees with the transistor codes of the eight DC inputs at every
-corner. With the disabled preamplifier's source node held at VDD, the held
+corner. The array's two rows are read from the extracted array, and the
+top-plate parasitic stands unmet on the pending list (section 7). With the disabled preamplifier's source node held at VDD, the held
 sample at balance lies within 0.017 LSB of a line, and the cubic fitted to
 the twelve balance runs misses them by at most 0.002 LSB. The SFDR of the
 converted sample is then set by the quantiser. An ideal 10-bit quantiser
 reads 82.3 to 82.6 dB on the same 16384-point record, and the sampler's own
 harmonics lie 29 to 50 dB below the budgeted -66 dBc. The held-sample SFDR
-of Table 7 (94.8 dB at worst) judges the sampler alone, 20 ns after the
+of Table 7 (94.9 dB at worst) judges the sampler alone, 20 ns after the
 sampling edge, and cannot see the charge between sampling and balance, which
 this table covers.
 
@@ -773,7 +796,7 @@ controller_power bench of the same CI run.
      - 0.79 and 0.20
    * - Power on kit-cell transistors, one conversion at tt (uW)
      - at most 360 (project row), and with the power row at most 360 (goal)
-     - 73.8, and 152.6 with the power row
+     - 73.8, and 153.8 with the power row
    * - Wrong output bits in the power bench
      - none
      - 0
@@ -795,13 +818,16 @@ The runs of Table 9 were made for this datasheet, and the whole unit-test
 suite (``python3 -m pytest -q tests``) was run in the clean-clone CI run,
 with the plot scripts' own cases, which check each plot on written run
 folders and its failure on a missing or garbled one. The specification rows,
-the model, agreement and controller figures and the pair's own configuration
-were read from the sign-off runs of that CI run. ``make offset-corners``,
-``make convert-mismatch`` and ``make crossings`` were rerun after the
-preamplifier and reference-switch changes (design notes, sections 3.1 to
-3.3). The unit-capacitor run and the yield curve were not
-repeated, because neither simulates a block that changed. Figures 1, 2, 3, 6
-and 7 were remade from the present circuit's runs by their plot scripts, the
-commands that ``make plots`` runs, on the run folders of Table 9. Figures 4
-and 5 were not remade. Each plot fails on a missing or garbled folder, except that the
-residue plot is left out with a message when no residue run exists.
+the model, agreement and controller figures and the configurations of the
+pair and the array were read from the sign-off runs of that CI run.
+``make convert-mismatch``, ``make crossings``, ``make residue`` and
+``make record`` were rerun with the extracted array (design notes, sections
+3.2 to 3.4 and 3.8). ``make offset-corners`` was not, because the offset
+bench simulates the comparator alone, which did not change, and the
+unit-capacitor run was rerun with the same figures. The yield curve was
+computed again by ``make plots`` with the same figures. Figures 1, 2, 3, 4,
+7 and 8 were made by their plot scripts, the commands that ``make plots``
+runs, on the run folders of Table 9, and Figures 5 and 6 by ``make
+picture``. Each plot fails on a missing or garbled folder, except that the
+residue and record plots are left out with a message when their runs do not
+exist.

@@ -559,7 +559,7 @@ resistor adds its own capacitance).
    2.047 V. With the 30 kohm clock lines of 2.1.5 it was 1.993 V at ff_hot,
    set by the rise of sample_b through xgoff and xgpre (build/signoff-pair).
    With the clock lines of 2.1.6 the largest device voltage of the pair's
-   runs is 2.006 V at ff_hot (Table 12).
+   runs is 2.006 V at ff_hot (Table 13).
 
 2.7 Reference switches
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -685,9 +685,10 @@ own mismatch draw and so moves each seed's draws of the other devices.
 ~~~~~~~~~~~~~
 
 Each block's shortest bench was run once where process, supply and passives
-cross, by ``make crossings JOBS=7`` (configuration benches/crossings.toml,
-run folders build/crossings/C, 6 min 45 s wall and 37 CPU minutes), with the
-preamplifier and reference switches of sections 2.5.7 and 2.7.1. The corners
+cross, by ``make crossings JOBS=3`` (configuration benches/crossings.toml,
+run folders build/crossings/C, beside other runs), with the preamplifier and
+reference switches of sections 2.5.7 and 2.7.1 and the extracted array of
+section 4.2. The corners
 are ss at 1.62 V and -40 C with low resistors and capacitors
 (ss_cold_lowrc), ss at 1.62 V and 125 C with low passives (ss_hot_lowrc), ff
 at 1.98 V and 125 C with high passives (ff_hot_highrc), and ff_hot with the
@@ -710,32 +711,36 @@ figures below.
      - 80 to 82
      - 0.50
      - 10.1
-     - 0.006
+     - 0.032
    * - ss_hot_lowrc
      - 1.25
      - 9.72 to 10.19
      - 122 to 125
      - 0.54
      - 9.5
-     - 0.006
+     - 0.005
    * - ff_hot_highrc
      - 1.14
      - 12.9 to 13.5
      - 103 to 105
      - 0.29
      - 13.1
-     - 0.004
+     - 0.003
    * - ff_hot_1v62
      - 1.23
      - 9.96 to 10.44
      - 125 to 128
      - 0.38
      - 8.0
-     - 0.006
+     - 0.005
 
 The offset row (2 mV), the decision budget (0.78 mV within 15 ns), the
 wake-up budget (25 ns) and the DAC budget (0.25 LSB in 25 ns, both edges)
-hold at every crossing. Wake-up is 3 to 4 ns longer than before the
+hold at every crossing. In the drawn array each unit's bottom plate, line
+and pad carry about 2.2 fF to the shield and the substrate (280 fF for the
+128 units of bot8a, against the schematic's 14.8 fF estimate), which took
+the DAC's settling error at ss_cold_lowrc from 0.006 LSB on the schematic
+array to 0.032 LSB. Wake-up is 3 to 4 ns longer than before the
 preamplifier's common node was held at VDD, the time that the tail takes to
 pull common down from VDD. The preamplifier gain misses its budget of 10 in
 some samples at ss_hot_lowrc (lowest 9.72) and ff_hot_1v62 (lowest 9.96),
@@ -759,29 +764,29 @@ figure but the mismatch SFDR is that of the run without mismatch.
      - Well rise, sampler / startup (V)
      - Settle cycles, boost / Cb
    * - ss_cold_lowrc
-     - 95.1
-     - 92.3 to 99.1
+     - 95.3
+     - 92.5 to 99.2
      - 0.67
      - 1.826 / 1.794
      - 0.231 / 0.234
      - 2 / 2
    * - ss_hot_lowrc
-     - 106.9
-     - 95.7 to 107.1
+     - 107.0
+     - 96.2 to 107.6
      - 0.56
      - 1.717 / 1.696
      - 0.127 / 0.129
      - 2 / 2
    * - ff_hot_highrc
-     - 101.7
-     - 98.9 to 104.3
+     - 101.8
+     - 99.5 to 104.5
      - 0.39
      - 2.007 / 2.002
      - 0.035 / 0.134
      - 4 / 2
    * - ff_hot_1v62
-     - 100.7
-     - 95.2 to 106.9
+     - 101.3
+     - 95.8 to 106.9
      - 0.62
      - 1.645 / 1.646
      - 0.070 / 0.131
@@ -801,10 +806,11 @@ clean-clone CI run.
 The sampler row on 10 fixed-seed mismatch samples at tt read 99.2 to
 107.6 dB in the sign-off run of the clean-clone CI run, against 66 dB. The
 convert bench was run with mismatch of the arrays, switches and comparator
-for five fixed seeds at tt by ``make convert-mismatch JOBS=5``
-(build/runs/convert_mismatch, 14 min 13 s beside other runs), with the
-preamplifier and reference switches of sections 2.5.7 and 2.7.1. No measure
-failed, and the figures are given below.
+for five fixed seeds at tt by ``make convert-mismatch JOBS=3``
+(build/runs/convert_mismatch, beside other runs), with the preamplifier and
+reference switches of sections 2.5.7 and 2.7.1 and the extracted array of
+section 4.2, whose 512 units each draw their own mismatch. No measure failed,
+and the figures are given below.
 
 .. list-table:: Table 7. Convert bench with mismatch, tt
    :header-rows: 1
@@ -815,53 +821,53 @@ failed, and the figures are given below.
      - Offset (code)
      - Power (uW)
    * - nominal
-     - 0.42
-     - 669.10
-     - 511.49
-     - 78.8
+     - 0.45
+     - 678.14
+     - 511.52
+     - 80.0
    * - seed 1
-     - 0.42
-     - 669.10
-     - 510.49
-     - 78.6
+     - 0.39
+     - 678.39
+     - 511.88
+     - 80.7
    * - seed 2
-     - 0.42
-     - 669.10
-     - 511.49
-     - 77.9
+     - 0.39
+     - 678.39
+     - 511.88
+     - 80.0
    * - seed 3
-     - 0.42
-     - 669.10
-     - 511.49
-     - 79.5
+     - 0.44
+     - 678.47
+     - 511.10
+     - 80.4
    * - seed 4
-     - 0.51
-     - 669.21
-     - 512.27
-     - 78.8
+     - 0.49
+     - 677.88
+     - 511.28
+     - 79.7
    * - seed 5
      - 0.46
-     - 669.11
-     - 512.38
-     - 78.8
+     - 677.87
+     - 511.39
+     - 79.9
 
-The worst seed is 0.51 LSB from its line against the 1 LSB typical row.
-Three seeds give the nominal codes or the same codes shifted by one, so
-their distance is the nominal 0.42 LSB. Gain spreads by 0.11 codes/V and
-offset by two codes. Before those changes the same seeds gave 0 to 0.87 LSB.
+The worst seed is 0.49 LSB from its line against the 1 LSB typical row.
+Gain spreads by 0.60 codes/V and offset by 0.8 of a code. On the schematic
+array, with the same seeds, the worst seed read 0.51 LSB and gain spread by
+0.11 codes/V.
 
 3.4 Residue run
 ~~~~~~~~~~~~~~~
 
 The residue run converts 35 inputs from -0.75 V to +0.75 V in equal steps of
 44.1 mV on the whole converter at tt, in five decks of seven, and a sixth
-deck of seven inputs beyond full scale (``make residue JOBS=5``,
-build/runs/residue and build/runs/overrange, 8 min 39 s wall and 27 CPU
-minutes with the record runs beside it). Each deck reads the code, the
-top-plate remainder left for the last decision, and the held difference just
-before and after the preamplifier wakes. It was run with the preamplifier of
-section 2.5.7, common held at VDD while disabled. The figures are given
-below.
+deck of seven inputs beyond full scale (``make residue JOBS=3``,
+build/runs/residue and build/runs/overrange, about 16 minutes beside other
+runs). Each deck reads the code, the top-plate remainder left for the last
+decision, and the held difference just before and after the preamplifier
+wakes. It was run with the preamplifier of section 2.5.7, common held at VDD
+while disabled, and the extracted array of section 4.2. The figures are
+given below.
 
 .. list-table:: Table 8. Residue run over ±0.75 V, tt
    :header-rows: 1
@@ -869,34 +875,40 @@ below.
    * - Figure
      - Value
    * - Codes, largest distance from their line
-     - 0.49 LSB
+     - 0.53 LSB
    * - Codes refined by the last remainder, largest distance
-     - 0.017 LSB (0.002 LSB within ±45 mV)
+     - 0.062 LSB (0.062 LSB within ±45 mV)
    * - Gain and offset of the line
-     - 669.1 codes/V, 511.49
+     - 678.1 codes/V, 511.49
    * - Held-difference shift as the preamplifier wakes
-     - up to 14.2 LSB, -22.5 LSB/V, 3.97 LSB off its line
+     - up to 13.6 LSB, -21.5 LSB/V, 3.80 LSB off its line
    * - Input range from the line
-     - -0.764 V to +0.765 V
+     - -0.754 V to +0.754 V
    * - Codes at -0.85, -0.80 and -0.78 V
      - 0, 0, 0
    * - Codes at +0.78, +0.80 and +0.85 V
      - 1023, 1023, 1023
 
-The refined codes follow the input within 0.017 LSB over the whole range,
-largest at the ends (-0.015 LSB at -0.75 V, +0.017 LSB at +0.75 V), although
-waking the preamplifier moves the held difference by up to 14 LSB and by
-4 LSB off a line. The awake preamplifier's charge is therefore returned at
-balance, and the disabled pair's charge no longer bends the held sample. The
-earlier run over ±0.2 V, with the floating common node, left 0.062 LSB there.
-Inputs beyond full scale give 0 or 1023 with no wrap.
+The refined codes follow the input within 0.062 LSB over the whole range,
+although waking the preamplifier moves the held difference by up to 14 LSB
+and by 4 LSB off a line, so the awake preamplifier's charge is returned at
+balance. The refined codes step by about 0.1 LSB where the input crosses
+zero, the transition of the largest halves, and each half of the range has
+its own slope. That is the drawn array's group error of section 2.8.4
+(8a and 8b 0.012% high, the other groups up to 0.031% low), since on the
+schematic array, whose groups hold their ratios exactly, the same run left
+0.017 LSB. Inputs beyond full scale give 0 or 1023 with no wrap. The input
+range is 1.3% narrower than on the schematic array (±0.764 V), because the
+drawn top-plate wiring adds about 47 fF to the parasitic.
 
 The same 35 inputs were converted through the model built from the model
-bench at tt (``signoff sim signoff/fogsar.toml model --corner tt``, the
-first step of ``make residue-model``, run folder build/sheet/model_tt, then
-``python3 -m fogsar.residue --model build/runs/residue build/sheet/model_tt``).
-The model's codes equal the transistor codes at all 35 inputs, and its line
-has the same gain and offset, 669.12 codes/V and 511.49.
+bench at tt (``signoff sim signoff/fogsar.toml model --corner tt``, run
+folder build/sheet/model_tt, then ``python3 -m fogsar.residue --model
+build/runs/residue build/sheet/model_tt``). The model's codes equal the
+transistor codes at 33 of the 35 inputs, and its line has a gain of
+677.92 codes/V and an offset of 511.49. At ±0.529 V the codes differ by one,
+where the refined transistor codes are 152.993 and 871.003, within
+0.007 LSB of the edge between two codes.
 
 3.5 Zero-crossing run
 ~~~~~~~~~~~~~~~~~~~~~
@@ -1017,6 +1029,104 @@ differed. The model has no term for this delay. For one tone it shifts only
 the phase, so it leaves SNDR unchanged, and the model's SNDR still stands
 for the converter's.
 
+3.8 Converter on the drawn array
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the array's layout key in the converter's configuration, every bench
+that instantiates cdac simulates its extraction. The figures below compare
+the sign-off run of the clean-clone CI run (build/signoff/fogsar) with the
+clean-clone CI run before the array was drawn, whose array was the
+schematic with 40 fF of estimated top-plate wiring.
+
+.. list-table:: Table 11. Converter figures on the schematic and the extracted array
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+   * - Model ENOB (bits), schematic / extracted
+     - 9.791 / 9.786
+     - 9.782 / 9.777
+     - 9.809 / 9.805
+     - 9.755 / 9.744
+   * - Model SNDR (dB)
+     - 60.70 / 60.67
+     - 60.65 / 60.62
+     - 60.81 / 60.78
+     - 60.48 / 60.42
+   * - Model SFDR of the converted sample (dB)
+     - 83.3 / 83.0
+     - 84.2 / 83.2
+     - 83.2 / 82.5
+     - 84.1 / 83.1
+   * - Array gain
+     - 0.9549 / 0.9424
+     - 0.9635 / 0.9531
+     - 0.9638 / 0.9529
+     - 0.9437 / 0.9291
+   * - Input range (±V), 0.8 V times the array gain
+     - 0.764 / 0.754
+     - 0.771 / 0.763
+     - 0.771 / 0.762
+     - 0.755 / 0.743
+   * - Gain of the eight DC inputs (codes/V)
+     - 669.1 / 678.1
+     - 663.6 / 670.9
+     - 663.6 / 670.9
+     - 676.4 / 687.7
+   * - Offset (code at 0 V)
+     - 511.49 / 511.52
+     - 511.50 / 511.52
+     - 511.50 / 511.52
+     - 511.50 / 511.49
+   * - Eight DC inputs, largest distance from the line (LSB)
+     - 0.42 / 0.45
+     - 0.43 / 0.42
+     - 0.43 / 0.42
+     - 0.43 / 0.35
+   * - Model codes against transistor codes (LSB)
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+   * - Largest half settled 25 ns after either edge (LSB)
+     - 0.0045 / 0.0045
+     - 0.0032 / 0.0038
+     - 0.036 / 0.124
+     - 0.0051 / 0.0051
+
+No ENOB moved by more than 0.011 bit and no SNDR or SFDR by more than 1 dB.
+The largest changes follow from the drawn wiring. The top-plate parasitic
+rose from about 131 fF to 178 fF, so the array gain fell by 1.1% to 1.5%, the
+range narrowed by as much, and the DC codes spread by as much. The bottom
+plates gained about 2.2 fF a unit to the shield and the substrate (section
+3.2), so the largest half settles to 0.124 LSB at ss_cold, where the
+plates are slowest, against 0.036 LSB on the schematic and 0.25 LSB allowed.
+The SFDR figures moved by 0.3 to 1.0 dB, because the group errors of 2.8.4
+add their own small spurs to the quantiser's, and the residue run of
+section 3.4 shows the step that they leave at the transition of the largest
+halves.
+
+The record of section 3.7 was run again with the extracted array at tt
+(``make record RECORD_CORNERS=tt JOBS=6``) and at ff_hot (``JOBS=4``), run
+folders build/runs/record/C, beside other runs. At tt no code differs from
+the model's by more than 1 LSB and 16 differ by one (18 before), the
+transistor codes' tone lags the input by 254 ps (310 ps before), and SNDR on
+transistors is 60.89 dB against 60.68 dB for the model without noise (61.32
+and 61.61 dB before). At ff_hot no code differs by more than 1 LSB and 21
+differ by one, and SNDR reads 64.23 dB on transistors against 60.16 dB for
+the model (60.96 and 61.09 dB before). The 64-point SNDR is not a
+measurement of the converter at this resolution. With the record's own points
+and SNDR measure (fogsar.record and fogsar.measure), an ideal quantiser whose
+gain is set to the converter's at each corner reads 60.6 to 63.4 dB, and two
+gains 0.1% apart read 60.6 and 62.2 dB, because the 64 points fall
+differently against the code edges. The change of 3.3 dB at ff_hot therefore
+comes from the array gain's fall from 0.944 to 0.929 and from the 21 codes
+that differ by one, not from added noise or distortion, which the model's
+16384-point record bounds at 60.42 dB SNDR.
+
 4 Layout
 --------
 
@@ -1043,7 +1153,7 @@ the other half's vinx track, vinp on metal3 and vinn on metal1.
 
 The ports are labelled in the top cell as listed below.
 
-.. list-table:: Table 11. Layout ports
+.. list-table:: Table 12. Switch pair ports
    :header-rows: 1
 
    * - Port
@@ -1070,7 +1180,7 @@ or Magic's rules, matched 30 devices and 9 ports in netgen, and gave
 Its sampler runs on the extracted pair, with the clock lines of 2.1.6, gave
 the figures below.
 
-.. list-table:: Table 12. Sampler on the extracted pair, build/signoff/bootswitch_pair
+.. list-table:: Table 13. Sampler on the extracted pair, build/signoff/bootswitch_pair
    :header-rows: 1
 
    * - Corner
@@ -1140,7 +1250,7 @@ bus a group. Two substrate taps run under the shield on either side.
 
 The ports are labelled in the top cell as listed below.
 
-.. list-table:: Table 11a. Array ports
+.. list-table:: Table 14. Array ports
    :header-rows: 1
 
    * - Port
@@ -1163,14 +1273,15 @@ takes the preamplifier, latch and booster from their schematics (DR32). The
 run ``signoff run signoff/cdac.toml -j 2`` (build/signoff/cdac) found no DRC
 error in the kit's KLayout deck or Magic's rules, matched in netgen with the
 100 shorted dummies dropped, and gave 9938 um2 of area (115.5 um by
-86.0 um, buses included) and 1732 fF of extracted wiring capacitance, most of
+86.0 um, buses included, against about 80 um by 80 um in the plan, because
+the rows need a 3.7 um pitch for the tabs and the spines a 5.2 um gap) and 1732 fF of extracted wiring capacitance, most of
 it between bottom plates, lines and the shield. Extraction and the netgen
 match took about 2 s. The extracted wiring adds 258 aF to every unit between
 its two plates (4.7% of the unit), which scales every group alike, and
 about 85 fF from the top plate to VSS. The model bench read the figures
 below, through the same extraction as the converter's configuration.
 
-.. list-table:: Table 11b. Model bench on the extracted array, build/signoff/cdac
+.. list-table:: Table 15. Model bench on the extracted array, build/signoff/cdac
    :header-rows: 1
 
    * - Corner
@@ -1226,7 +1337,7 @@ following table (``signoff sim signoff/fogsar.toml startup`` on a patched
 copy, build/fault-startup), against 2 to 4 cycles at every corner without
 the patch.
 
-.. list-table:: Table 13. Startup bench with the boost restore fault
+.. list-table:: Table 16. Startup bench with the boost restore fault
    :header-rows: 1
 
    * - Corner
@@ -1285,12 +1396,12 @@ ending in 01 read one low. Its [[fault]] entry expects logic_bench to fail,
 which it does with 12674 failures (``signoff run signoff/fogsar.toml --only
 faults -j 2``, build/faults/faults/lsb_wrong_side). The testbench reported the
 wrong plates of cycle 12 as well as the wrong codes. In the faults check of
-the clean-clone CI run the three faults of the converter's configuration were
-caught: the controller fault by logic_bench (12674 failures), the DAC group
-fault by model_yield at every corner (92.0 to 96.1%), and the booster fault by
-booster_startup (32 cycles at three corners). With the held sample at balance
-in the model, the next clean-clone CI run caught the DAC group fault at 90 to
-96%.
+the clean-clone CI run the four faults of the converter's configuration were
+caught: the controller fault by logic_bench (12674 failures), the array
+fault by cdac_group_error at two corners (0.093% to 0.144%), the latch fault
+by comparator_offset (no sample printed an offset), and the booster fault by
+booster_startup (32 cycles at three corners). The array's and the pair's
+configurations caught their layout faults by LVS in the same run.
 
 6 Controller
 ------------
@@ -1315,7 +1426,7 @@ reset in cycle 9. The results are given below
 (``signoff sim signoff/fogsar.toml logic flow --corner tt``, folder
 build/signoff/fogsar.sim.logic+flow, under 2 s for the logic bench).
 
-.. list-table:: Table 14. Controller testbench and reset test, Icarus
+.. list-table:: Table 17. Controller testbench and reset test, Icarus
    :header-rows: 1
 
    * - Figure
@@ -1350,7 +1461,7 @@ its slack with extracted parasitics is given below.
 The flow took 2 min 11 s and 2 min 27 s in two runs on two cores, and gave
 the same netlist both times.
 
-.. list-table:: Table 15. Routed controller
+.. list-table:: Table 18. Routed controller
    :header-rows: 1
 
    * - Figure

@@ -201,8 +201,9 @@ that covers it.
        unit sigma.
      - serious
      - The fault writes every group with m=k and no mult.
-     - the cdac_group_mult fault, which fails model_yield at every corner
-       (90 to 96% against 99%, faults check of the clean-clone CI run)
+     - the cdac_group_mult fault failed model_yield at every corner (90 to
+       96% against 99%) until the array was drawn; it was then replaced by
+       the layout fault of DR33, which fails cdac_group_error
    * - DR20
      - The extracted pair is flat, and probes through the sampler parent
        (xs.xpair.xp.gate) are not rewritten, so the sampler and startup
@@ -249,7 +250,7 @@ that covers it.
      - A minimum pfet pulls common to VDD while enable is low, so both
        devices are off (design notes, section 2.5.7).
      - balance_line, model_sfdr and model_sfdr_stretch at every corner
-       (0.005 to 0.016 LSB, SFDR 83.2 to 84.2 dB, sign-off run of the
+       (0.005 to 0.016 LSB, SFDR 82.5 to 83.2 dB, sign-off run of the
        clean-clone CI run); the residue run over ±0.75 V (design notes,
        section 3.4)
    * - DR25
@@ -276,7 +277,7 @@ that covers it.
      - Row controller_power_uw at tt and the goal power_with_controller_uw,
        the sum of the two power rows, at most 360 uW.
      - controller_power_uw and the goal in the sign-off run (73.8 uW, sum
-       152.6 uW at tt)
+       153.8 uW at tt)
    * - DR28
      - The DAC bench stepped only the falling edge of the largest half, and
        no row read its error. Stepped both ways, the rising edge read
@@ -285,7 +286,8 @@ that covers it.
      - serious
      - The bench steps both edges and prints the worse. The VREF switches
        are 2.5 times wider (design notes, section 2.7.1).
-     - dac_settling at every corner (0.036 LSB at worst, ss_cold)
+     - dac_settling at every corner (0.124 LSB at worst, ss_cold, with
+       the extracted array)
    * - DR29
      - xtop's n-well rides on cbtop, and the magnitude-only device-voltage
        measure would not flag gate or csrc rising above it.
@@ -345,8 +347,9 @@ that covers it.
      - The transistor record is compared code by code with the model and
        only its SNDR is quoted, and it runs in segments side by side.
      - ``make record`` at tt and ff_hot (datasheet, section 8, no code
-       more than 1 LSB from the model); the CI part stays open until the
-       drawn blocks bring their configurations
+       more than 1 LSB from the model); ``make test`` runs the three
+       configurations side by side, and the clean-clone CI run took
+       27 min 2 s on 8 cores
    * - DR36
      - The device-voltage measure takes node pairs against one bound, so a
        thick-oxide device on the stressed pair cannot be credited.

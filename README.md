@@ -26,12 +26,12 @@ capacitors, and the controller runs beside them through d_cosim and Verilator.
 
 The table below holds every figure of the specification that has been run,
 from the sign-off run of the clean-clone CI run described below (`bash
-.ci/run`, its build/signoff/fogsar and build/signoff/bootswitch_pair) unless
-the run column says otherwise. The switch pair and the capacitor array are
-simulated from their extracted layouts in every bench that instantiates
-them, and every other block from its schematic. The margin is the worst corner's
-distance from the limit. Rows not yet built, and rows not met, are listed in
-signoff/pending, which CI prints.
+.ci/run`, its build/signoff/fogsar, build/signoff/cdac and
+build/signoff/bootswitch_pair) unless the run column says otherwise. The
+switch pair and the capacitor array are simulated from their extracted layouts
+in every bench that instantiates them, and every other block from its
+schematic. The margin is the worst corner's distance from the limit. Rows not
+yet built, and rows not met, are listed in signoff/pending, which CI prints.
 
 Two SFDR figures are given. The held-sample SFDR reads the charge on the top
 plates 20 ns after the sampling edge with the comparator disabled, so it
@@ -44,24 +44,26 @@ a line at every corner, and the converted-sample SFDR is set by quantisation.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_hot | Margin | Netlist, run |
 |---|---|---|---|---|---|---|---|
-| Held-sample SFDR, 484.4 kHz at -1 dBFS (dB) | ≥ 66 | 103.1 | 115.7 | 94.8 | 96.2 | 28.8 | extracted pair; the sampled charge 20 ns after the sampling edge, limited by the switch |
-| Model SFDR of the converted sample, same tone (dB) | ≥ 66, ≥ 80 stretch | 83.3 | 84.2 | 83.2 | 84.1 | 17.2 | model, project rows; the charge at balance, limited by the quantiser's own spurs (an ideal 10-bit quantiser reads 82.3 to 82.6 dB on the same record) |
-| Same, the pair's own configuration (dB) | ≥ 66 | 102.9 | 115.4 | 94.7 | 95.8 | 28.7 | extracted pair, `signoff run signoff/bootswitch_pair.toml` |
-| Held-sample SFDR, 10 mismatch samples (dB) | ≥ 66 | 99.2 | | 92.9 | | 26.9 | extracted pair |
+| Held-sample SFDR, 484.4 kHz at -1 dBFS (dB) | ≥ 66 | 103.4 | 115.3 | 94.9 | 96.6 | 28.9 | extracted pair and array; the sampled charge 20 ns after the sampling edge, limited by the switch |
+| Model SFDR of the converted sample, same tone (dB) | ≥ 66, ≥ 80 stretch | 83.0 | 83.2 | 82.5 | 83.1 | 16.5 | model, project rows; the charge at balance through the extracted array, limited by the quantiser's own spurs (an ideal 10-bit quantiser reads 82.3 to 82.6 dB on the same record) |
+| Same, the pair's own configuration (dB) | ≥ 66 | 103.1 | 115.9 | 94.8 | 96.3 | 28.8 | extracted pair and array, `signoff run signoff/bootswitch_pair.toml` |
+| Held-sample SFDR, 10 mismatch samples (dB) | ≥ 66 | 99.3 | | 93.0 | | 27.0 | extracted pair and array |
 | Comparator offset sigma, 30 mismatch samples (mV) | ≤ 2 | 1.14 | | 1.07 | 1.34 | 0.66 | schematic; ss_cold and ff_hot from `make offset-corners` |
-| Eight DC inputs, largest distance from the best-fit line (LSB) | ≤ 1 at tt, ≤ 2 | 0.42 | 0.43 | 0.43 | 0.43 | 0.58 | whole converter on transistors, cosimulated controller |
-| Same, five mismatch seeds (LSB) | ≤ 1 at tt | 0.51 | | | | 0.49 | `make convert-mismatch` |
-| Power at 1 MS/s, reference and bias included (uW) | ≤ 360 | 78.8 | 72.9 | 69.5 | 97.0 | 281 | analog blocks and kit buffers; the controller is in the next row |
+| Eight DC inputs, largest distance from the best-fit line (LSB) | ≤ 1 at tt, ≤ 2 | 0.45 | 0.42 | 0.42 | 0.35 | 0.55 | whole converter on transistors, cosimulated controller |
+| Same, five mismatch seeds (LSB) | ≤ 1 at tt | 0.49 | | | | 0.51 | `make convert-mismatch` |
+| Power at 1 MS/s, reference and bias included (uW) | ≤ 360 | 80.0 | 74.1 | 70.7 | 98.1 | 262 | analog blocks and kit buffers; the controller is in the next row |
 | Routed controller on kit cells, one conversion (uW) | | 73.8 | | | | | controller_power bench, project row at tt |
-| Power with the controller (uW) | ≤ 360 | 152.6 | | | | 207 | goal, the sum of the two rows above at tt |
+| Power with the controller (uW) | ≤ 360 | 153.8 | | | | 206 | goal, the sum of the two rows above at tt |
 | Cycles from the release of reset until boost settles | ≤ 16 | 4 | 2 | 2 | 2 | 12 | startup |
 | Largest device voltage, sampler and startup (V) | ≤ 1.98 | 1.83 | 1.76 | 1.86 | 2.006 | -0.026 | unmet at ff_hot, listed in signoff/pending |
-| Model ENOB, 484.4 kHz at -1 dBFS (bits) | ≥ 9.2 | 9.791 | 9.782 | 9.809 | 9.755 | 0.55 | model, parameters from block simulations at the corner |
-| Model SNDR, same tone (dB, stretch) | ≥ 60 | 60.70 | 60.65 | 60.81 | 60.48 | 0.48 | model; stretch row, met at every corner |
+| Model ENOB, 484.4 kHz at -1 dBFS (bits) | ≥ 9.2 | 9.786 | 9.777 | 9.805 | 9.744 | 0.54 | model, parameters from block simulations at the corner; the array's own configuration signs off the same figures as cdac_enob |
+| Model SNDR, same tone (dB, stretch) | ≥ 60 | 60.67 | 60.62 | 60.78 | 60.42 | 0.42 | model; stretch row, met at every corner |
 | Model yield, 1000 instances at 9.0 bits (%) | ≥ 99 | 100 | 100 | 100 | 100 | 1 | model |
 | Analytic yield against the count (pp) | ≤ 1 | 0 | 0 | 0 | 0 | 1 | model |
-| Same, group sigmas scaled to 99% analytic (pp) | ≤ 1 | 0.1 | 0 | 0.2 | 0.2 | 0.8 | model, project row |
+| Same, group sigmas scaled to 99% analytic (pp) | ≤ 1 | 0 | 0 | 0 | 0.2 | 0.8 | model, project row |
 | Model codes against transistor codes (LSB) | ≤ 1 | 0 | 0 | 0 | 0 | 1 | agreement |
+| Top-plate parasitic against Ctot, preamplifier input included (%) | ≤ 5 | 6.11 | 4.92 | 4.95 | 7.63 | -2.63 | model, project row on the extracted array; unmet at tt and ff_hot, listed in signoff/pending |
+| Largest group error against its nominal ratio (%) | ≤ 0.1 | 0.031 | 0.025 | 0.025 | 0.038 | 0.062 | model, project row on the extracted array |
 | Controller testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | | 0 | Icarus, logic bench |
 | Controller routing violations, setup and hold slack (ns) | 0, ≥ 0, ≥ 0 | 0, 14.22, 0.20 | | | | 0.20 | stock OpenROAD flow, sky130_fd_sc_hd, slow and fast with 5% derate |
 
@@ -72,19 +74,21 @@ The converter's own figures, printed by the same runs, follow.
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
-| Codes of -0.7, -0.7, -0.5, -0.3, -0.1, 0.1, 0.3, 0.5, 0.7 V | 43 43 177 311 445 578 712 846 980 | 47 47 180 312 445 578 711 843 976 | 47 47 180 312 445 578 711 843 976 | 38 38 173 309 444 579 714 850 985 | convert; the first code after reset repeats -0.7 V |
-| Gain (codes per volt) | 669.1 | 663.6 | 663.6 | 676.4 | convert |
-| Offset (code at 0 V) | 511.49 | 511.50 | 511.50 | 511.50 | convert |
-| Hold droop over 750 ns (LSB) | 0.0019 | 0.0017 | 0.0016 | 0.0026 | sampler, pair configuration |
+| Codes of -0.7, -0.7, -0.5, -0.3, -0.1, 0.1, 0.3, 0.5, 0.7 V | 37 37 172 308 444 579 715 851 986 | 42 42 176 310 444 579 713 847 981 | 42 42 176 310 444 579 713 847 981 | 30 30 168 305 443 580 718 855 993 | convert; the first code after reset repeats -0.7 V |
+| Gain (codes per volt) | 678.1 | 670.9 | 670.9 | 687.7 | convert |
+| Offset (code at 0 V) | 511.52 | 511.52 | 511.52 | 511.49 | convert |
+| Input range (V) | ±0.754 | ±0.763 | ±0.762 | ±0.743 | 0.8 V times the model bench's array gain (0.9424, 0.9531, 0.9529, 0.9291) |
+| Top-plate parasitic, switches and preamplifier input included (fF) | 178.5 | 177.4 | 178.6 | 178.3 | model bench, on Ctot of 2.920, 3.609, 3.609 and 2.336 pF |
+| Hold droop over 750 ns (LSB) | 0.0018 | 0.0015 | 0.0015 | 0.0024 | sampler, pair configuration |
 | Preamplifier enable after both switch gates are off (ns) | 0.60 | 0.50 | 0.62 | 0.41 | sampler |
 | Preamplifier input noise (uV rms, estimate) | 90 | 103 | 69 | 126 | .noise in the offset bench |
-| Held sample at balance, largest distance of its cubic from a line over ±0.72 V (LSB) | 0.0148 | 0.0163 | 0.0049 | 0.0133 | model bench, project row at most 0.1 |
-| Balance runs against their own cubic (LSB) | 0.0020 | 0.0008 | 0.0019 | 0.0017 | model bench, project row at most 0.03 |
-| Largest half settled 25 ns after either edge (LSB) | 0.0045 | 0.0032 | 0.036 | 0.0051 | dac bench, project row at most 0.25 |
+| Held sample at balance, largest distance of its cubic from a line over ±0.72 V (LSB) | 0.0138 | 0.0164 | 0.0048 | 0.0144 | model bench, project row at most 0.1 |
+| Balance runs against their own cubic (LSB) | 0.0018 | 0.0004 | 0.0019 | 0.0020 | model bench, project row at most 0.03 |
+| Largest half settled 25 ns after either edge (LSB) | 0.0045 | 0.0038 | 0.124 | 0.0051 | dac bench, project row at most 0.25 |
 | Largest rise of gate or csrc above the well of xtop (V) | 0.186 | 0.144 | 0.264 | 0.030 | sampler, project row at most 0.3; the startup bench reads 0.187, 0.144, 0.264 and 0.136 V |
 
 Offset and gain are untrimmed and reported only. At tt the input range is
-±0.764 V (`make residue`, build/runs/overrange), 4.4% short of the 1.6 Vpp
+±0.754 V (`make residue`, build/runs/overrange), 5.7% short of the 1.6 Vpp
 full scale, because the top-plate parasitic and the awake preamplifier's
 input shrink the DAC steps against the sampled charge. Inputs of ±0.78, ±0.80
 and ±0.85 V gave codes 0 and 1023 with no wrap. Comparator noise comes from
@@ -112,9 +116,10 @@ The capacitor array's layout (below) holds 512 units in 32 columns and 16
 rows, common-centroid with the halves of each group interleaved, inside a
 ring of 100 dummy units at VSS. The top plate is one metal4 net of row
 strips, and the bottom-plate lines run on metal1 under a metal2 shield at VSS
-to buses below the array. It is DRC clean in both decks, matches its
-schematic in netgen with the shorted dummies dropped, covers 9938 um²
-(115.5 um by 86.0 um) and carries 1732 fF of extracted wiring, most of it
+to buses below the array. In the CI run's build/signoff/cdac it is DRC clean
+in both decks, matches its schematic in netgen with the shorted dummies
+dropped, covers 9938 um² (115.5 um by 86.0 um) and carries 1732 fF of
+extracted wiring, most of it
 between bottom plates, lines and the shield. Every unit gains 258 aF between
 its plates, alike for every group, and the largest group error against its
 nominal ratio is 0.025% to 0.038% over the corners. The top plate gains
@@ -125,27 +130,28 @@ allows 5%, so it stands unmet on the pending list (design notes, section
 
 ![capacitor array layout](doc/cdac.png)
 
-Bench times were read from the run folders of the sign-off run in the
-clean-clone CI run, one core a ngspice run on the machine's 8 cores. A convert
-run took 411 to 453 s a corner and an agreement run 363 to 403 s, the two
-running side by side. A model run took 70 to 77 s on up to three cores, a
-sampler run 43 to 47 s at each corner plus its mismatch samples, the flow
-104 s and the logic bench under 1 s. The controller_power bench took 534 s at
-tt and, started last, set the end of the spec check, which took 1116 s. The
-faults check, four planted faults, took 119 s. Alone, a convert run takes
-about 290 to 300 s, so `make convert` takes about 6 minutes on a fresh
-machine, most of it the one convert run.
+`make test` runs the unit tests and then the three sign-off configurations
+side by side: the converter's on all cores but two (`-j 6` on 8 cores), and
+the capacitor array's and the switch pair's on one each, so that the drawn
+blocks' DRC, LVS, extraction and own benches overlap the converter's benches.
+A failure in any configuration fails the target. `bash .ci/run` took
+27 min 2 s of wall time and 117.1 CPU minutes (6931 s user and 95 s system,
+by /usr/bin/time) in a clean clone with an empty HOME on 8 cores. The array's
+configuration ended 5 min 31 s after the sign-offs started and the pair's
+after 4 min 16 s, while the converter's took 26 min, of which the spec check
+took 1355 s and the faults check, four planted faults, 206 s.
 
-`bash .ci/run`, which builds everything and runs `make test` with both
-sign-offs, took 22 min 30 s of wall time and 100.5 CPU minutes (5937 s user
-and 92 s system, by /usr/bin/time) in a clean clone with an empty HOME on
-8 cores. A second clean clone of the final commit, with the figures above
-unchanged, took 30 min 18 s and 137.3 CPU minutes (8140 s user, 98 s
-system). Its convert and agreement runs took 631 to 797 s and 835 to 923 s a
-corner, so each core did the same work more slowly than in the first run.
-On a 2-core machine the CPU time would take about 50 to 70 minutes, an
-estimate that was not run, because the convert, agreement and controller
-power runs then queue behind one another.
+Bench times were read from the run folders of that sign-off run, one core a
+ngspice run. The longest bench was controller_power, 521 s at tt, which
+started last and set the end of the spec check. A convert run took 425 to
+510 s a corner and an agreement run 352 to 398 s, a model run 84 to 90 s on
+up to three cores, a sampler run 51 to 60 s at each corner plus its mismatch
+samples, the flow 96 s and the logic bench under 1 s. Alone, a convert run
+takes about 290 to 300 s, so `make convert` takes about 6 minutes on a fresh
+machine, most of it the one convert run. On a 2-core machine the CPU time
+would take about 60 to 70 minutes, an estimate that was not run, because
+the convert, agreement and controller power runs then queue behind one
+another.
 
 The controller's power is measured on transistors in its own bench. The
 routed netlist (flow/sar_ctrl_gates.spice, 333 kit cells) runs alone at tt on
