@@ -614,15 +614,16 @@ resistor adds its own capacitance).
    and jog as every unit, and its jog drops onto the shield one track away.
 
 2.8.4 Spines beside the outer columns
-   With the spines 1.0 um from the outer columns' plates, the model's SFDR
-   at tt fell from 83.3 dB on the schematic array to 78.1 dB
+   With the spines in a 3.2 um gap, 1.4 um from the outer columns' plates,
+   the model's SFDR at tt fell from 83.3 dB on the schematic array to 78.1 dB
    (build/runs/drawn/model_tt), with the spur at the third harmonic. The
    sampler's harmonics and the balance cubic were unchanged. The spines
    added about 19 aF to each unit of the two outer columns, so 8a and 8b
    read 0.024% high. With only 8a and 8b set back to their nominal ratio,
-   the same model read 82.9 dB, and with only 5a and 5b, 78.1 dB. The spines were moved 2 um further out, and the central
-   columns' top and bottom rows, which lack the fringe of a strip beyond
-   them, were shared between 4a, 4b, 5a and 5b instead of 5a and 5b alone.
+   the same model read 82.9 dB, and with only 5a and 5b, 78.1 dB. The gap
+   was widened to 5.2 um, 2.4 um from the plates, and the central columns'
+   top and bottom rows, which lack the fringe of a strip beyond them, were
+   shared between 4a, 4b, 5a and 5b instead of 5a and 5b alone.
    The largest group error fell to 0.031% and the SFDR returned to 83.0 dB
    (build/runs/drawn/model2_tt).
 
@@ -1237,8 +1238,7 @@ dummy, with the single units on the two middle rows.
 The top plate is one net on metal4. A 0.4 um strip runs over each row with a
 via on every capm, and the strips meet a spine at each side, in a 5.2 um
 gap between the outer columns and the ring, and a bar above the array,
-which carries the top label.
-Each bottom plate drops through a via stack in its tab to an li jog and a
+which carries the top label. Each bottom plate drops through a via stack in its tab to an li jog and a
 metal1 line, at most six lines a column, which run under the metal2 shield
 (2.8.2) and leave the array at the bottom, away from the bar, to one metal2
 bus a group. Two substrate taps run under the shield on either side.
@@ -1272,12 +1272,14 @@ pair with their layouts, so that its model bench sees both extractions and
 takes the preamplifier, latch and booster from their schematics (DR32). The
 run ``signoff run signoff/cdac.toml -j 2`` (build/signoff/cdac) found no DRC
 error in the kit's KLayout deck or Magic's rules, matched in netgen with the
-100 shorted dummies dropped, and gave 9938 um2 of area (115.5 um by
-86.0 um, buses included, against about 80 um by 80 um in the plan, because
-the rows need a 3.7 um pitch for the tabs and the spines a 5.2 um gap) and 1732 fF of extracted wiring capacitance, most of
-it between bottom plates, lines and the shield. Extraction and the netgen
-match took about 2 s. The extracted wiring adds 258 aF to every unit between
-its two plates (4.7% of the unit), which scales every group alike, and
+100 shorted dummies dropped, and gave 9938 um2 of area and 1732 fF of
+extracted wiring capacitance, most of it between bottom plates, lines and
+the shield. The array measures 115.5 um by 86.0 um with its buses, against
+the 80 um by 80 um of the architecture's budget (fogsar architecture,
+section 9.2), because the rows need a 3.7 um pitch for the tabs and the
+spines a 5.2 um gap. Extraction and the netgen match took a few seconds. The
+extracted wiring adds 258 aF to every unit between its two plates (4.7% of
+the unit), alike for every group to within the group errors below, and
 about 85 fF from the top plate to VSS. The model bench read the figures
 below, through the same extraction as the converter's configuration.
 

@@ -139,7 +139,10 @@ A failure in any configuration fails the target. `bash .ci/run` took
 by /usr/bin/time) in a clean clone with an empty HOME on 8 cores. The array's
 configuration ended 5 min 31 s after the sign-offs started and the pair's
 after 4 min 16 s, while the converter's took 26 min, of which the spec check
-took 1355 s and the faults check, four planted faults, 206 s.
+took 1355 s and the faults check, four planted faults, 206 s. A second clean
+clone, of the commit that added the figures to these documents, took
+24 min 41 s and 105.2 CPU minutes (6220 s user, 92 s system) with the same
+figures and verdicts.
 
 Bench times were read from the run folders of that sign-off run, one core a
 ngspice run. The longest bench was controller_power, 521 s at tt, which
