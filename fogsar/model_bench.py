@@ -74,74 +74,30 @@ def subcircuits(path):
     return {name.lower() for name in starts}
 
 
-def statements(text):
-    """The lines of a deck with continuations joined, comments and control blocks left out."""
-    joined = []
-    for line in text.splitlines():
-        line = line.split(";", 1)[0].rstrip()
-        if line.lstrip().startswith("+") and joined:
-            joined[-1] += " " + line.lstrip()[1:]
-        elif line.strip() and not line.lstrip().startswith("*"):
-            joined.append(line)
-    result, control = [], False
-    for line in joined:
-        word = line.split()[0].lower()
-        if word == ".control":
-            control = True
-        elif word == ".endc":
-            control = False
-        elif not control:
-            result.append(line)
-    return result
-
-
-def instances(text):
-    """Subcircuit names that the x lines of a deck or cell instantiate."""
-    names = []
-    for line in statements(text):
-        if not line.lstrip().lower().startswith("x"):
-            continue
-        fields = re.split(r"(?i)\sparams:", line)[0].split()
-        positional = [field for field in fields[1:] if "=" not in field]
-        if positional and positional[-1].lower() not in names:
-            names.append(positional[-1].lower())
-    return names
-
-
-def missing_cells(netlist, used, library):
-    """Cells of the library folder (one NAME.spice each) that used reaches and
-    the netlist does not define, parents first.
-
-    A cell that the netlist defines is taken whole from it, so its children are
-    not looked for. Names found in neither (kit devices, standard cells) are
-    left to ngspice.
-    """
-    defined = subcircuits(netlist)
-    missing = []
-    queue = [name.lower() for name in used]
-    while queue:
-        name = queue.pop(0)
-        path = os.path.join(library, f"{name}.spice")
-        if name in defined or name in missing or not os.path.isfile(path):
-            continue
-        missing.append(name)
-        with open(path) as handle:
-            queue += instances(handle.read())
-    return missing
-
-
-def cells(root, body):
-    """Includes of the netlist, the kit's standard cells, and the schematic of
-    every project cell that body uses and the netlist lacks.
+def missing_cells(netlist, library):
+    """Project cells (one NAME.spice each in the library folder) that the
+    netlist does not define.
 
     A configuration of kind analog puts only its drawn cells in the netlist,
-    so the undrawn ones come from analog/.
+    so the undrawn ones come from analog/. Including a cell that a deck does
+    not use is harmless.
     """
+    defined = subcircuits(netlist)
+    paths = glob.glob(os.path.join(library, "*.spice"))
+    names = sorted(os.path.basename(path)[:-len(".spice")] for path in paths)
+    if not names:
+        raise BenchError(f"no cells in {library}")
+    return [name for name in names if name.lower() not in defined]
+
+
+def cells(root):
+    """Includes of the netlist, the kit's standard cells, and the schematic of
+    every project cell that the netlist lacks."""
     netlist = os.environ["SIGNOFF_NETLIST"]
     library = os.path.join(root, "analog")
     kit = os.environ.get("PDK_ROOT", "/opt/pdk")
     lines = [f".include {netlist}", f".include {kit}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"]
-    lines += [f".include {library}/{name}.spice" for name in missing_cells(netlist, instances(body), library)]
+    lines += [f".include {library}/{name}.spice" for name in missing_cells(netlist, library)]
     return "\n".join(lines)
 
 
@@ -287,7 +243,8 @@ def array_deck(root, mismatch, seed):
     edge is decided, so it must not be counted in the gain.
     """
     copies = MISMATCH_COPIES if mismatch else 1
-    lines = ["vdd  vdd  0  {vdd}", "ibias 0 ibias 10u", "ven  enable 0 0", "vst  strobe 0 0",
+    lines = [f"fogsar array at the corner, seed {seed}", header(mismatch, seed), cells(root),
+             "vdd  vdd  0  {vdd}", "ibias 0 ibias 10u", "ven  enable 0 0", "vst  strobe 0 0",
              f"vcm  cm   0  {VCM}"]
 
     # driven bottom plates, shared by every array
@@ -323,9 +280,7 @@ def array_deck(root, mismatch, seed):
                         f'echo "capacitance {index} {copy} $&charge"']
         control += ["destroy all", f"alter @v{name}p[acmag] = 0", f"alter @v{name}n[acmag] = 0"]
     control += [".endc", ".end"]
-    body = "\n".join(lines + control)
-    title = f"fogsar array at the corner, seed {seed}"
-    return "\n".join((title, header(mismatch, seed), cells(root, body), body)) + "\n"
+    return "\n".join(lines + control) + "\n"
 
 
 def array_nominal(log):
@@ -421,7 +376,8 @@ def balance_deck(root, volts, code):
     last conversion and its step scales the residue read before it.
     """
     period = 1e-6
-    lines = ["vdd   vdd    0  {vdd}", "ibias vdd ibias 10u", "vst   strobe 0  0",
+    lines = [f"fogsar held sample at balance, {volts:+.3f} V, code {code}", header(), cells(root),
+             "vdd   vdd    0  {vdd}", "ibias vdd ibias 10u", "vst   strobe 0  0",
              f"vinp  inp_src 0 {VCM + volts / 2:.6f}", f"vinn  inn_src 0 {VCM - volts / 2:.6f}",
              "rinp  inp_src vinp 50", "rinn  inn_src vinn 50",
              "vclk  clk_src 0  pulse(0 {vdd} 100n 100p 100p 218.65n 1u)", "rclk  clk_src clk 50",
@@ -459,9 +415,7 @@ def balance_deck(root, volts, code):
               '  echo "balance_failures = 0"', "end",
               'echo "balance_residue_v = $&residue"', 'echo "balance_probed_v = $&probed"',
               ".endc", ".end"]
-    body = "\n".join(lines)
-    title = f"fogsar held sample at balance, {volts:+.3f} V, code {code}"
-    return "\n".join((title, header(), cells(root, body), body)) + "\n"
+    return "\n".join(lines) + "\n"
 
 
 def balance_point(log, converter, code):
@@ -509,8 +463,7 @@ def simulate(root):
 
 def testbench_deck(root, title, name):
     """A testbench of benches/ under the corner's header and netlist."""
-    body = bench_body(os.path.join(root, "benches", name), root)
-    return "\n".join((title, header(), cells(root, body), body)) + "\n"
+    return "\n".join((title, header(), cells(root), bench_body(os.path.join(root, "benches", name), root))) + "\n"
 
 
 def run_all(root, decks):

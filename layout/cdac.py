@@ -109,7 +109,7 @@ class Array:
         if column < 0:
             return -PITCH_X - SPINE_GAP
         if column >= COLUMNS:
-            return (COLUMNS - 1) * PITCH_X + PITCH_X + SPINE_GAP
+            return COLUMNS * PITCH_X + SPINE_GAP
         return column * PITCH_X
 
     @staticmethod
@@ -153,7 +153,7 @@ class Array:
     # ---- whole array ------------------------------------------------------------
     def draw(self, groups):
         x_left, x_right = self.x(-1), self.x(COLUMNS)
-        y_low, y_high = self.y(-1), self.y(ROWS)
+        y_high = self.y(ROWS)
 
         # units, and the line tracks of each column
         lines = {}

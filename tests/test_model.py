@@ -350,19 +350,14 @@ def test_balance_line_error_of_a_cubic():
 def test_missing_cells_from_the_netlist(tmp_path):
     library = tmp_path / "analog"
     library.mkdir()
-    (library / "top.spice").write_text(".subckt top a b vss\nx1 a m\n+ vss middle\nx2 m b  drawn\n"
-                                       "x3 a vss vss vss vss b sky130_fd_sc_hd__inv_1 ; one gate\n.ends\n")
-    (library / "middle.spice").write_text(".subckt middle a b vss\nxl a b leaf w=1\n.ends\n")
-    (library / "leaf.spice").write_text(".subckt leaf a b\nr1 a b 1k\n.ends\n")
-    (library / "drawn.spice").write_text(".subckt drawn a b\nxl a b leaf\n.ends\n")
+    for name in ("top", "middle", "leaf", "drawn", "other"):
+        (library / f"{name}.spice").write_text(f".subckt {name} a b\nr1 a b 1k\n.ends\n")
     netlist = tmp_path / "cells.spice"
     netlist.write_text("* drawn cells\n.subckt drawn a b\nr1 a b 1k\n.ends drawn\n"
-                       ".SUBCKT other a\n.ends\n")
-    deck = "t\nxa 1 2 0 top\nxb 1 2 OTHER\n.control\nxc\n.endc\n"
-    assert model_bench.instances(deck) == ["top", "other"]
-    assert model_bench.missing_cells(str(netlist), model_bench.instances(deck), str(library)) == \
-        ["top", "middle", "leaf"]
-    assert model_bench.missing_cells(str(netlist), ["drawn", "other"], str(library)) == []
+                       ".SUBCKT Other a\n.ends\n")
+    assert model_bench.missing_cells(str(netlist), str(library)) == ["leaf", "middle", "top"]
+    with pytest.raises(model_bench.BenchError):
+        model_bench.missing_cells(str(netlist), str(tmp_path / "empty"))
 
 
 @pytest.mark.parametrize("text", ("", "* no cells here\n", ".subckt drawn a b\nr1 a b 1k\n",
@@ -371,6 +366,6 @@ def test_garbled_netlist_fails(tmp_path, text):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(text)
     with pytest.raises(model_bench.BenchError):
-        model_bench.missing_cells(str(netlist), ["top"], str(tmp_path))
+        model_bench.missing_cells(str(netlist), str(tmp_path))
     with pytest.raises(model_bench.BenchError):
-        model_bench.missing_cells(str(tmp_path / "missing.spice"), ["top"], str(tmp_path))
+        model_bench.missing_cells(str(tmp_path / "missing.spice"), str(tmp_path))
