@@ -455,6 +455,14 @@ resistor adds its own capacitance).
    where the controller's path is faster than the tt delay that the deck
    adds, and each edge's measured lag is passed to the model.
 
+2.5.11 Record stopped by a pending model row
+   On the extracted array ``make record`` compared every code and then
+   failed, because the model run of the corner exits non-zero when it misses
+   a row, here the top-plate parasitic of 2.8.5, and the target counted that
+   as a failed record. ``make residue-model`` stopped the same way before its
+   comparison. Both targets now print the model run's miss and go on, and the
+   comparison itself still fails when the model run left no parameters.
+
 2.6 Switch pair layout
 ~~~~~~~~~~~~~~~~~~~~~~
 
