@@ -1,14 +1,15 @@
 # ----------------------------------------------------------------------------
 # Makefile   fogsar build, benches and tests
 # ----------------------------------------------------------------------------
-CONFIG  := signoff/fogsar.toml
-PAIR    := signoff/bootswitch_pair.toml
-ARRAY   := signoff/cdac.toml
-RUNS    := benches/runs.toml
-COSIM   := build/cosim/sar_ctrl_cosim.so
-RTL     := rtl/sar_ctrl_cosim.v rtl/sar_ctrl.sv
-VENV    := build/venv
-BASE_PY := $(firstword $(wildcard /usr/bin/python3) python3)
+CONFIG     := signoff/fogsar.toml
+PAIR       := signoff/bootswitch_pair.toml
+ARRAY      := signoff/cdac.toml
+COMPARATOR := signoff/comparator.toml
+RUNS       := benches/runs.toml
+COSIM      := build/cosim/sar_ctrl_cosim.so
+RTL        := rtl/sar_ctrl_cosim.v rtl/sar_ctrl.sv
+VENV       := build/venv
+BASE_PY    := $(firstword $(wildcard /usr/bin/python3) python3)
 PYTHON_EXE ?= /opt/eda/bin/python3
 
 # Post scripts run as python3 from the venv
@@ -36,16 +37,18 @@ $(COSIM): $(RTL)
 	  || { cat vlnggen.log; exit 1; }
 	test -f $(COSIM) || { cat build/cosim/vlnggen.log; exit 1; }
 
-# Switch pair and capacitor array, drawn by their scripts with KLayout's
-# Python. Always rerun, so a patched copy of a script is never shadowed by an
-# older GDS.
+# Switch pair, capacitor array and comparator, drawn by their scripts with
+# KLayout's Python. Always rerun, so a patched copy of a script is never
+# shadowed by an older GDS.
 layout:
 	$(PYTHON_EXE) layout/bootswitch_pair.py
 	$(PYTHON_EXE) layout/cdac.py
+	$(PYTHON_EXE) layout/comparator.py
 
 picture: layout
 	$(PYTHON_EXE) layout/plot_layout.py bootswitch_pair
 	$(PYTHON_EXE) layout/plot_layout.py cdac
+	$(PYTHON_EXE) layout/plot_layout.py comparator
 
 # Eight DC inputs at the typical corner
 convert: venv cosim layout
@@ -162,9 +165,9 @@ flow: venv
 flow-spice: flow
 	python3 flow/gen_spice.py build/flow
 
-# Unit tests, then the three sign-off configurations side by side. The
-# converter's benches take all cores but two, so that the array's and the
-# pair's layout checks and model runs overlap them. Every configuration runs
+# Unit tests, then the four sign-off configurations side by side. The
+# converter's benches take all cores but two, so that the layout checks and
+# runs of the drawn blocks overlap them. Every configuration runs
 # to its end, its log is printed, and the target fails if any failed.
 CORES := $(shell nproc)
 MAIN  := $(shell n=$(CORES); echo $$(( n > 3 ? n - 2 : 1 )))
@@ -176,8 +179,10 @@ test: venv cosim layout
 	signoff run $(CONFIG) -j $(MAIN) > build/ci/fogsar.log 2>&1 & main=$$!; \
 	signoff run $(ARRAY) -j 1 > build/ci/cdac.log 2>&1 & array=$$!; \
 	signoff run $(PAIR) -j 1 > build/ci/bootswitch_pair.log 2>&1 & pair=$$!; \
+	signoff run $(COMPARATOR) -j 1 > build/ci/comparator.log 2>&1 & comparator=$$!; \
 	wait $$array || status=1; cat build/ci/cdac.log; \
 	wait $$pair || status=1; cat build/ci/bootswitch_pair.log; \
+	wait $$comparator || status=1; cat build/ci/comparator.log; \
 	wait $$main || status=1; cat build/ci/fogsar.log; \
 	exit $$status
 

@@ -30,10 +30,25 @@ xbotrst  cbbot  sample_b vss  vss    sky130_fd_pr__nfet_01v8
 * below vdd and leaves more than vdd across the cascode at the top of range.
 xgcas    gate   vdd    gmid   vss    sky130_fd_pr__nfet_01v8
 + w=10   l=0.15 ad=2.9   as=2.9   pd=20.58 ps=20.58
-xgoff    gmid   sample_b vss  vss    sky130_fd_pr__nfet_01v8
-+ w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+* Thick oxide, because gmid is kicked past vdd at the clock edges and no
+* clamp can catch it. At w=6 it sinks about 0.33 mA at ss_cold and Vds=0.8 V,
+* the current of a thin w=1 device.
+xgoff    gmid   hold   vss    vss    sky130_fd_pr__nfet_g5v0d10v5
++ w=6    l=0.5  ad=1.74  as=1.74  pd=12.58 ps=12.58
 xgpre    gmid   sample_b vdd  vdd    sky130_fd_pr__pfet_01v8
 + w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
+
+* xgoff is driven by a local inverter of sample rather than by sample_b. The
+* line resistor slows the sample_b edge, and on it the higher threshold of the
+* thick device is crossed some 0.4 ns later, which takes the enable lag at
+* ss_cold under 0.25 ns. The pull-up width sets the gate fall, and both
+* neighbouring widths failed in the mismatch samples at ss_cold. At w=0.8 the
+* gate outran csrc and put 2.03 V across xtop. At w=0.42 the reset of cbbot
+* took cbtop under csrc first, which lifted csrc 0.32 V over the well of xtop.
+xholdn   hold   sample vss    vss    sky130_fd_pr__nfet_01v8
++ w=0.5  l=0.15 ad=0.15  as=0.15  pd=1.58  ps=1.58
+xholdp   hold   sample vdd    vdd    sky130_fd_pr__pfet_01v8
++ w=0.55 l=0.15 ad=0.16  as=0.16  pd=1.68  ps=1.68
 
 *---- track: stack Cb on the input -------------------------------------------
 xinbot   vin    gate   cbbot  vss    sky130_fd_pr__nfet_01v8

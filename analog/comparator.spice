@@ -4,8 +4,4 @@
 .subckt comparator inp inn strobe enable ibias q qb vdd vss
 xpre   inp   inn   midp  midn  enable ibias vdd vss  preamp
 xlat   midp  midn  strobe q     qb     vdd   vss      latch
-
-* preamplifier to latch, about 30 um of metal2 each
-cwp    midp  vss   4f
-cwn    midn  vss   4f
 .ends comparator

@@ -69,8 +69,4 @@ xb3   qb     sn     vss  vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 +     ad=0.145 as=0.145 pd=1.58  ps=1.58
 xb4   qb     q      vss  vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 +     ad=0.145 as=0.145 pd=1.58  ps=1.58
-
-* output wiring
-cwq   q      vss    2f
-cwqb  qb     vss    2f
 .ends latch

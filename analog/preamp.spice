@@ -49,8 +49,4 @@ xrn   vdd    outn   vss    sky130_fd_pr__res_high_po w=1 l=111
 * saturating decision
 xcp   outp   vss    sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 xcn   outn   vss    sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
-
-* output wiring
-cwp   outp   vss    3f
-cwn   outn   vss    3f
 .ends preamp

@@ -66,9 +66,9 @@ set num_threads=1
 save vinp vinn topp topn sample sample_b vdd boost
 + xboost.kick xboost.kick_b xboost.aux
 + xpair.xp.gate xpair.xp.cbtop xpair.xp.cbbot xpair.xp.csrc
-+ xpair.xp.pgate xpair.xp.gmid
++ xpair.xp.pgate xpair.xp.gmid xpair.xp.hold
 + xpair.xn.gate xpair.xn.cbtop xpair.xn.cbbot xpair.xn.csrc
-+ xpair.xn.pgate xpair.xn.gmid
++ xpair.xn.pgate xpair.xn.gmid xpair.xn.hold
 tran 0.1n 7.01u 0 2n
 
 *---- levels at the end of each hold -----------------------------------------
@@ -128,28 +128,35 @@ let cb_settle_cycles = cycles[capfirst]
 *---- device voltages over the whole run -------------------------------------
 let win = time ge 0
 * The sourced file is not renamed with the deck when the pair is extracted, so
-* the inner nodes of the pair are handed to it as vectors.
-let gate_p  = v(xpair.xp.gate)
-let cbtop_p = v(xpair.xp.cbtop)
-let cbbot_p = v(xpair.xp.cbbot)
-let csrc_p  = v(xpair.xp.csrc)
-let pgate_p = v(xpair.xp.pgate)
-let gmid_p  = v(xpair.xp.gmid)
-let gate_n  = v(xpair.xn.gate)
-let cbtop_n = v(xpair.xn.cbtop)
-let cbbot_n = v(xpair.xn.cbbot)
-let csrc_n  = v(xpair.xn.csrc)
-let pgate_n = v(xpair.xn.pgate)
-let gmid_n  = v(xpair.xn.gmid)
-source $ROOT/benches/device_voltages.ctl
-* device_v.txt keeps each pair's maximum, in the order above
-print dall > device_v.txt
+* the inner nodes are handed to it as vectors named by their instance path.
+let ground         = 0*v(vdd)
+let xpair_xp_gate  = v(xpair.xp.gate)
+let xpair_xp_cbtop = v(xpair.xp.cbtop)
+let xpair_xp_cbbot = v(xpair.xp.cbbot)
+let xpair_xp_csrc  = v(xpair.xp.csrc)
+let xpair_xp_pgate = v(xpair.xp.pgate)
+let xpair_xp_gmid  = v(xpair.xp.gmid)
+let xpair_xp_hold  = v(xpair.xp.hold)
+let xpair_xn_gate  = v(xpair.xn.gate)
+let xpair_xn_cbtop = v(xpair.xn.cbtop)
+let xpair_xn_cbbot = v(xpair.xn.cbbot)
+let xpair_xn_csrc  = v(xpair.xn.csrc)
+let xpair_xn_pgate = v(xpair.xn.pgate)
+let xpair_xn_gmid  = v(xpair.xn.gmid)
+let xpair_xn_hold  = v(xpair.xn.hold)
+let xboost_kick    = v(xboost.kick)
+let xboost_kick_b  = v(xboost.kick_b)
+let xboost_aux     = v(xboost.aux)
+set device_nodes = ( vinp vinn topp topn sample sample_b boost vdd ground
++ xpair_xp_gate xpair_xp_cbtop xpair_xp_cbbot xpair_xp_csrc xpair_xp_pgate xpair_xp_gmid xpair_xp_hold
++ xpair_xn_gate xpair_xn_cbtop xpair_xn_cbbot xpair_xn_csrc xpair_xn_pgate xpair_xn_gmid xpair_xn_hold
++ xboost_kick xboost_kick_b xboost_aux )
+source $ROOT/benches/device_pairs.ctl
 
 echo "settle_cycles = $&settle_cycles"
 echo "cb_settle_cycles = $&cb_settle_cycles"
 echo "boost_settled_v = $&boostref"
 echo "cb_settled_v = $&capref"
-echo "device_v_max = $&devmax"
 echo "well_forward_v = $&wellmax"
 echo "measure_failures = $&failures"
 .endc

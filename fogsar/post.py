@@ -2,11 +2,12 @@
 # post.py   figures from the bench runs
 # ----------------------------------------------------------------------------
 import os
+import pathlib
 import sys
 
 import numpy as np
 
-from fogsar import measure
+from fogsar import devices, measure
 
 SAMPLER_CYCLES = 31
 SAMPLER_POINTS = 64
@@ -36,11 +37,61 @@ def _table(path, columns):
     return np.array(rows)
 
 
+# Devices rated by the device-voltage measure: the pair and the booster, as
+# each deck instantiates them, from their schematics. The extracted pair
+# matches these devices one for one.
+RATED_INSTANCES = ("xpair", "xboost")
+RATED_SCHEMATICS = ("analog/bootswitch_pair.spice", "analog/bootswitch.spice",
+                    "analog/clkboost.spice")
+
+
+def device_voltages(deck, pairs_path, report_path):
+    """device_v_max of the 1.8 V devices and thick_device_v_max of the others."""
+    try:
+        texts = [pathlib.Path(name).read_text() for name in RATED_SCHEMATICS]
+        cells = devices.subcircuits(*texts)
+        deck_text = pathlib.Path(deck).read_text()
+        rated = []
+        for name in RATED_INSTANCES:
+            nodes, cell = devices.instance(deck_text, name)
+            rated += devices.flat_devices(cells, name, nodes, cell)
+        stresses = devices.stresses(rated, devices.pair_maxima(pairs_path))
+    except (OSError, ValueError) as error:
+        raise SystemExit(f"post: {error}") from None
+
+    with open(report_path, "w") as report:
+        report.write("* device  model  largest V  rating V  terminals\n")
+        for stress in sorted(stresses, key=lambda item: -item.volts):
+            report.write(f"{stress.device.name}  {stress.device.model}  {stress.volts:.4f}  "
+                         f"{stress.device.rating_v:.2f}  {stress.pair[0]} {stress.pair[1]}\n")
+    lines = []
+    thin = devices.worst(stresses, thin=True)
+    if thin is None:
+        raise SystemExit("post: no 1.8 V device to rate")
+    lines.append(f"device_v_max = {thin.volts:.4f}")
+    thick = devices.worst(stresses, thin=False)
+    if thick is not None:
+        lines.append(f"thick_device_v_max = {thick.volts:.4f}")
+    return lines
+
+
 def sampler():
     held = _table(_run_file("held.txt"), 2)
     if len(held) != SAMPLER_POINTS:
         raise SystemExit(f"post: held.txt has {len(held)} samples, not {SAMPLER_POINTS}")
     print(f"sfdr_db = {measure.sfdr_db(held[:, 1], SAMPLER_CYCLES):.3f}")
+    rated("benches/sampler.sp")
+
+
+def startup():
+    rated("benches/startup.sp")
+
+
+def rated(deck):
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    for line in device_voltages(deck, _run_file("device_pairs.txt"),
+                                os.path.join(folder, "device_v.txt")):
+        print(line)
 
 
 CONVERSIONS = 9
@@ -76,7 +127,7 @@ def convert():
     print(f"offset_codes = {fit.offset:.3f}")
 
 
-BENCHES = {"sampler": sampler, "convert": convert}
+BENCHES = {"sampler": sampler, "startup": startup, "convert": convert}
 
 
 def main(argv):

@@ -25,9 +25,11 @@ RAIL_Y      = (-0.90, -0.49)    # substrate and well tap rails
 # Track order, bottom up. The quiet input and supply tracks keep the clock
 # edges off gmid and pgate, which sit near the device limit. vinx carries the
 # other half's input to xcancel and sits above gmid, because below it the
-# gmid and sample_b straps would run side by side for one more pitch.
+# gmid and sample_b straps would run side by side for one more pitch. hold,
+# the local clock of xgoff, runs on top beside boost, whose edges go the
+# same way.
 TRACKS = ["gate", "vin", "gmid", "vinx", "vdd", "pgate", "cbbot", "csrc",
-          "cbtop", "sample_b", "sample", "boost"]
+          "cbtop", "sample_b", "sample", "boost", "hold"]
 SHARED = {"sample", "sample_b", "boost", "vdd"}
 
 # Input-to-output coupling on the main switch feeds the moving input onto
@@ -43,11 +45,12 @@ CROSS_X     = 0.45    # input crossover legs, each side of the centre line
 
 # boost is lifted off the sample track. At the usual pitch over the longer
 # row, the sample edge kicked the booster's kick node past the gmid peak.
-LIFT        = {"boost": 0.15}
+LIFT        = {"boost": 0.15, "hold": 0.15}
 
 # The strip beside the gate pad takes the drain, except on the three pgate
-# devices, where pgate takes the far strip to keep it off the sample and gate
-# straps, whose edges otherwise kick pgate above the device limit.
+# devices and the two hold devices, where pgate and hold take the far strip to
+# keep them off the sample and gate straps, whose edges otherwise kick them
+# above the device limit.
 # xcancel is xmain held off, from the other half's input to this output. It
 # couples vinx onto vout as xmain couples vin, so the input feedthrough
 # cancels in the differential held sample. A drawn copy tracks that coupling
@@ -61,15 +64,23 @@ NMOS = [
     ("xpghold", 0.42, 0.15, 1,       "cbbot", "gate",     "pgate"),
     ("xpgon",   0.42, 0.15, 1,       "cbbot", "sample",   "pgate"),
     ("xbotrst", 1.0,  0.15, 1,       "cbbot", "sample_b", "vss"),
-    ("xgoff",   1.0,  0.15, 1,       "gmid",  "sample_b", "vss"),
+    ("xgoff",   2.0,  0.50, 3,       "gmid",  "hold",     "vss"),
     ("xgcas",   2.5,  0.15, 4,       "gate",  "vdd",      "gmid"),
     ("xcharge", 1.0,  0.15, 1,       "vdd",   "boost",    "cbtop"),
+    ("xholdn",  0.5,  0.15, 1,       "vss",   "sample",   "hold"),
 ]
 PMOS_VDD = [
     ("xgpre",   0.42, 0.15, 1,       "gmid",  "sample_b", "vdd"),
     ("xpgup",   0.42, 0.15, 1,       "vdd",   "sample",   "pgate"),
+    ("xholdp",  0.55, 0.15, 1,       "vdd",   "sample",   "hold"),
 ]
 PMOS_TOP = ("xtop", 2.0,  0.15, 1,       "gate",  "pgate",    "csrc")
+
+# Thick-oxide devices get hvi and the n-tip implant, each 0.185 um round the
+# diffusion as Magic writes them. The neighbours' diffusion stays 1 um away,
+# well clear of the 0.36 um between thin and thick diffusion.
+THICK       = {"xgoff"}
+HV_MARGIN   = 0.185
 
 RES_SEGMENTS = 4        # res_high_po w=0.35 l=40 as four 10 um segments
 RES_W        = 0.35
@@ -124,8 +135,8 @@ class Half:
         return first, first + span
 
     def column(self, xc, y0, y1):
-        # licon and li column on a contacted strip
-        first, last = self.cuts("licon", xc, y0, y1, 0.34)
+        # licon and li column on a contacted strip, 0.04 um inside the diffusion
+        first, last = self.cuts("licon", xc, y0 + 0.04, y1 - 0.04, 0.34)
         li0, li1 = first - 0.08, last + 0.08
         if li1 - li0 < 0.40:
             middle = (li0 + li1) / 2
@@ -144,6 +155,10 @@ class Half:
         pitch = sd + l
         width = fingers * l + (fingers + 1) * sd
         self.box("diff", x, 0, x + width, w)
+        if name in THICK:
+            for layer in ("hvi", "hvntm"):
+                self.box(layer, x - HV_MARGIN, -HV_MARGIN,
+                         x + width + HV_MARGIN, w + HV_MARGIN)
         bar0, bar1 = w + 0.20, w + 0.40
         for k in range(fingers):
             left = x + sd + k * pitch

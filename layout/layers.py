@@ -22,6 +22,8 @@ LAYERS = {
     "nsdm":    (93, 44),
     "psdm":    (94, 20),
     "npc":     (95, 20),
+    "hvi":     (75, 20),
+    "hvntm":   (125, 20),
 }
 
 # label purposes

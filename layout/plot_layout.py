@@ -10,7 +10,7 @@ import zlib
 import klayout.lay as lay
 
 # cell and picture size in pixels
-SIZES = {"bootswitch_pair": (1000, 480), "cdac": (900, 680)}
+SIZES = {"bootswitch_pair": (1000, 480), "cdac": (900, 680), "comparator": (420, 900)}
 
 CELL  = sys.argv[1] if len(sys.argv) > 1 else "bootswitch_pair"
 if CELL not in SIZES:
