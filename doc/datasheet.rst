@@ -24,8 +24,8 @@ every corner (section 8). A synchronous SystemVerilog controller, clocked at
 The unit capacitor (1.5 um by 1.5 um cap_mim_m3_1, about 5.4 fF) was chosen
 with the Fredenburg-Flynn ENOB-yield analysis, extended to the split array,
 and is set by the top-plate parasitic rather than by matching (section 6).
-The switch pair and the capacitor array are drawn, and every bench
-simulates their extracted layouts. Every other analog block is a
+The switch pair, the capacitor array and the comparator are drawn, and every
+bench simulates their extracted layouts. Every other analog block is a
 hand-written ngspice subcircuit on the kit's devices, and the controller runs
 beside them through d_cosim and Verilator.
 
@@ -51,13 +51,12 @@ The blocks of the converter are listed below.
    * - refsw
      - seventeen break-before-make bottom-plate switches of one side
      - schematic
-   * - preamp
-     - NMOS pair with poly-resistor loads, tail mirrored from the 10 uA bias,
-       outputs shorted while disabled
-     - schematic
-   * - latch
-     - StrongARM latch with a set-reset stage that holds the decision
-     - schematic
+   * - comparator
+     - the preamplifier (NMOS pair with poly-resistor loads, tail mirrored
+       from the 10 uA bias, outputs shorted while disabled) and the
+       StrongARM latch with a set-reset stage that holds the decision, drawn
+       as one cell
+     - extracted layout
    * - sar_ctrl
      - synchronous controller
      - SystemVerilog in d_cosim, behind kit-cell buffers
@@ -220,8 +219,9 @@ is the specification's. The figures come from the sign-off run of the
 clean-clone CI run recorded in the README, section 2 (Results), unless the
 last column names another run. They were read for this datasheet and not
 rerun, apart from the runs of section 4.3, which repeat some of them. The
-switch pair and the capacitor array are their extracted layouts in every
-run that instantiates them, and every other analog block is its schematic.
+switch pair, the capacitor array and the comparator are their extracted
+layouts in every run that instantiates them, and every other analog block is
+its schematic.
 
 .. list-table:: Table 7. Specification rows on transistors
    :header-rows: 1
@@ -235,56 +235,56 @@ run that instantiates them, and every other analog block is its schematic.
      - View, run
    * - Held-sample SFDR, 484.4 kHz at -1 dBFS (dB)
      - at least 66
-     - 103.4
-     - 115.3
-     - 94.9
-     - 96.6
-     - extracted pair and array
+     - 98.5
+     - 107.8
+     - 94.5
+     - 100.0
+     - extracted pair, array and comparator
    * - Same, the pair's own configuration (dB)
      - at least 66
-     - 103.1
-     - 115.9
-     - 94.8
-     - 96.3
-     - extracted pair, ``signoff run signoff/bootswitch_pair.toml``
+     - 98.8
+     - 106.9
+     - 94.4
+     - 99.6
+     - extracted pair and array, schematic comparator, ``signoff run signoff/bootswitch_pair.toml``
    * - Held-sample SFDR, 10 mismatch samples, worst (dB)
      - at least 66
-     - 99.3
+     - 97.4
      -
-     - 93.0
+     - 92.5
      -
-     - extracted pair and array
+     - extracted pair, array and comparator
    * - Comparator offset sigma, 30 mismatch samples (mV)
      - at most 2
-     - 1.14
+     - 1.43
      -
-     - 1.07
-     - 1.34
-     - schematic, ss_cold and ff_hot from ``make offset-corners``
+     -
+     - 1.63
+     - extracted comparator, ff_hot in the comparator's configuration
    * - Eight DC inputs, largest distance from the best-fit line (LSB)
      - at most 1 at tt, 2 at every corner
-     - 0.45
-     - 0.42
-     - 0.42
+     - 0.59
      - 0.35
-     - whole converter, extracted pair and array, controller cosimulated
+     - 0.35
+     - 0.00
+     - whole converter, extracted pair, array and comparator, controller cosimulated
    * - Same, five mismatch seeds, worst (LSB)
      - at most 1 at tt
      - 0.49
      -
      -
      -
-     - ``make convert-mismatch``
+     - ``make convert-mismatch``, schematic comparator
    * - Power at 1 MS/s, reference and bias included (uW)
      - at most 360 at tt
-     - 80.0
-     - 74.1
-     - 70.7
-     - 98.1
+     - 81.0
+     - 74.9
+     - 71.4
+     - 99.7
      - analog blocks and kit buffers
    * - Same with the routed controller (uW)
      - at most 360 at tt
-     - 153.8
+     - 154.8
      -
      -
      -
@@ -292,32 +292,44 @@ run that instantiates them, and every other analog block is its schematic.
        bench's 73.8 uW
    * - Cycles from the release of reset until boost settles
      - at most 16
+     - 2
+     - 2
+     - 2
      - 4
-     - 2
-     - 2
-     - 2
      - startup, extracted pair
    * - Largest device voltage, sampler and startup benches (V)
      - at most 1.98
-     - 1.83
-     - 1.76
-     - 1.86
+     - 1.830
+     - 1.787
+     - 1.875
      - 2.006
-     - extracted pair, unmet at ff_hot
+     - extracted pair, 1.8 V devices, unmet at ff_hot
+   * - Same, the 5 V pull-down xgoff (V)
+     - at most 5.5 (project rows)
+     - 1.94
+     - 1.75
+     - 1.81
+     - 2.09
+     - extracted pair, its gate-oxide rating
 
-The device voltage is unmet at ff_hot by 26 mV in the sampler bench and by
-22 mV in the startup bench. The supply there equals the device limit, so any
-node at VDD that a clock edge couples upward exceeds it. Three recorded
-attempts on the clock lines brought it to 1.994 V at best, and the row stands
-as unmet on the pending list with that figure. The design notes, section
-2.1.5, hold the attempts.
+Each device is rated on its own gate-source, gate-drain and drain-source
+voltages against its own rating, 1.98 V for a 1.8 V device and 5.5 V for
+the thick-oxide xgoff. The 1.8 V devices are unmet at ff_hot by 25 mV in the
+sampler bench and by 26 mV in the startup bench, at the booster's kick node.
+The supply there equals the device limit, so any node at VDD that a clock
+edge couples upward exceeds it. Three recorded attempts on the clock lines
+brought the figure to 1.994 V at best, and a fourth, which made xgoff a
+thick-oxide device, moved gmid's 2.087 V onto a 5 V device but left the kick
+node and the pgate and sample nodes over the limit. The rows stand as unmet
+on the pending list. The design notes, sections 2.1.5 and 2.1.7, hold the
+attempts.
 
 The power row covers the analog transistors, the kit-cell buffers and the
 reference and bias currents. The controller runs in d_cosim in that bench, so
 its power is measured apart. The routed controller on kit-cell transistors
 draws 73.8 uW at tt over one conversion in its own bench (controller_power,
 section 8), held by a project row, and a goal holds the sum of the two rows,
-153.8 uW at tt, to the 360 uW of the power row.
+154.8 uW at tt, to the 360 uW of the power row.
 
 4.2 Converter figures
 ~~~~~~~~~~~~~~~~~~~~~
@@ -335,35 +347,35 @@ without a limit. Offset and gain are untrimmed.
      - ff_hot
      - View, run
    * - Gain (codes per volt)
-     - 678.1
-     - 670.9
-     - 670.9
-     - 687.7
+     - 680.8
+     - 672.3
+     - 672.3
+     - 690.0
      - convert
    * - Offset (code at 0 V)
+     - 511.51
      - 511.52
      - 511.52
-     - 511.52
-     - 511.49
+     - 512.00
      - convert
    * - Hold droop over 750 ns (LSB)
      - 0.0018
      - 0.0015
      - 0.0015
      - 0.0024
-     - sampler, extracted pair and array, the pair's own configuration
+     - sampler, extracted pair, array and comparator
    * - Preamplifier enable after both switch gates are off (ns)
-     - 0.60
-     - 0.50
-     - 0.62
-     - 0.41
+     - 0.78
+     - 0.65
+     - 0.77
+     - 0.63
      - sampler
-   * - Preamplifier input noise (uV rms, estimate from .noise)
-     - 90
-     - 103
-     - 69
-     - 126
-     - schematic, offset bench
+   * - Comparator input noise (uV rms, estimate from .noise)
+     - 84
+     - 97
+     - 66
+     - 115
+     - extracted comparator, offset bench
    * - Largest half settled 25 ns after either edge (LSB)
      - 0.0045
      - 0.0038
@@ -371,30 +383,34 @@ without a limit. Offset and gain are untrimmed.
      - 0.0051
      - dac, extracted array, project row at most 0.25
    * - Largest rise of gate or csrc above the well of xtop (V)
-     - 0.186
-     - 0.144
-     - 0.264
-     - 0.030
+     - 0.152
+     - 0.127
+     - 0.259
+     - 0.012
      - sampler, extracted pair, project row at most 0.3
 
 The comparator noise is an estimate. ngspice has no periodic noise analysis
-and its devices are silent in transient, so the figure is the preamplifier's
-input-referred noise from .noise in its enabled state.
+and its devices are silent in transient, so the figure is the input-referred
+noise of the extracted comparator from .noise with the preamplifier enabled
+and the latch in reset. It is 84 uV at tt and 115 uV at ff_hot, against 90
+and 126 uV on the schematic, because the drawn load resistors are about 6%
+longer and raise the gain (design notes, section 2.9.2).
 
-At tt the input range is -0.754 V to +0.754 V, 5.7% short of the 1.6 Vpp
+At tt the input range is -0.752 V to +0.751 V, 6% short of the 1.6 Vpp
 full scale, because the top-plate parasitic and the enabled preamplifier's
 input capacitance shrink the DAC steps against the sampled charge. The range
 comes from the line of the residue run (section 4.3), and inputs of ±0.78,
 ±0.80 and ±0.85 V gave codes 0 and 1023 with no wrap. The model bench's
-array gain gives the range at the other corners: ±0.763 V at ss_hot,
-±0.762 V at ss_cold and ±0.743 V at ff_hot.
+array gain gives the range at the other corners: ±0.761 V at ss_hot and
+ss_cold and ±0.741 V at ff_hot.
 
 4.3 Runs made for this datasheet
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The following runs were made for this datasheet, with the extracted switch
-pair and capacitor array where the bench uses them. Each wrote the run folder given, from which
-the plots of sections 5 and 8 are drawn.
+pair, capacitor array and comparator where the bench uses them, except the
+record, which was made before the comparator was drawn. Each wrote the run
+folder given, from which the plots of sections 5 and 8 are drawn.
 
 .. list-table:: Table 9. Datasheet runs
    :header-rows: 1
@@ -404,23 +420,23 @@ the plots of sections 5 and 8 are drawn.
      - Figures printed
    * - build/sheet/sampler_ss_cold
      - ``signoff sim signoff/fogsar.toml sampler --corner ss_cold --samples 0 -j 1 --out build/sheet/sampler_ss_cold``
-     - SFDR 94.94 dB, device voltage 1.858 V, well rise 0.264 V, hold droop
-       0.0015 LSB, enable lag 0.62 ns, boosted Vgs at least 1.420 V, every
-       row met
+     - SFDR 94.51 dB, 1.8 V devices at most 1.875 V, xgoff 1.813 V, well
+       rise 0.259 V, hold droop 0.0015 LSB, enable lag 0.77 ns, boosted Vgs
+       at least 1.413 V, every row met
    * - build/sheet/convert_tt
      - ``signoff sim signoff/fogsar.toml convert --corner tt -j 1 --out build/sheet/convert_tt``
-     - largest distance from the line 0.452 LSB, gain 678.14 codes/V, offset
-       511.52, power 80.00 uW, no measure failure
+     - largest distance from the line 0.588 LSB, gain 680.81 codes/V, offset
+       511.51, power 81.03 uW, no measure failure
    * - build/sheet/unitcap_tt
      - ``signoff sim signoff/fogsar.toml unitcap --corner tt -j 1 --out build/sheet/unitcap_tt``
      - unit sigma 0.436%, 0.281% and 0.216% at 1.0, 1.5 and 2.0 um, 100
        instances a size, the same as the run before the array was drawn,
        since the bench simulates kit instances alone
    * - build/runs/residue, build/runs/overrange
-     - ``make residue JOBS=3``
-     - 35 inputs from -0.75 V to +0.75 V at tt, codes within 0.533 LSB of
+     - ``make residue JOBS=2``
+     - 35 inputs from -0.75 V to +0.75 V at tt, codes within 0.750 LSB of
        their line, 0.062 LSB once refined by the last remainder, gain
-       678.08 codes/V, offset 511.49, range -0.7543 V to +0.7544 V, no wrap
+       680.70 codes/V, offset 511.66, range -0.7517 V to +0.7512 V, no wrap
        beyond full scale, no measure failure
    * - build/sheet/yield
      - ``python3 doc/plots/yield_curve.py build/sheet/yield``
@@ -428,16 +444,16 @@ the plots of sections 5 and 8 are drawn.
        same figures as before, since the analysis did not change
    * - build/sheet/model_C, for each corner C
      - ``signoff sim signoff/fogsar.toml model --corner C -j 2 --out build/sheet/model_C``
-     - the figures of Table 12, equal to the sign-off run's, and the
-       model's -1 dBFS record at ff_hot for Figure 7
+     - the figures of Table 13, equal to the sign-off run's, and the
+       model's -1 dBFS record at ff_hot for Figure 8
    * - build/sheet/model_tt with build/runs/residue
      - ``python3 -m fogsar.residue --model build/runs/residue build/sheet/model_tt``
-     - the 35 residue inputs through the model at tt, 33 codes equal to
-       the transistor codes and two one code apart, at ±0.529 V, where the
-       refined transistor codes lie within 0.007 LSB of a code edge
+     - the 35 residue inputs through the model at tt, 25 codes equal to
+       the transistor codes and 10 one code lower, the model's line 0.29 LSB
+       below the transistors' (design notes, section 3.4)
    * - build/runs/record/tt, build/runs/record/ff_hot
      - ``make record RECORD_CORNERS=C``
-     - the 64-point record on transistors against the model, Table 13
+     - the 64-point record on transistors against the model, Table 14
 
 The residue run took about 16 minutes on three cores, beside other
 simulations on the same machine. The sampler run left out its 10 mismatch samples
@@ -450,13 +466,14 @@ The held-sample spectrum at ss_cold, the corner with the lowest SFDR, is
 shown in Figure 1. The 64 held differential samples of a 484.4 kHz tone at
 -1 dBFS were taken 20 ns after each sampling edge, with the cdac and the
 disabled comparator as load. The largest spur is the third harmonic, aliased
-to 453 kHz and 94.9 dB below the carrier. The other bins lie near the
+to 453 kHz and 94.5 dB below the carrier. The other bins lie near the
 simulator's tolerance and are not a noise measurement.
 
 .. figure:: held_spectrum.png
    :width: 100%
 
-   Figure 1. Held-sample spectrum at ss_cold, extracted pair, from
+   Figure 1. Held-sample spectrum at ss_cold, extracted pair, array and
+   comparator, from
    build/sheet/sampler_ss_cold by ``make plots``
 
 The eight DC inputs of the convert bench at tt are shown against their
@@ -472,11 +489,11 @@ best-fit line in Figure 2. The first conversion after reset repeats the
 The residue run converts 35 inputs over the whole range of ±0.75 V, and is
 shown in Figure 3. Each deck also reads the top-plate remainder left for the
 last decision, which refines the code to a fraction of an LSB. The refined
-codes follow the line within 0.062 LSB, so the 0.53 LSB of the plain codes
+codes follow the line within 0.062 LSB, so the 0.75 LSB of the plain codes
 is their quantisation, not a bend of the held sample. The refined codes step
 by about 0.1 LSB where the input crosses zero, the transition of the largest
 halves, from the group errors of the drawn array (0.012% high on 8a and 8b).
-Waking the preamplifier moves the held difference by up to 13.6 LSB in this
+Waking the preamplifier moves the held difference by up to 15.1 LSB in this
 run, and the refined codes show that this charge is returned at balance.
 
 .. figure:: residue_codes.png
@@ -561,13 +578,43 @@ their noise, offset and gain from block simulations at each corner.
 7 Layout
 --------
 
-Two blocks are drawn by klayout.db scripts, and Magic extracts each for every
-bench that instantiates it. The bootstrapped switch pair
-(layout/bootswitch_pair.py) is two mirror-image switches about a common
-centre line, shown in Figure 5. The sign-off run of the pair's own
-configuration (build/signoff/bootswitch_pair) found no DRC error in the kit's
-KLayout deck or in Magic, and netgen matched 30 devices and 9 ports. The pair
-covers 1867 um² and carries 162.6 fF of extracted wiring.
+Three blocks are drawn by klayout.db scripts, and Magic extracts each for
+every bench that instantiates it. Each has a sign-off configuration of its
+own, and the clean-clone CI run gave SIGNOFF PASS for all three, with the
+figures below.
+
+.. list-table:: Table 12. Drawn blocks, from the CI run's build/signoff/CELL
+   :header-rows: 1
+
+   * - Block
+     - Area (um²)
+     - Extracted wiring (fF)
+     - Rows of its own configuration
+     - Picture
+   * - bootswitch_pair
+     - 2162
+     - 187.3
+     - pair_sfdr at every corner (locked)
+     - Figure 5
+   * - cdac
+     - 9938
+     - 1732
+     - cdac_enob (locked) and cdac_group_error at every corner
+     - Figure 6
+   * - comparator
+     - 2193
+     - 167.5
+     - offset sigma at tt (locked) and ff_hot, offset with no mismatch,
+       decision and wake-up times at every corner
+     - Figure 7
+
+The bootstrapped switch pair (layout/bootswitch_pair.py) is two mirror-image
+switches about a common centre line, shown in Figure 5. Its pull-down xgoff is
+a thick-oxide device inside hvi, driven by a local inverter of sample. The
+sign-off run of the pair's own configuration (build/signoff/bootswitch_pair)
+found no DRC error in the kit's KLayout deck or in Magic, and netgen matched
+the schematic (43 devices as netgen counts them, 9 ports). The pair covers
+2162 um² and carries 187.3 fF of extracted wiring.
 
 .. figure:: bootswitch_pair.png
    :width: 100%
@@ -599,6 +646,29 @@ figures of each corner.
 
    Figure 6. One capacitor array, drawn from the GDS by ``make picture``
 
+The comparator (layout/comparator.py), shown in Figure 7, holds the
+preamplifier and the latch in one cell that is mirror-symmetric about its
+vertical axis. The input pair is a common-centroid quad of two rows with a
+dummy finger at each row end, the two load resistors are seven interleaved
+segments each, and the latch and its output capacitors are mirrored. Every
+port and the two preamplifier outputs (midp, midn) are labelled in the top
+cell. The sign-off run of its configuration (build/signoff/comparator) found
+no DRC error in either deck, and netgen matched its schematics. It covers
+2193 um² (31.6 um by 69.4 um) and carries 167.5 fF of extracted wiring. On
+its extraction the offset sigma over 30 mismatch samples is 1.43 mV at tt and
+1.63 mV at ff_hot (rows at most 2 mV), the offset with no mismatch is
+-0.037, -0.012, -0.012 and -0.085 mV at tt, ss_hot, ss_cold and ff_hot (row
+within ±0.3 mV), a 0.78 mV decision after 100 mV of the other sign takes at
+most 2.04 ns (row 15 ns), and the preamplifier wakes within 22.8 ns of enable
+(row 25 ns). Its disabled input capacitance is 82.7 fF at tt, 8 fF over the
+schematic's, which adds to the top-plate parasitic. The design notes,
+sections 2.9 and 4.3, give the floorplan and the faults met.
+
+.. figure:: comparator.png
+   :width: 40%
+
+   Figure 7. The comparator, drawn from the GDS by ``make picture``
+
 8 Model and controller
 ---------------------
 
@@ -616,7 +686,7 @@ model and agreement figures below come from the model and agreement benches
 of the sign-off run in the clean-clone CI run (``bash .ci/run``, its
 build/signoff/fogsar), which runs both at every corner.
 
-.. list-table:: Table 12. Model and agreement, at each corner
+.. list-table:: Table 13. Model and agreement, at each corner
    :header-rows: 1
 
    * - Figure
@@ -627,22 +697,22 @@ build/signoff/fogsar), which runs both at every corner.
      - ff_hot
    * - ENOB at 484.4 kHz, -1 dBFS (bits)
      - at least 9.2
-     - 9.786
-     - 9.777
-     - 9.805
-     - 9.744
+     - 9.790
+     - 9.781
+     - 9.806
+     - 9.754
    * - SNDR at 484.4 kHz, -1 dBFS (dB, stretch)
      - at least 60
-     - 60.67
-     - 60.62
-     - 60.78
-     - 60.42
+     - 60.70
+     - 60.64
+     - 60.79
+     - 60.48
    * - SFDR of the converted sample, same tone (dB)
      - at least 66, 80 stretch (project rows)
-     - 82.99
-     - 83.24
-     - 82.47
-     - 83.11
+     - 83.13
+     - 83.10
+     - 82.42
+     - 81.58
    * - Yield, 1000 instances at 9.0 bits (%)
      - at least 99
      - 100
@@ -660,33 +730,33 @@ build/signoff/fogsar), which runs both at every corner.
      - 0
      - 0
      - 0
-     - 0.2
+     - 0.3
    * - Model codes against transistor codes (LSB)
      - at most 1
+     - 1
      - 0
      - 0
-     - 0
-     - 0
+     - 1
    * - Held sample at balance, cubic's largest distance from a line over
        ±0.72 V (LSB)
      - at most 0.1 (project row)
-     - 0.0138
-     - 0.0164
-     - 0.0048
-     - 0.0144
+     - 0.0115
+     - 0.0147
+     - 0.0036
+     - 0.0153
    * - Balance runs against their own cubic (LSB)
      - at most 0.03 (project row)
-     - 0.0018
-     - 0.0004
-     - 0.0019
-     - 0.0020
+     - 0.0043
+     - 0.0002
+     - 0.0026
+     - 0.0007
    * - Top-plate parasitic against Ctot, switches and preamplifier input
        included (%)
-     - at most 5 (project row, unmet at tt and ff_hot)
-     - 6.11
-     - 4.92
-     - 4.95
-     - 7.63
+     - at most 5 (project row, unmet at every corner)
+     - 6.39
+     - 5.14
+     - 5.17
+     - 7.98
    * - Largest group error against its nominal ratio (%)
      - at most 0.1 (project row)
      - 0.031
@@ -694,34 +764,41 @@ build/signoff/fogsar), which runs both at every corner.
      - 0.025
      - 0.038
 
-The model agrees with the transistor codes of the eight DC inputs at every
-corner. The array's two rows are read from the extracted array, and the
-top-plate parasitic stands unmet on the pending list (section 7). With the disabled preamplifier's source node held at VDD, the held
-sample at balance lies within 0.017 LSB of a line, and the cubic fitted to
-the twelve balance runs misses them by at most 0.002 LSB. The SFDR of the
-converted sample is then set by the quantiser. An ideal 10-bit quantiser
-reads 82.3 to 82.6 dB on the same 16384-point record, and the sampler's own
-harmonics lie 29 to 50 dB below the budgeted -66 dBc. The held-sample SFDR
-of Table 7 (94.9 dB at worst) judges the sampler alone, 20 ns after the
+The model's codes of the eight DC inputs equal the transistor codes at
+ss_hot and ss_cold and lie within one code at tt (one of nine) and ff_hot
+(seven of nine, the model one lower), within the row's 1 LSB. The array's
+two rows are read from the extracted array, and the top-plate parasitic,
+with the drawn comparator's input, stands unmet on the pending list
+(section 7). With the disabled preamplifier's source node held at VDD, the
+held sample at balance lies within 0.016 LSB of a line, and the cubic fitted
+to the twelve balance runs misses them by at most 0.005 LSB. The SFDR of the
+converted sample is then near that of the quantiser. An ideal 10-bit
+quantiser reads 82.3 to 82.6 dB on the same 16384-point record, and the
+model reads 81.6 dB at ff_hot, while the sampler's own harmonics lie 28 to
+42 dB below the budgeted -66 dBc. The held-sample SFDR of Table 7 (94.5 dB at
+worst) judges the sampler alone, 20 ns after the
 sampling edge, and cannot see the charge between sampling and balance, which
 this table covers.
 
 .. figure:: model_spectrum.png
    :width: 100%
 
-   Figure 7. Model output spectrum at ff_hot, the corner with the lowest
+   Figure 8. Model output spectrum at ff_hot, the corner with the lowest
    ENOB, from build/sheet/model_ff_hot by ``make plots``
 
 A record on transistors checks the model code by code. ``make record``
 converts 64 coherent points of a 484.375 kHz sine at -1 dBFS on the whole
-converter (extracted pair, cosimulated controller, 50 ohm sources) in eight
-segments that run side by side. Each wakes the converter and drops two
+converter (extracted pair and array, schematic comparator, cosimulated
+controller, 50 ohm sources) in eight segments that run side by side. It was
+recorded before the comparator was drawn and xgoff was made thick, and has
+not been rerun since, because it takes about 35 minutes of eight cores a
+corner. Each wakes the converter and drops two
 conversions before its own eight points. The model of the same corner
 converts the same points with its noise off. SFDR is not read from 64
 points, where an ideal quantiser alone reads 62.5 to 69.3 dB depending on
-phase. The comparison is given below and shown in Figure 8.
+phase. The comparison is given below and shown in Figure 9.
 
-.. list-table:: Table 13. Record of 64 points on transistors against the model
+.. list-table:: Table 14. Record of 64 points on transistors against the model
    :header-rows: 1
 
    * - Figure
@@ -765,7 +842,7 @@ than that 21 codes differ by one (design notes, section 3.8).
 .. figure:: record_tt.png
    :width: 100%
 
-   Figure 8. Record at tt, codes on transistors and the model's codes, from
+   Figure 9. Record at tt, codes on transistors and the model's codes, from
    build/runs/record/tt by ``python3 doc/plots/plot_record.py build/runs/record/tt/segments``
 
 The controller's figures come from its Icarus testbench and reset test and
@@ -773,7 +850,7 @@ from the stock OpenROAD flow on sky130_fd_sc_hd at 16 MHz with a 5% derate
 (``signoff sim signoff/fogsar.toml logic flow --corner tt``), and from the
 controller_power bench of the same CI run.
 
-.. list-table:: Table 14. Controller
+.. list-table:: Table 15. Controller
    :header-rows: 1
 
    * - Figure
@@ -819,15 +896,17 @@ suite (``python3 -m pytest -q tests``) was run in the clean-clone CI run,
 with the plot scripts' own cases, which check each plot on written run
 folders and its failure on a missing or garbled one. The specification rows,
 the model, agreement and controller figures and the configurations of the
-pair and the array were read from the sign-off runs of that CI run.
-``make convert-mismatch``, ``make crossings``, ``make residue`` and
-``make record`` were rerun with the extracted array (design notes, sections
-3.2 to 3.4 and 3.8). ``make offset-corners`` was not, because the offset
-bench simulates the comparator alone, which did not change, and the
-unit-capacitor run was rerun with the same figures. The yield curve was
-computed again by ``make plots`` with the same figures. Figures 1, 2, 3, 4,
-7 and 8 were made by their plot scripts, the commands that ``make plots``
-runs, on the run folders of Table 9, and Figures 5 and 6 by ``make
-picture``. Each plot fails on a missing or garbled folder, except that the
-residue and record plots are left out with a message when their runs do not
-exist.
+pair, the array and the comparator were read from the sign-off runs of that
+CI run. With the comparator drawn, the sampler, convert and model runs of
+Table 9 and ``make residue`` were rerun. ``make convert-mismatch``,
+``make crossings``, ``make record`` and ``make offset-corners`` were not,
+and their figures (design notes, sections 3.1 to 3.3 and 3.7 to 3.8) are
+those of the schematic comparator and the thin pull-down. The comparator's
+own configuration now runs the 30 offset samples at ff_hot that
+``make offset-corners`` ran on the schematic. The unit-capacitor run and the
+yield curve were not rerun, because neither simulates a drawn block.
+Figures 1, 2, 3, 4, 8 and 9 were made by their plot scripts, the commands
+that ``make plots`` runs, on the run folders of Table 9, and Figures 5, 6
+and 7 by ``make picture``. Each plot fails on a missing or garbled folder,
+except that the residue and record plots are left out with a message when
+their runs do not exist.

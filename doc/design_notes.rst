@@ -219,6 +219,47 @@ which must stay within 5% of Ctot (2.79 pF a side).
    wake-up are one subcircuit (analog/sampleclk.spice), which the converter
    and the sampler, startup and zero-crossing benches all instantiate.
 
+2.1.7 Thick-oxide gate pull-down, the fourth attempt (open)
+   The device-voltage measure took node pairs against one bound, so it could
+   not credit a 5 V device (DR36). It now takes every MOS device of the pair
+   and the booster from their schematics, as the benches instantiate them,
+   and rates each device's gate-source, gate-drain and drain-source voltage
+   against its own rating: 1.98 V for the 1.8 V devices and the 5.5 V gate
+   oxide for the g5v0d10v5 devices (fogsar/devices.py, benches/device_pairs.ctl
+   and the sampler and startup post scripts). With the measure read per
+   device, the 2.006 V of the extracted pair at ff_hot was the booster's kick
+   node against ground, the drain-source voltage of xkickn, and gmid read
+   2.0016 V. The earlier reading of the largest pair as gmid (2.1.5) was
+   made on the schematic pair with the third attempt's clock lines.
+
+   xgoff was made an nfet_g5v0d10v5, w=6 l=0.5 um, which sinks about 0.33 mA
+   at ss_cold and 0.8 V, the current of the thin w=1 device. Driven from
+   sample_b, its higher threshold was crossed about 0.4 ns later on the slow
+   sample_b edge, and the converter's enable lag at ss_cold fell from 0.62 to
+   0.19 ns (0.11 to 0.28 ns over the mismatch samples) against 0.25 ns. The
+   pair's own configuration read 0.72 ns for the same switch, because it
+   simulates the extracted kit cells of the clock path, so only the
+   converter's configuration showed the failure. A local inverter of sample
+   (xholdn, xholdp) now drives xgoff's gate (node hold). Its pull-up width
+   sets the gate fall. At 0.42 um one mismatch sample at ss_cold lifted csrc
+   0.315 V over the well of xtop, at 0.8 um the gate fell ahead of csrc and
+   put 2.03 V across xtop, and at 1 um xgcas read 1.991 V, so it is 0.55 um.
+   The redrawn pair draws xgoff as three fingers in hvi and hvntm, and the
+   hold node takes the strip away from the inverters' gate pads, as pgate
+   does; next to the pads it was kicked to 2.013 V.
+
+   On the extracted pair (build/runs/thick/sampler_ff_hot and
+   build/runs/thick/startup_ff_hot, the converter's configuration at ff_hot)
+   the thick xgoff carries 2.087 V in the sampler bench and 2.078 V in the
+   startup bench, within its rating.
+   The largest voltage of a 1.8 V device is still the kick node, 2.005 V and
+   2.006 V, followed by pgate against cbbot (1.994 V, xpgon and xpghold) and
+   sample against vdd (1.994 V, xpgup and xholdp), the undershoot of the
+   sample line. These are nodes driven rail to rail from a 1.98 V supply, so
+   both rows stay open with four recorded attempts. The held-sample SFDR,
+   its mismatch rows at tt and ss_cold, the enable lag, the well rows and
+   start-up still hold (section 4.1).
+
 2.2 Comparator
 ~~~~~~~~~~~~~~
 
@@ -567,7 +608,8 @@ resistor adds its own capacitance).
    2.047 V. With the 30 kohm clock lines of 2.1.5 it was 1.993 V at ff_hot,
    set by the rise of sample_b through xgoff and xgpre (build/signoff-pair).
    With the clock lines of 2.1.6 the largest device voltage of the pair's
-   runs is 2.006 V at ff_hot (Table 13).
+   runs was 2.006 V at ff_hot, and with the thick-oxide xgoff of 2.1.7 that
+   of a 1.8 V device is 2.005 V, the booster's kick node (Table 13).
 
 2.7 Reference switches
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -652,6 +694,55 @@ resistor adds its own capacitance).
    on the pending list with its figures. A larger unit, or a smaller input
    pair at the cost of comparator offset, would meet it, and either changes
    the converter beyond the array.
+
+2.9 Comparator layout
+~~~~~~~~~~~~~~~~~~~~~
+
+2.9.1 Ideal wire loads in the comparator schematics
+   As with the array (2.8.1), LVS refuses ideal elements, so the estimated
+   wiring capacitors of analog/comparator.spice, preamp.spice and latch.spice
+   (cwp, cwn, cwq and cwqb, 9 fF a side in all) were removed. The benches
+   that keep the comparator's schematic (the pair's configuration) now see
+   no wiring on it.
+
+2.9.2 Load resistor length
+   The load resistors are drawn as seven series segments each. They were
+   first shortened to 14.84 um so that the chain, with a kit contact head of
+   about 300 ohm at every segment end, would equal the schematic's single
+   111 um resistor. LVS sums the drawn length and compares it within 1%, so
+   it failed (103.88 against 111 um). The segments now sum to 111 um
+   (15.855 um each), and the drawn load reads about 6% above the schematic,
+   which raises the gain by about 5% and slows the wake-up.
+
+2.9.3 Rule errors of the first drawing
+   A tap column drawn with its x coordinates reversed gave a psdm too narrow
+   for the kit deck and a licon error in Magic. Straps that landed on one
+   track closer than a via pitch gave overlapping vias and metal1 spacing
+   errors; they now share one metal1 bar and via, and the crossover tracks
+   stop 0.2 um short. A sign slip in the finger positions of the quad shorted
+   inp to inn, which LVS found.
+
+2.9.4 Offset from the reset pads beside the crossover
+   At the crossover of the latch nodes, xn steps over on metal1 and xp on
+   metal3. With the strobe pads of the reset pair xr2 and xr4 on the inner
+   end of their gate bar, strobe coupled 0.25 fF onto xn and 0.19 fF onto xp,
+   and the extracted comparator read 0.23 to 0.27 mV of offset at ff_hot with
+   no mismatch. Deleting only those two capacitors from a copy of the netlist
+   brought it to -0.04 mV. The pads now sit on the outer end, and the offset
+   with no mismatch is -0.085 mV at ff_hot.
+
+2.9.5 Input capacitance
+   The first drawing raised the disabled input capacitance from 74.6 fF
+   (schematic) to 85.6 fF at tt. Two input tracks crossed the whole gate
+   channel and each other's jogs; the two halves of each input now join in
+   one crossing on the axis, which took the inp to inn coupling from 1.25 to
+   0.47 fF. The quad's strips are contacted to metal1 only over their outer
+   1 um, with local interconnect carrying the current along the rest, which
+   saves about 1.2 fF. The resistance of that local interconnect is not
+   extracted (parasitics "c") and is small beside the source impedance of the
+   array. The remaining 8 fF, 82.7 fF at tt, is input wiring to the
+   substrate, the common source node and the drains, and it adds to the
+   top-plate parasitic of 2.8.5.
 
 3 Corner, mismatch and crossing records
 ---------------------------------------
@@ -870,13 +961,14 @@ array, with the same seeds, the worst seed read 0.51 LSB and gain spread by
 
 The residue run converts 35 inputs from -0.75 V to +0.75 V in equal steps of
 44.1 mV on the whole converter at tt, in five decks of seven, and a sixth
-deck of seven inputs beyond full scale (``make residue JOBS=3``,
-build/runs/residue and build/runs/overrange, about 16 minutes beside other
+deck of seven inputs beyond full scale (``make residue JOBS=2``,
+build/runs/residue and build/runs/overrange, about 20 minutes beside other
 runs). Each deck reads the code, the top-plate remainder left for the last
 decision, and the held difference just before and after the preamplifier
-wakes. It was run with the preamplifier of section 2.5.7, common held at VDD
-while disabled, and the extracted array of section 4.2. The figures are
-given below.
+wakes. It was last run with the extracted array, the drawn comparator and
+the thick-oxide pull-down of 2.1.7. The figures are given below, with those
+of the run before the comparator was drawn (build/runs/residue_before_comparator)
+in brackets.
 
 .. list-table:: Table 8. Residue run over ±0.75 V, tt
    :header-rows: 1
@@ -884,22 +976,22 @@ given below.
    * - Figure
      - Value
    * - Codes, largest distance from their line
-     - 0.53 LSB
+     - 0.75 LSB (0.53 LSB)
    * - Codes refined by the last remainder, largest distance
-     - 0.062 LSB (0.062 LSB within ±45 mV)
+     - 0.062 LSB, 0.062 LSB within ±45 mV (0.062 LSB)
    * - Gain and offset of the line
-     - 678.1 codes/V, 511.49
+     - 680.7 codes/V, 511.66 (678.1 codes/V, 511.49)
    * - Held-difference shift as the preamplifier wakes
-     - up to 13.6 LSB, -21.5 LSB/V, 3.80 LSB off its line
+     - up to 15.1 LSB, -24.3 LSB/V, 4.12 LSB off its line (13.6 LSB, -21.5 LSB/V, 3.80 LSB)
    * - Input range from the line
-     - -0.754 V to +0.754 V
+     - -0.752 V to +0.751 V (±0.754 V)
    * - Codes at -0.85, -0.80 and -0.78 V
      - 0, 0, 0
    * - Codes at +0.78, +0.80 and +0.85 V
      - 1023, 1023, 1023
 
 The refined codes follow the input within 0.062 LSB over the whole range,
-although waking the preamplifier moves the held difference by up to 14 LSB
+although waking the preamplifier moves the held difference by up to 15 LSB
 and by 4 LSB off a line, so the awake preamplifier's charge is returned at
 balance. The refined codes step by about 0.1 LSB where the input crosses
 zero, the transition of the largest halves, and each half of the range has
@@ -913,11 +1005,20 @@ drawn top-plate wiring adds about 47 fF to the parasitic.
 The same 35 inputs were converted through the model built from the model
 bench at tt (``signoff sim signoff/fogsar.toml model --corner tt``, run
 folder build/sheet/model_tt, then ``python3 -m fogsar.residue --model
-build/runs/residue build/sheet/model_tt``). The model's codes equal the
-transistor codes at 33 of the 35 inputs, and its line has a gain of
-677.92 codes/V and an offset of 511.49. At ±0.529 V the codes differ by one,
-where the refined transistor codes are 152.993 and 871.003, within
-0.007 LSB of the edge between two codes.
+build/runs/residue build/sheet/model_tt``). Before the comparator was drawn
+the model's codes equalled the transistor codes at 33 of the 35 inputs, with
+a line of 677.92 codes/V and 511.49, the transistors' own offset. With the
+drawn comparator the model's codes are one lower at 10 of the 35 inputs and
+equal at the rest. The gains agree (680.67 against 680.70 codes/V), but the
+model's line sits at 511.37 and the transistors' at 511.66, and their
+refined codes at 512.005, so the converter with the drawn comparator decides
+as if its input were 0.3 to 0.6 LSB (0.4 to 0.8 mV) higher than the model
+takes it. The offset bench finds only -0.037 mV on the same extraction, with
+its inputs held by 50 ohm sources. The likely cause is charge that the drawn
+latch returns through the preamplifier onto the floating top plates at each
+strobe, unequally on the two sides, which a held input does not show. It was
+not traced further, and stands as an open item on the pending list. The
+agreement row, at most 1 LSB, still holds at every corner.
 
 3.5 Zero-crossing run
 ~~~~~~~~~~~~~~~~~~~~~
@@ -1147,9 +1248,10 @@ writes build/gds/bootswitch_pair.gds with klayout.db. One switch is drawn and
 mirrored about the pair's centre line, so both switches see the same wiring
 and the same capacitor, resistor, boost and clock placement. Each half holds
 one row of transistors above a substrate tap rail, with xgpre and xpgup in a
-vdd n-well and xtop in its own n-well tied to cbtop. The row starts at the
+vdd n-well, xtop in its own n-well tied to cbtop, and the thick-oxide xgoff
+as three 2 um fingers inside hvi and hvntm. The row starts at the
 centre line with xcancel, the feedthrough-cancelling copy of xmain (2.6.5).
-Twelve metal2 tracks, one a net, run above the row, and the 13 by 13 um MIM
+Thirteen metal2 tracks, one a net, run above the row, and the 13 by 13 um MIM
 and the res_high_po, folded into four 10 um segments, sit above the tracks.
 The output track runs under the tap rail. The clock, boost and supply tracks
 and the tap rail run across the centre line, and each input crosses it onto
@@ -1182,46 +1284,57 @@ The ports are labelled in the top cell as listed below.
      - substrate tap rail
 
 The pair's configuration, signoff/bootswitch_pair.toml, holds the one row
-pair_sfdr. The run ``signoff run signoff/bootswitch_pair.toml -j 3``
-(build/signoff/bootswitch_pair) found no DRC error in the kit's KLayout deck
-or Magic's rules, matched 30 devices and 9 ports in netgen, and gave
-1867 um2 of area and 162.6 fF of extracted wiring capacitance for the pair.
-Its sampler runs on the extracted pair, with the clock lines of 2.1.6, gave
-the figures below.
+pair_sfdr. In the clean-clone CI run (build/signoff/bootswitch_pair) the
+redrawn pair, with xgoff thick and its hold inverter (2.1.7), had no DRC
+error in the kit's KLayout deck or Magic's rules, matched its schematic in
+netgen (43 devices as netgen counts them, 9 ports), and gave 2162 um2 of
+area and 187.3 fF of extracted wiring capacitance, against 1867 um2 and
+162.6 fF before. Its sampler runs gave the figures below.
 
 .. list-table:: Table 13. Sampler on the extracted pair, build/signoff/bootswitch_pair
    :header-rows: 1
 
    * - Corner
      - SFDR (dB)
-     - Device voltage (V)
+     - 1.8 V devices (V)
+     - xgoff (V)
      - Hold droop (LSB)
      - Boosted Vgs (V)
+     - Enable lag (ns)
    * - tt
-     - 104.0
-     - 1.830
-     - 0.008
-     - 1.552
+     - 98.8
+     - 1.829
+     - 1.943
+     - 0.0019
+     - 1.542
+     - 1.25
    * - ss_hot
-     - 111.4
-     - 1.756
-     - 0.009
-     - 1.408
+     - 106.9
+     - 1.784
+     - 1.751
+     - 0.0016
+     - 1.400
+     - 1.16
    * - ss_cold
-     - 95.0
-     - 1.858
-     - 0.014
-     - 1.420
+     - 94.4
+     - 1.874
+     - 1.815
+     - 0.0015
+     - 1.413
+     - 1.26
    * - ff_hot
-     - 95.4
-     - 2.006
-     - 0.019
-     - 1.689
+     - 99.6
+     - 2.005
+     - 2.087
+     - 0.0024
+     - 1.673
+     - 0.94
 
-Through the converter's configuration (build/signoff/fogsar) the sampler
-bench gave 104.2, 111.7, 95.1 and 95.6 dB at tt, ss_hot, ss_cold and ff_hot,
-and the startup bench settled in at most 4 cycles. At ff_hot the device
-voltage reads 2.006 V in both the sampler and the startup bench.
+The SFDR fell from 103.1 and 115.9 dB to 98.8 and 106.9 dB at tt and ss_hot
+with the new pull-down, and rose at ff_hot; the cause was not traced, and
+every corner stays more than 28 dB over the row. The converter's
+configuration gives its own sampler and startup figures in the datasheet,
+Table 7.
 
 4.2 Capacitor array
 ~~~~~~~~~~~~~~~~~~~
@@ -1330,6 +1443,119 @@ below, through the same extraction as the converter's configuration.
      - 7.63
      - 0.038
 
+4.3 Comparator
+~~~~~~~~~~~~~~
+
+The preamplifier and the latch are drawn as one cell, comparator, by
+layout/comparator.py (``make layout``), which writes build/gds/comparator.gds
+with klayout.db. The cell is mirror-symmetric about its vertical axis, with
+the p side (midp, xn, qb) on the left. From the bottom it holds the bias
+mirror (ten w=2 l=2 fingers with xmb in the middle), the enable switches
+(xmsh on the axis, xmen as one finger each side, xmoff in the well of xmsh),
+the input pair, the load resistors under the two output capacitors, and the
+latch. The input pair is a common-centroid quad of two rows, xm1 over xm2 on
+one side and xm2 over xm1 on the other, six w=6 um fingers a half with a
+dummy finger at each row end, and the gates of each input meet in one
+crossing on the axis. Each load resistor is seven series segments of
+15.855 um, interleaved with the other's. The latch rows and the set-reset
+stage are mirrored, and the latch nodes and outputs cross at the axis, one
+on metal1 and one on metal3. The supplies and the two preamplifier outputs
+run up each side on metal3.
+
+.. figure:: comparator.png
+   :width: 40%
+
+   Figure 3. The comparator, drawn from the GDS by ``make picture``
+
+The ports are labelled in the top cell as listed below. midp and midn are
+labelled as well, because the offset and timing benches probe them.
+
+.. list-table:: Table 16. Comparator ports
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Place
+   * - inp, inn, ibias, enable
+     - metal2
+     - cell edges, input and bias tracks
+   * - strobe, q, qb
+     - metal2
+     - latch tracks
+   * - midp, midn
+     - metal2
+     - preamplifier output tracks above the quad
+   * - vdd, vss
+     - metal1
+     - latch well tap and bias tap rail
+
+The comparator's configuration, signoff/comparator.toml, holds the locked
+offset row, the same 30 samples at ff_hot, the offset with no mismatch, and
+the decision and wake-up times. In the clean-clone CI run
+(build/signoff/comparator) the cell had no DRC error in either deck, matched
+its schematics in netgen, covered 2193 um2 (31.6 um by 69.4 um) and carried
+167.5 fF of extracted wiring, and its offset and timing benches gave the
+figures below, all on the extracted cell.
+
+.. list-table:: Table 17. Comparator on its extraction, build/signoff/comparator
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+   * - Offset sigma, 30 mismatch samples (mV)
+     - 1.43
+     -
+     -
+     - 1.63
+   * - Offset with no mismatch (mV)
+     - -0.037
+     - -0.012
+     - -0.012
+     - -0.085
+   * - Tail current (uA)
+     - 38.0
+     - 38.1
+     - 37.2
+     - 39.4
+   * - Preamplifier gain
+     - 14.4
+     - 13.1
+     - 17.2
+     - 11.0
+   * - Input noise, .noise estimate (uV rms)
+     - 84
+     - 97
+     - 66
+     - 115
+   * - Disabled input capacitance (fF)
+     - 82.7
+     - 80.1
+     - 81.8
+     - 83.4
+   * - Decision, 0.78 mV after 100 mV (ns)
+     - 0.63
+     - 2.04
+     - 1.88
+     - 0.46
+   * - Wake-up after enable (ns)
+     - 19.4
+     - 22.8
+     - 21.3
+     - 17.3
+
+Against the schematic with the same seeds, the sigma at tt rose from 1.14 to
+1.43 mV. The drawn pair splits each device into twelve fingers, which draw
+their mismatch separately, and with another seed (``--seed 2``) the
+extracted cell read 0.96 mV against 1.02 mV for the schematic, so the rise
+is the draw of 30 samples rather than the drawing. The gain is about 5%
+higher than the schematic's, from the longer resistor chain (2.9.2), and the
+noise about 9% lower. The wake-up is slower than the schematic's 13.1 ns at
+ss_cold, because midp and midn carry about 27 fF of wiring, most of it the
+metal3 side lines.
+
 5 Planted faults
 ----------------
 
@@ -1347,7 +1573,7 @@ following table (``signoff sim signoff/fogsar.toml startup`` on a patched
 copy, build/fault-startup), against 2 to 4 cycles at every corner without
 the patch.
 
-.. list-table:: Table 16. Startup bench with the boost restore fault
+.. list-table:: Table 18. Startup bench with the boost restore fault
    :header-rows: 1
 
    * - Corner
@@ -1393,7 +1619,23 @@ of this kind, every group of analog/cdac.spice written with m=k and no mult,
 was removed with the array's layout key, because LVS multiplies by m alone
 and the model no longer reads the schematic.
 
-A second slip in the same script, tests/faults/cdac_lsb_jog.patch, draws the
+The latch's fault is planted in the comparator's drawing script for the
+same reason. The patch tests/faults/latch_stuck.patch feeds both set-reset
+gates of the latch from the other output on both inputs, as if their gate
+lists had been typed with the feedback net twice, so the stage becomes two
+cross-coupled inverters with no set input and q keeps its first state. The
+same slip is made in analog/latch.spice, so that LVS still matches and the
+offset row, not LVS, is the check that meets it. The [[fault]] entry in
+signoff/fogsar.toml redraws the layout and expects comparator_offset to fail.
+On a patched copy the offset bench at tt printed measure_failures = 1 and no
+offset, because both ends of the search span decided low
+(``signoff sim signoff/comparator.toml offset --corner tt --samples 0``), and
+``signoff run signoff/comparator.toml --only drc,lvs`` passed on the same
+copy. The comparator's own configuration carries a slip that LVS meets,
+tests/faults/comparator_quad_drains.patch, which gives the quad's upper row
+the drain tracks of the lower row, so that each input drives both outputs.
+
+A second slip in the array's script, tests/faults/cdac_lsb_jog.patch, draws the
 LSB unit's li jog to the line of the unit above it, so that group gains a
 capacitor and bot0 keeps a line and a bus with none. The array's
 configuration redraws the layout and expects LVS to fail, which it does
@@ -1409,9 +1651,10 @@ wrong plates of cycle 12 as well as the wrong codes. In the faults check of
 the clean-clone CI run the four faults of the converter's configuration were
 caught: the controller fault by logic_bench (12674 failures), the array
 fault by cdac_group_error at two corners (0.093% to 0.144%), the latch fault
-by comparator_offset (no sample printed an offset), and the booster fault by
-booster_startup (32 cycles at three corners). The array's and the pair's
-configurations caught their layout faults by LVS in the same run.
+by comparator_offset on the redrawn comparator (none of the 30 samples
+printed an offset), and the booster fault by booster_startup (32 cycles at
+three corners). The array's, the pair's and the comparator's configurations
+caught their layout faults by LVS in the same run.
 
 6 Controller
 ------------
@@ -1436,7 +1679,7 @@ reset in cycle 9. The results are given below
 (``signoff sim signoff/fogsar.toml logic flow --corner tt``, folder
 build/signoff/fogsar.sim.logic+flow, under 2 s for the logic bench).
 
-.. list-table:: Table 17. Controller testbench and reset test, Icarus
+.. list-table:: Table 19. Controller testbench and reset test, Icarus
    :header-rows: 1
 
    * - Figure
@@ -1471,7 +1714,7 @@ its slack with extracted parasitics is given below.
 The flow took 2 min 11 s and 2 min 27 s in two runs on two cores, and gave
 the same netlist both times.
 
-.. list-table:: Table 18. Routed controller
+.. list-table:: Table 20. Routed controller
    :header-rows: 1
 
    * - Figure

@@ -293,7 +293,7 @@ that covers it.
        measure would not flag gate or csrc rising above it.
      - to be confirmed by a run; the run shows a rise of up to 0.264 V at
        ss_cold, under the 0.3 V bound and far from junction conduction
-     - device_voltages.ctl prints the largest rise of gate and csrc above
+     - device_pairs.ctl prints the largest rise of gate and csrc above
        cbtop.
      - sampler_well_forward and startup_well_forward at every corner on the
        extracted pair (0.264 V at worst, ss_cold, met)
@@ -302,8 +302,13 @@ that covers it.
        1.98 V after three attempts on the clock lines.
      - serious
      - A fourth attempt that changes the circuit where the voltage appears.
-     - open: sampler_device_voltage and startup_device_voltage stand on the
-       pending list
+       xgoff is now a thick-oxide device driven by a local inverter of
+       sample, and carries 2.087 V against its 5.5 V rating.
+     - open: the largest voltage of a 1.8 V device is 2.005 V (sampler) and
+       2.006 V (startup) at ff_hot, the booster's kick node, with pgate and
+       the sample line 14 mV over the supply behind it; both rows stand on
+       the pending list with four recorded attempts (design notes, section
+       2.1.7)
    * - DR31
      - The residue run covered only ±0.2 V, where the cubic of DR24 is
        smallest.
@@ -330,7 +335,9 @@ that covers it.
      - the array's fault is now a slip in layout/cdac.py (the bot8a bus
        under the top-plate bar), caught by cdac_group_error, and a second
        slip there (the LSB unit's jog to its neighbour's line) is caught by
-       LVS; the latch fault stays open until the comparator is drawn
+       LVS; the latch fault is a slip in layout/comparator.py (both
+       set-reset gates fed from the other output), carried into the
+       schematic so that LVS matches, and comparator_offset catches it
    * - DR34
      - The balance runs' cubic missed its own twelve points by 0.10 LSB (tt)
        and 0.13 LSB (ff_hot), so a 0.1 LSB line figure could not be
@@ -347,22 +354,27 @@ that covers it.
      - The transistor record is compared code by code with the model and
        only its SNDR is quoted, and it runs in segments side by side.
      - ``make record`` at tt and ff_hot (datasheet, section 8, no code
-       more than 1 LSB from the model); ``make test`` runs the three
+       more than 1 LSB from the model); ``make test`` runs the four
        configurations side by side, and the clean-clone CI run took
-       27 min 2 s on 8 cores
+       27 min 16 s on 8 cores with the comparator's configuration added
    * - DR36
      - The device-voltage measure takes node pairs against one bound, so a
        thick-oxide device on the stressed pair cannot be credited.
      - serious
      - The measure takes each device's terminals against its own rating.
-     - open, with DR30
+     - fogsar/devices.py with its known-answer tests (a thin pull-down at
+       2.006 V fails, a thick one passes); on the extracted pair the 2.006 V
+       proved to be the booster's kick node, not gmid
 
 3 Open items
 ------------
 
-DR30, DR36 and the comparator's part of DR33 are open. They are built with
-the drawn comparator, and the device-voltage rows stand on the pending list
-with their best figure until then. The drawn array's own top-plate parasitic
-row stands on the pending list too (design notes, section 2.8.5), because
-the switches and the preamplifier input already take most of the 5% at
-ff_hot.
+DR30 is open. Its two device-voltage rows stand on the pending list with
+four recorded attempts and their best figure, because the nodes that exceed
+1.98 V at ff_hot are driven rail to rail from a supply at that same value.
+The drawn array's top-plate parasitic row stands on the pending list too
+(design notes, sections 2.8.5 and 2.9.5), because the switches and the
+preamplifier input already take most of the 5% at ff_hot.
+A shift of the converter's codes against the model, 0.29 LSB at tt, came
+with the drawn comparator and is open on the pending list as well (design
+notes, section 3.4).

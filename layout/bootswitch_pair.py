@@ -6,6 +6,7 @@ import pathlib
 import klayout.db as db
 
 from layers import LABELS, LAYERS
+from shapes import Shapes, snap
 
 OUT = pathlib.Path("build/gds/bootswitch_pair.gds")
 
@@ -99,27 +100,14 @@ def track_y(net):
     return TRACK_Y0 + TRACKS.index(net) * TRACK_PITCH + LIFT.get(net, 0.0)
 
 
-def snap(value):
-    return round(value * 200) / 200
-
-
-class Half:
+class Half(Shapes):
     def __init__(self, layout, cell):
-        self.cell = cell
-        self.index = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
+        super().__init__(layout, cell)
         self.drops = {net: [] for net in TRACKS + list(BELOW)}
         self.reach = {net: [] for net in TRACKS + list(BELOW)}
         self.crossings = []
 
     # ---- primitives ---------------------------------------------------------
-    def box(self, layer, x0, y0, x1, y1):
-        self.cell.shapes(self.index[layer]).insert(
-            db.DBox(snap(min(x0, x1)), snap(min(y0, y1)),
-                    snap(max(x0, x1)), snap(max(y0, y1))))
-
-    def square(self, layer, xc, yc, side):
-        self.box(layer, xc - side / 2, yc - side / 2, xc + side / 2, yc + side / 2)
-
     def strap(self, xc, y0, net):
         # metal1 from y0 to the net's track, via added with the tracks
         self.box("met1", xc - 0.115, y0, xc + 0.115, track_y(net))

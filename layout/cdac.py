@@ -6,7 +6,7 @@ from collections import Counter
 
 import klayout.db as db
 
-from layers import LABELS, LAYERS
+from shapes import Shapes, snap
 
 OUT = pathlib.Path("build/gds/cdac.gds")
 
@@ -43,10 +43,6 @@ BUS_PITCH  = 0.90
 GROUPS = ["8a", "8b", "7a", "7b", "6a", "6b", "5a", "5b", "4a", "4b",
           "3a", "3b", "2a", "2b", "1a", "1b", "0"]
 UNITS = {"8": 128, "7": 64, "6": 32, "5": 16, "4": 8, "3": 4, "2": 2, "1": 1, "0": 1}
-
-
-def snap(value):
-    return round(value * 200) / 200
 
 
 # ----------------------------------------------------------------------------
@@ -86,22 +82,10 @@ def placement():
 # ----------------------------------------------------------------------------
 # Drawing
 # ----------------------------------------------------------------------------
-class Array:
+class Array(Shapes):
     def __init__(self, layout, cell):
-        self.layout = layout
-        self.cell = cell
-        self.index = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
+        super().__init__(layout, cell)
         self.holes = []
-
-    def box(self, layer, x0, y0, x1, y1):
-        self.cell.shapes(self.index[layer]).insert(
-            db.DBox(snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1))))
-
-    def square(self, layer, xc, yc, side):
-        self.box(layer, xc - side / 2, yc - side / 2, xc + side / 2, yc + side / 2)
-
-    def label(self, layer, text, x, y):
-        self.cell.shapes(self.layout.layer(*LABELS[layer])).insert(db.DText(text, db.DTrans(snap(x), snap(y))))
 
     # ---- positions ----------------------------------------------------------
     @staticmethod

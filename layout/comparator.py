@@ -5,7 +5,7 @@ import pathlib
 
 import klayout.db as db
 
-from layers import LABELS, LAYERS
+from shapes import Shapes, snap
 
 OUT = pathlib.Path("build/gds/comparator.gds")
 
@@ -62,33 +62,14 @@ CAP_SIDE    = 5.5
 CAP_X       = 2.00     # inner edge of the capm
 
 
-def snap(value):
-    return round(value * 200) / 200
-
-
 # ----------------------------------------------------------------------------
 # Drawing primitives
 # ----------------------------------------------------------------------------
-class Canvas:
+class Canvas(Shapes):
     def __init__(self, layout, cell):
-        self.layout = layout
-        self.cell = cell
-        self.index = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
+        super().__init__(layout, cell)
         self.tracks = {}
         self.frame = (0.0, 0.0, 1, 1)
-
-    # ---- shapes -------------------------------------------------------------
-    def box(self, layer, x0, y0, x1, y1):
-        self.cell.shapes(self.index[layer]).insert(
-            db.DBox(snap(min(x0, x1)), snap(min(y0, y1)),
-                    snap(max(x0, x1)), snap(max(y0, y1))))
-
-    def square(self, layer, xc, yc, side):
-        self.box(layer, xc - side / 2, yc - side / 2, xc + side / 2, yc + side / 2)
-
-    def label(self, layer, text, x, y):
-        self.cell.shapes(self.layout.layer(*LABELS[layer])).insert(
-            db.DText(text, db.DTrans(snap(x), snap(y))))
 
     # ---- local frame of one device --------------------------------------------
     def gx(self, x):
