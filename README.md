@@ -174,7 +174,10 @@ started, the array's after 5 min 43 s and the comparator's after 8 min 46 s,
 while the converter's took 26 min 10 s, of which the spec check took 1272 s
 and the faults check, four planted faults, 298 s. SIGNOFF PASS stood for the
 pair, the array and the comparator, and SIGNOFF OPEN for the converter, whose
-only failures are the pending rows.
+only failures are the pending rows. A second clean clone, of the commit that
+shared the layout scripts' shape primitives and added these figures, took
+27 min 14 s and 151.2 CPU minutes (8952 s user, 121 s system) with the same
+figures and verdicts.
 
 Bench times were read from the run folders of that sign-off run, one core a
 ngspice run. A convert run took 527 to 604 s a corner and an agreement run
