@@ -45,17 +45,21 @@ RATED_SCHEMATICS = ("analog/bootswitch_pair.spice", "analog/bootswitch.spice",
                     "analog/clkboost.spice")
 
 
+def rated_devices(deck):
+    """The rated devices of a deck, their nets named as the deck names them."""
+    cells = devices.subcircuits(*(pathlib.Path(name).read_text() for name in RATED_SCHEMATICS))
+    deck_text = pathlib.Path(deck).read_text()
+    rated = []
+    for name in RATED_INSTANCES:
+        nodes, cell = devices.instance(deck_text, name)
+        rated += devices.flat_devices(cells, name, nodes, cell)
+    return rated
+
+
 def device_voltages(deck, pairs_path, report_path):
     """device_v_max of the 1.8 V devices and thick_device_v_max of the others."""
     try:
-        texts = [pathlib.Path(name).read_text() for name in RATED_SCHEMATICS]
-        cells = devices.subcircuits(*texts)
-        deck_text = pathlib.Path(deck).read_text()
-        rated = []
-        for name in RATED_INSTANCES:
-            nodes, cell = devices.instance(deck_text, name)
-            rated += devices.flat_devices(cells, name, nodes, cell)
-        stresses = devices.stresses(rated, devices.pair_maxima(pairs_path))
+        stresses = devices.stresses(rated_devices(deck), devices.pair_maxima(pairs_path))
     except (OSError, ValueError) as error:
         raise SystemExit(f"post: {error}") from None
 

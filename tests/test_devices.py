@@ -201,14 +201,9 @@ def deck_nodes(deck):
 
 
 @pytest.mark.parametrize("deck", ["sampler.sp", "startup.sp"])
-def test_benches_list_every_rated_net(deck):
-    texts = [(ROOT / name).read_text() for name in post.RATED_SCHEMATICS]
-    cells = devices.subcircuits(*texts)
-    deck_text = (ROOT / "benches" / deck).read_text()
-    rated = []
-    for name in post.RATED_INSTANCES:
-        nodes, cell = devices.instance(deck_text, name)
-        rated += devices.flat_devices(cells, name, nodes, cell)
+def test_benches_list_every_rated_net(deck, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    rated = post.rated_devices(ROOT / "benches" / deck)
     # two switches of 14 devices, two charge-cancelling devices, the booster's 8
     assert len(rated) == 38
     nets = {net for device in rated for net in (device.drain, device.gate, device.source)}
