@@ -611,6 +611,12 @@ resistor adds its own capacitance).
    runs was 2.006 V at ff_hot, and with the thick-oxide xgoff of 2.1.7 that
    of a 1.8 V device is 2.005 V, the booster's kick node (Table 13).
 
+2.6.7 Contacts of the narrow hold inverter
+   Redrawn with the hold inverter of 2.1.7, the 0.55 um pfet xholdp gave a
+   Magic licon.5a error, because its licon column reached the edge of the
+   diffusion. Every contact column now stays 0.04 um inside its diffusion,
+   which leaves the wider devices' contacts where they were.
+
 2.7 Reference switches
 ~~~~~~~~~~~~~~~~~~~~~~
 
