@@ -6,7 +6,7 @@ import pathlib
 import klayout.db as db
 
 from layers import LABELS, LAYERS
-from shapes import Shapes, snap
+from shapes import Shapes, snap, write
 
 OUT = pathlib.Path("build/gds/bootswitch_pair.gds")
 
@@ -295,7 +295,8 @@ class Half(Shapes):
         for device in PMOS_VDD:
             right = self.mos(x, device, "vdd")
             x = right + DEV_GAP
-        self.box("psdm", first - 0.125, -0.125, right + 0.125, 0.545)
+        self.box("psdm", first - 0.125, -0.125, right + 0.125,
+                 max(device[1] for device in PMOS_VDD) + 0.125)
         self.rail(well0 + 0.35, right + 0.2, "nsdm", metal=False)
         well1 = right + 0.55
         self.box("nwell", well0, RAIL_Y[0] - 0.3, well1, 1.2)
@@ -370,6 +371,4 @@ ports = [
 for text, layer, x, y in ports:
     top.shapes(layout.layer(*LABELS[layer])).insert(db.DText(text, db.DTrans(x, y)))
 
-OUT.parent.mkdir(parents=True, exist_ok=True)
-layout.write(str(OUT))
-print(f"wrote {OUT}")
+write(layout, top, OUT)

@@ -6,7 +6,7 @@ from collections import Counter
 
 import klayout.db as db
 
-from shapes import Shapes, snap
+from shapes import Shapes, snap, write
 
 OUT = pathlib.Path("build/gds/cdac.gds")
 
@@ -237,6 +237,4 @@ layout.dbu = 0.001
 cell = layout.create_cell("cdac")
 Array(layout, cell).draw(placement())
 
-OUT.parent.mkdir(parents=True, exist_ok=True)
-layout.write(str(OUT))
-print(f"wrote {OUT}")
+write(layout, cell, OUT)

@@ -5,7 +5,7 @@ import pathlib
 
 import klayout.db as db
 
-from shapes import Shapes, snap
+from shapes import Shapes, snap, write
 
 OUT = pathlib.Path("build/gds/comparator.gds")
 
@@ -710,6 +710,4 @@ for index in canvas.index.values():
     cell.shapes(index).clear()
     cell.shapes(index).insert(region.merged())
 
-OUT.parent.mkdir(parents=True, exist_ok=True)
-layout.write(str(OUT))
-print(f"wrote {OUT}")
+write(layout, cell, OUT)

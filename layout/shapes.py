@@ -10,6 +10,32 @@ def snap(value):
     return round(value * 200) / 200
 
 
+def unimplanted(layout, cell):
+    # Boxes round the diffusion and tap of the cell and its children that lie
+    # under neither nsdm nor psdm. The kit needs each under one implant.
+    def region(name):
+        index = layout.find_layer(*LAYERS[name])
+        if index is None:
+            return db.Region()
+        return db.Region(cell.begin_shapes_rec(index)).merged()
+    implant = region("nsdm") + region("psdm")
+    return [(name, polygon.bbox().to_dtype(layout.dbu))
+            for name in ("diff", "tap")
+            for polygon in (region(name) - implant).each()]
+
+
+def write(layout, cell, path):
+    # The GDS is written only if every diffusion and tap has its implant
+    bare = unimplanted(layout, cell)
+    if bare:
+        where = "; ".join(f"{name} {box}" for name, box in bare)
+        raise SystemExit(f"{cell.name}: {len(bare)} diffusion or tap shapes "
+                         f"outside nsdm and psdm: {where}")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(path))
+    print(f"wrote {path}")
+
+
 class Shapes:
     def __init__(self, layout, cell):
         self.layout = layout

@@ -162,6 +162,11 @@ input noise 84 uV at tt and 115 uV at ff_hot.
 
 <img src="doc/comparator.png" alt="comparator layout" width="300">
 
+The kit needs every diffusion and tap under nsdm or psdm. The sign-off's
+DRC decks do not report a diffusion left outside both, so the layout scripts
+hold the rule themselves: layout/shapes.py writes a GDS only when none is
+left out, and tests/test_layout.py gives that guard its known answers.
+
 `make test` runs the unit tests and then the four sign-off configurations
 side by side: the converter's on all cores but two (`-j 6` on 8 cores), and
 the capacitor array's, the switch pair's and the comparator's on one each, so
@@ -272,6 +277,15 @@ Runs too long for CI are make targets, recorded in doc/design_notes.rst.
 | rtl/ | the controller and its d_cosim wrapper |
 | flow/ | the controller's stock-flow configuration, constraints, run and report scripts, and its generated kit-cell subcircuit |
 | fogsar/ | ENOB-yield analysis, split-array conversion shared by the analysis and the model, behavioural converter model, model and agreement benches, record and residue comparisons, spectrum and line-fit measurements, bench post scripts |
-| tests/ | pytest cases of the analysis and the measurements; planted faults in tests/faults/ |
+| tests/ | pytest cases of the analysis, the measurements and the layout scripts' implant guard; planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations of the converter, the switch pair, the capacitor array and the comparator, their locked limits and the pending list |
 | doc/ | datasheet and its plots (doc/plots/), design review, design notes and the ENOB-yield analysis |
+
+## 6 Known issues
+
+A rule of the kit or a limit of the project that the sign-off command does
+not report, and that the design misses, is listed here by its name in the
+check that found it, with its figure. None is listed now:
+bootswitch_pair:drc:bootswitch_pair/n/psdm.9 (diffusion and tap under nsdm or
+psdm), found by a KLayout check outside the sign-off, holds in the switch
+pair as drawn and is kept by the implant guard above.
