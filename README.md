@@ -182,7 +182,10 @@ pair, the array and the comparator, and SIGNOFF OPEN for the converter, whose
 only failures are the pending rows. A second clean clone, of the commit that
 shared the layout scripts' shape primitives and added these figures, took
 27 min 14 s and 151.2 CPU minutes (8952 s user, 121 s system) with the same
-figures and verdicts.
+figures and verdicts. A third, of the commit that added the layout scripts'
+implant guard, took 29 min 2 s and 155.0 CPU minutes (9180 s user, 122 s
+system), the converter's spec check 1334 s and its faults check 338 s, again
+with the same figures and verdicts.
 
 Bench times were read from the run folders of that sign-off run, one core a
 ngspice run. A convert run took 527 to 604 s a corner and an agreement run
