@@ -617,6 +617,15 @@ resistor adds its own capacitance).
    diffusion. Every contact column now stays 0.04 um inside its diffusion,
    which leaves the wider devices' contacts where they were.
 
+2.6.8 Implant of the narrow hold inverter
+   The psdm over the vdd-well pfets was drawn for 0.42 um devices, so 5 nm
+   of the 0.55 um xholdp diffusion lay under neither implant. The kit's
+   KLayout deck has no rule for it and the Magic run did not report it; a
+   KLayout check outside the sign-off found it. The psdm now reaches the
+   widest device of the row plus 0.125 um, and layout/shapes.py writes a
+   GDS only when every diffusion and tap lies under nsdm or psdm
+   (tests/test_layout.py).
+
 2.7 Reference switches
 ~~~~~~~~~~~~~~~~~~~~~~
 

@@ -7,6 +7,8 @@ import pathlib
 import subprocess
 import textwrap
 
+import pytest
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 PYTHON_EXE = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
 
@@ -46,30 +48,31 @@ def test_covered_diffusion_and_tap_pass(tmp_path):
     assert (tmp_path / "out" / "top.gds").is_file()
 
 
-def test_sliver_above_the_implant_is_found(tmp_path):
-    # psdm stopping 5 nm short of a 0.55 um device's diffusion, as a box
-    # sized for 0.42 um devices leaves it
-    result = run("""
+# psdm stopping 5 nm short of a 0.55 um device's diffusion, as a box sized
+# for 0.42 um devices leaves it; and a tap left bare beside a covered
+# diffusion, where only the tap is reported
+BARE = {
+    "sliver": ("""
         shapes.box("diff", 0.0, 0.0, 0.75, 0.55)
         shapes.box("psdm", -0.125, -0.125, 0.875, 0.545)
-        for name, box in unimplanted(layout, top):
-            print(name, box)
-    """, tmp_path)
-    assert result.returncode == 0, result.stderr
-    assert result.stdout.split() == ["diff", "(0,0.545;0.75,0.55)"]
-
-
-def test_tap_outside_both_implants_is_found(tmp_path):
-    # a tap left bare beside a covered diffusion; only the tap is reported
-    result = run("""
+    """, ["diff", "(0,0.545;0.75,0.55)"]),
+    "tap": ("""
         shapes.box("diff", 0.0, 0.0, 0.5, 0.5)
         shapes.box("nsdm", -0.125, -0.125, 0.625, 0.625)
         shapes.box("tap", 2.0, 0.0, 2.5, 0.5)
-        for name, box in unimplanted(layout, top):
-            print(name, box)
-    """, tmp_path)
+    """, ["tap", "(2,0;2.5,0.5)"]),
+}
+
+
+@pytest.mark.parametrize("case", sorted(BARE))
+def test_bare_shape_is_found(case, tmp_path):
+    drawing, expected = BARE[case]
+    result = run(textwrap.dedent(drawing) + """
+for name, box in unimplanted(layout, top):
+    print(name, box)
+""", tmp_path)
     assert result.returncode == 0, result.stderr
-    assert result.stdout.split() == ["tap", "(2,0;2.5,0.5)"]
+    assert result.stdout.split() == expected
 
 
 def test_write_refuses_a_bare_diffusion(tmp_path):
